@@ -1,0 +1,61 @@
+# Quantizer build
+
+PDK ?= sky130A
+KIT := $(PDK_ROOT)/$(PDK)
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/$(PDK).magicrc
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+CELLS := cco_ring
+BENCHES := $(basename $(notdir $(wildcard xschem/bench/*.sch)))
+
+CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
+BENCH_NETLISTS := $(BENCHES:%=build/bench/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+SYMBOLS := $(wildcard xschem/*.sym)
+
+.PHONY: all netlists layouts sizes test kit clean
+.DELETE_ON_ERROR:
+
+all: netlists layouts
+
+netlists: $(CELL_NETLISTS) $(BENCH_NETLISTS)
+
+layouts: $(LAYOUTS)
+
+# Check the kit
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -d "$(KIT)" || { echo "no kit at $(KIT)"; exit 1; }
+
+# Size the ring stages
+sizes: kit
+	tclsh sizing/size_ring.tcl
+
+# Netlist cells as subcircuits
+build/xschem/%.spice: xschem/%.sch $(SYMBOLS) design/sizes.tcl xschem/xschemrc | kit
+	@mkdir -p $(@D) "$(HOME)/.xschem"
+	$(XSCHEM) --tcl 'set top_subckt 1' -o $(@D) -N $(@F) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Netlist testbenches as decks
+build/bench/%.spice: xschem/bench/%.sch $(SYMBOLS) design/sizes.tcl xschem/xschemrc | kit
+	@mkdir -p $(@D) "$(HOME)/.xschem"
+	$(XSCHEM) -o $(@D) -N $(@F) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Draw layouts
+build/gds/%.gds: layout/%.tcl layout/draw.tcl $(wildcard lib/*.tcl) design/sizes.tcl | kit
+	@mkdir -p $(@D) build/mag
+	CELL=$* $(MAGIC) layout/draw.tcl < /dev/null
+	@test -s $@ || { echo "Magic wrote no layout for $*"; exit 1; }
+
+# Run the suites, then sign off
+test: all
+	@begin=$$(date +%s); tclsh tests/all.tcl; suites=$$?; \
+	  echo "=== tcltest suites took $$(( $$(date +%s) - begin )) s"; \
+	  begin=$$(date +%s); signoff run signoff/quantizer.toml; verdict=$$?; \
+	  echo "=== signoff took $$(( $$(date +%s) - begin )) s"; \
+	  test $$suites -eq 0 && test $$verdict -eq 0
+
+clean:
+	rm -rf build

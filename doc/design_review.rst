@@ -1,0 +1,109 @@
+Design review table
+==================
+
+This table carries the findings of the design review of the quantizer plan into the project. Each row names the
+failing case, the change that answers it, and the file, run or open row that covers it. An open row is a line of
+``signoff/pending``, and it stays there until nothing fails under it.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Answer in the design
+     - Covered by
+   * - 1
+     - Gain flatness. Rings of narrow or long devices at 0.6 V to 0.8 V on the ring supply changed their gain by
+       3.4 % to 3.8 % between 1.05 uA and 1.35 uA at ff_hot, because such a ring runs in moderate inversion.
+     - The stages are sized towards weak inversion with wide devices. The sizing script simulates flatness at
+       ff_hot and ss_hot, and the sizing study compares device sizes and loads.
+     - ``spec:kcco_flatness`` at all five corners on the extracted ``cco_ring`` (``signoff/quantizer.toml``,
+       bench ``kcco``), and the sweep in ``doc/sizing.rst``.
+   * - 2
+     - Mirror headroom. A ring at 0.6 V at ff_hot rose to about 0.95 V at ss_cold and left the mirror 0.17 V at
+       VDD 1.1 V, so KCCO fell below its floor and the frequency moved with the supply.
+     - The weak-inversion ring sits lower. The sizing script refuses a ring that leaves less than 0.3 V across a
+       mirror output at ss_cold and 1.1 V.
+     - The headroom check of ``sizing/size_ring.tcl`` and its test in ``tests/sizing.test``. The rows
+       ``vdd_shift`` and ``kcco_min`` with the real mirror wait in ``quantizer:spec:vdd_shift*`` and the cell
+       row ``unbuilt:cell:cco_pair``.
+   * - 3
+     - Latch polarity. A PMOS-input StrongARM resets its outputs low, and a NAND latch behind it reads zero for
+       half of every clock period.
+     - The latch type follows the reset level of the StrongARM.
+     - Not built yet: ``unbuilt:cell:sampler``.
+   * - 4
+     - Power. A sampler slice took 48 fJ to 86 fJ a clock, and a mock quantizer came to 10.2 uW to 12.7 uW at
+       ff_hot.
+     - A sampler budget of 45 fJ a clock, one shared complementary clock, minimum reset and tail devices.
+     - Not built yet: ``quantizer:spec:power_max*`` and ``unbuilt:cell:sampler``.
+   * - 5
+     - Kickback. Fifteen clocked samplers moved the ring frequency by 7.2 % and made its period wobble, which
+       spoils short frequency windows.
+     - The kcco bench holds the ring with CLK idle and measures over at least 20 periods. The sampler input load
+       joins the bench once the sampler exists.
+     - Bench ``kcco`` (``xschem/bench/kcco.sch``). The sampler load and the clocked run wait in
+       ``unbuilt:cell:sampler`` and ``unbuilt:bench:clocked_kcco``.
+   * - 6
+     - End gains. One-sided differences at the end steps read the gain half a step inside the range, and a
+       failing ring passed.
+     - Seven steps from 0.975 uA to 1.425 uA, central differences, reltol of 1e-4.
+     - ``measure/kcco.tcl`` and its tests in ``tests/kcco.test``.
+   * - 7
+     - Dither. With a free-running clock an ideal quantizer's count dithers by one, so monotonicity can't be
+       judged.
+     - The code bench clocks the quantizer from tap 0 of CCO_N.
+     - Not built yet: ``quantizer:spec:thermo_monotonic*``.
+   * - 8
+     - Sampler input range. A PMOS-input StrongARM never decided at ss_cold near the top of the ring swing.
+     - The input stage is chosen by a bench at the crossing voltages.
+     - Not built yet: ``unbuilt:cell:sampler`` and ``unbuilt:study:crossings``.
+   * - 9
+     - CI time. Benches on the extracted quantizer would take about 140 CPU minutes.
+     - Only the code and power benches hold the quantizer. ``.ci/run`` prints the time of each stage.
+     - The CI log, and the figure quoted in ``README.md``.
+   * - 10
+     - Area. The plan's sum exceeded the stretch row, and it charged the stacked MIM loads to the rings.
+     - The MIM loads are stacked over the devices.
+     - Stretch row ``area``, once the quantizer exists (``unbuilt:cell:quantizer``).
+   * - 11
+     - Model range. The layout procs accepted a pfet L with no model.
+     - The procs refuse an L outside 0.35 um to 20 um.
+     - ``tests/magic/lib.test``.
+
+Cases of the second review
+--------------------------
+
+The second review read the plan and the specification and simulated nothing. Each case below held for the plan
+as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Answer in the design
+     - Covered by
+   * - 1
+     - The code bench clocks the quantizer from tap 0 of CCO_N, so the N code never changes within a run. A stuck
+       N sampler or a miswired MSB position other than the one that the bench visits passes every code row.
+     - A bench of the samplers, XOR gates and MSB logic with driven tap waveforms steps CCO_N through all 30 of
+       its states at several phase differences in both lead orders, and checks every TH bit and MSB.
+     - Not built yet: ``unbuilt:bench:decoder``.
+   * - 2
+     - The kcco and supply benches run with CLK idle, and the clocked run has no limit. A change in the kick of
+       0.22 % of the frequency between two current steps moves a local gain by 2 %.
+     - The clocked, extracted quantizer is run over the seven currents and the supply range at the worst
+       corners and held to the same limits.
+     - Not built yet: ``unbuilt:bench:clocked_kcco``.
+   * - 3
+     - Adjacent taps cross at two voltages, high when tap k rises and low when it falls, and an input stage that
+       is chosen at one crossing can be far below threshold at the other.
+     - The sampler input stage is benched with ring waveforms at both crossings at every corner, and the
+       difference in effective sampling instant must stay well below one stage delay.
+     - Not built yet: ``unbuilt:cell:sampler`` and ``unbuilt:study:crossings``.

@@ -1,0 +1,60 @@
+# sugar-phase
+
+sugar-phase is the time-based quantizer of a neural-recording delta-sigma modulator on SKY130, and the Magic Tcl
+library of layout primitives, `sugar`, that draws it. Every transistor of the block is an nfet_01v8_lvt or a
+pfet_01v8_lvt, and every cell is drawn from the library's procs.
+
+The quantizer holds two 15-stage current-controlled rings fed by one PMOS mirror. Samplers read adjacent taps of
+each ring at every clock edge, and XOR gates turn the two codes into the thermometer code TH[14:0], with a lead/lag
+bit MSB. The first cell built is `cco_ring`, one ring with its MIM loads, reset switch, n-well tie and guard ring.
+
+## What you need
+
+| Tool | Use |
+| --- | --- |
+| `signoff` | the project's sign-off command, a tool that the project needs and does not contain |
+| Magic 8.3 | draws every layout from lib/ |
+| xschem 3.4 | schematics, symbols and testbenches |
+| ngspice 45 | the benches and the sizing script |
+| KLayout, Netgen | run by `signoff` for DRC and LVS |
+| tclsh 8.6 with tcltest, GNU make | the build and the test suites |
+
+Set `PDK_ROOT` to the folder that holds `sky130A`. The CI script `.ci/run` installs the Debian packages that the
+build uses (make, tcl, tcllib, rsync) and checks that the other tools are on the path.
+
+## Building and testing
+
+You need two commands.
+
+```
+make        # build every netlist and layout from source into build/
+make test   # the same build, the tcltest suites, then signoff run signoff/quantizer.toml
+```
+
+`make test` ends with the output of `signoff run`, whose last line is its verdict. Only `SIGNOFF PASS` means that
+the quantizer is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list
+`signoff/pending`, and `SIGNOFF FAIL` means that something failed that is not on it. The test runner prints
+`N passed, N failed` as its last line. A case that fails and is listed in `tests/misses` is printed as a listed
+miss and does not fail the run.
+
+`make sizes` runs the stage sizing script again and rewrites `design/sizes.tcl`. The normal build only reads that
+file.
+
+## Layout of the project
+
+| Folder | Contents |
+| --- | --- |
+| lib/ | the layout library `sugar` and its design rules (lib/rules.tcl) |
+| layout/ | one script per cell that draws it from the library |
+| xschem/ | schematics and symbols of the cells, and the testbenches in xschem/bench/ |
+| measure/ | the scripts that turn bench results into figures |
+| sizing/ | the stage sizing script |
+| design/ | sizes.tcl, written by the sizing script |
+| signoff/ | the sign-off configuration, the locked specification and the open list |
+| tests/ | tcltest suites, tests/magic/ (suites that run inside Magic), tests/cases/ and tests/fixtures/ |
+| doc/ | the design review table and study reports |
+
+## Open items
+
+`signoff/pending` holds every row of the specification that is not met yet, with its best figure and the reason,
+and every cell, bench, check and fault that is not built yet. CI prints it with every run.
