@@ -3,7 +3,8 @@
 PDK ?= sky130A
 KIT := $(PDK_ROOT)/$(PDK)
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/$(PDK).magicrc
-XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+# Pass one --tcl only, since xschem keeps the last one given.
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 CELLS := cco_ring
 BENCHES := $(basename $(notdir $(wildcard xschem/bench/*.sch)))
@@ -34,13 +35,13 @@ sizes: kit
 # Netlist cells as subcircuits
 build/xschem/%.spice: xschem/%.sch $(SYMBOLS) design/sizes.tcl xschem/xschemrc | kit
 	@mkdir -p $(@D) "$(HOME)/.xschem"
-	$(XSCHEM) --tcl 'set top_subckt 1' -o $(@D) -N $(@F) $<
-	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* for $<"; rm -f $@; exit 1; }
 
 # Netlist testbenches as decks
-build/bench/%.spice: xschem/bench/%.sch $(SYMBOLS) design/sizes.tcl xschem/xschemrc | kit
+build/bench/%.spice: xschem/bench/%.sch $(CELLS:%=xschem/%.sch) $(SYMBOLS) design/sizes.tcl xschem/xschemrc | kit
 	@mkdir -p $(@D) "$(HOME)/.xschem"
-	$(XSCHEM) -o $(@D) -N $(@F) $<
+	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # Draw layouts

@@ -43,7 +43,8 @@ foreach suite $plain {
     lappend outcomes [run $suite [list timeout 1800 tclsh $suite]]
 }
 foreach suite $inside {
-    lappend outcomes [run $suite [list timeout 1800 magic -dnull -noconsole -rcfile $magicrc $suite]]
+    lappend outcomes [run $suite [list env SUITE=$suite timeout 1800 \
+        magic -dnull -noconsole -rcfile $magicrc tests/magic/launch.tcl]]
 }
 
 # Judge against the listed misses

@@ -1,0 +1,26 @@
+# Provisional ring sizes, to be replaced by the output of sizing/size_ring.tcl
+set ring_stages 15
+set ring_nmos_w 2.0
+set ring_nmos_l 0.35
+set ring_nmos_fingers 1
+set ring_pmos_w 4.0
+set ring_pmos_l 1.0
+set ring_pmos_fingers 1
+set ring_reset_w 0.42
+set ring_reset_l 0.35
+set ring_load_l 6.5
+set ring_load_w(0) 6.5
+set ring_load_w(1) 6.5
+set ring_load_w(2) 6.5
+set ring_load_w(3) 6.5
+set ring_load_w(4) 6.5
+set ring_load_w(5) 6.5
+set ring_load_w(6) 6.5
+set ring_load_w(7) 6.5
+set ring_load_w(8) 6.5
+set ring_load_w(9) 6.5
+set ring_load_w(10) 6.5
+set ring_load_w(11) 6.5
+set ring_load_w(12) 6.5
+set ring_load_w(13) 6.5
+set ring_load_w(14) 6.5

@@ -8,6 +8,39 @@ The quantizer holds two 15-stage current-controlled rings fed by one PMOS mirror
 each ring at every clock edge, and XOR gates turn the two codes into the thermometer code TH[14:0], with a lead/lag
 bit MSB. The first cell built is `cco_ring`, one ring with its MIM loads, reset switch, n-well tie and guard ring.
 
+## The ring cell
+
+`cco_ring` is one 15-stage ring. Each stage is a pfet_01v8_lvt over an nfet_01v8_lvt, and each stage output
+carries a MIM capacitor to VSS, drawn over the devices. The PMOS sources and their n-well sit on the ring supply
+RING, which the bias mirror feeds with a current, so the frequency follows that current. An NMOS switch holds
+node 0 low while RST is high, and a p-tap guard ring ties the substrate to VSS. The stage sizes are read from
+`design/sizes.tcl` by both the schematic and the layout.
+
+| Port | Direction | Meaning |
+| --- | --- | --- |
+| TAP0 to TAP14 | output | the ring nodes, TAPk being the input of stage k and the output of stage k-1 |
+| RING | supply | the ring supply, fed with the ring current |
+| RST | input | high holds TAP0 at VSS, and the ring starts when it falls |
+| VSS | ground | ground and substrate |
+
+## The layout library
+
+`lib/` is the Tcl package `sugar`. Load it in Magic with `lappend auto_path lib; package require sugar`. Every
+proc takes `-name value` options in um, draws in the edit cell, and returns a dictionary of its terminals. It
+refuses a size outside the kit's models or the design rules, a value that is not a number, an unknown type and
+a missing net name, with a message that names the option, and then draws nothing.
+
+| Proc | Draws |
+| --- | --- |
+| `sugar::mos` | one nfet_01v8_lvt or pfet_01v8_lvt with any number of fingers, its gates joined on one side, its sources in li on the other and its drains in metal 1 |
+| `sugar::mimcap` | a cap_mim_m3_1 with its metal 3 bottom plate and metal 4 top plate |
+| `sugar::invchain` | an open inverter chain or a ring, with a MIM load on every stage, every node brought up to metal 3 and a reset switch on node 0 |
+| `sugar::guardring` | a p-tap or n-tap ring up to metal 1 around a box |
+| `sugar::via`, `sugar::pin` | a contact stack between two layers, and a labelled port on a metal |
+
+The design rules are given once, in `lib/rules.tcl`. Each cell has a script `layout/CELL.tcl` that draws it from
+these procs, and `layout/draw.tcl` runs it in Magic and writes `build/gds/CELL.gds`.
+
 ## What you need
 
 | Tool | Use |
