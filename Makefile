@@ -1,6 +1,10 @@
 # Quantizer build
 
 PDK ?= sky130A
+
+# Keep a candidate file of the sizing script out of the normal build
+unexport SUGAR_SIZES
+
 KIT := $(PDK_ROOT)/$(PDK)
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/$(PDK).magicrc
 # Pass one --tcl only, since xschem keeps the last one given.
@@ -28,9 +32,11 @@ kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@test -d "$(KIT)" || { echo "no kit at $(KIT)"; exit 1; }
 
-# Size the ring stages
+# Size the ring stages, with the wiring of the last extracted ring when there is one
+WIRING := $(wildcard build/extracted/cco_ring.spice)
+
 sizes: kit
-	tclsh sizing/size_ring.tcl
+	tclsh sizing/size_ring.tcl $(if $(WIRING),-wiring $(WIRING))
 
 # Netlist cells as subcircuits
 build/xschem/%.spice: xschem/%.sch $(SYMBOLS) design/sizes.tcl xschem/xschemrc | kit
