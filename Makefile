@@ -18,7 +18,7 @@ BENCH_NETLISTS := $(BENCHES:%=build/bench/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SYMBOLS := $(wildcard xschem/*.sym)
 
-.PHONY: all netlists layouts sizes test kit clean
+.PHONY: all netlists layouts sizes crossings test kit clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -38,6 +38,10 @@ WIRING := $(wildcard build/extracted/cco_ring.spice)
 sizes: kit
 	tclsh sizing/size_ring.tcl $(if $(WIRING),-wiring $(WIRING))
 
+# Measure the adjacent-tap crossings of the extracted ring
+crossings: kit
+	tclsh sizing/crossings.tcl
+
 # Netlist cells as subcircuits
 build/xschem/%.spice: xschem/%.sch $(SYMBOLS) design/sizes.tcl xschem/xschemrc | kit
 	@mkdir -p $(@D) "$(HOME)/.xschem"
@@ -56,12 +60,12 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl $(wildcard lib/*.tcl) design/sizes
 	CELL=$* $(MAGIC) layout/draw.tcl < /dev/null
 	@test -s $@ || { echo "Magic wrote no layout for $*"; exit 1; }
 
-# Run the suites, then sign off
+# Run the suites, print the open list, then sign off with the verdict last
 test: all
 	@begin=$$(date +%s); tclsh tests/all.tcl; suites=$$?; \
 	  echo "=== tcltest suites took $$(( $$(date +%s) - begin )) s"; \
-	  begin=$$(date +%s); signoff run signoff/quantizer.toml; verdict=$$?; \
-	  echo "=== signoff took $$(( $$(date +%s) - begin )) s"; \
+	  echo "=== open list (signoff/pending)"; grep -v '^#' signoff/pending | grep .; \
+	  signoff run signoff/quantizer.toml; verdict=$$?; \
 	  test $$suites -eq 0 && test $$verdict -eq 0
 
 clean:

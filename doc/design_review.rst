@@ -1,5 +1,5 @@
 Design review table
-==================
+===================
 
 This table carries the findings of the design review of the quantizer plan into the project. Each row names the
 failing case, the change that answers it, and the file, run or open row that covers it. An open row is a line of
@@ -19,10 +19,12 @@ Findings of the first review
    * - 1
      - Gain flatness. Rings of narrow or long devices at 0.6 V to 0.8 V on the ring supply changed their gain by
        3.4 % to 3.8 % between 1.05 uA and 1.35 uA at ff_hot, because such a ring runs in moderate inversion.
-     - The stages are sized towards weak inversion with wide devices. The sizing script simulates flatness at
-       ff_hot and ss_hot, and the sizing study compares device sizes and loads.
+     - The sizing script sweeps ten rings towards weak inversion and simulates their flatness at ff_hot and
+       ss_hot. Widening every device made ff_hot worse here, and the flattest ring pairs a narrow NMOS with a
+       wide PMOS. It reaches 2.89 % at ff_hot on the extracted ring, so the row stays open. Loads whose charge
+       grows more slowly than the swing are not tried yet.
      - ``spec:kcco_flatness`` at all five corners on the extracted ``cco_ring`` (``signoff/quantizer.toml``,
-       bench ``kcco``), and the sweep in ``doc/sizing.rst``.
+       bench ``kcco``), open in ``quantizer:spec:kcco_flatness*``, and the sweep in ``doc/sizing.rst``.
    * - 2
      - Mirror headroom. A ring at 0.6 V at ff_hot rose to about 0.95 V at ss_cold and left the mirror 0.17 V at
        VDD 1.1 V, so KCCO fell below its floor and the frequency moved with the supply.
@@ -60,8 +62,10 @@ Findings of the first review
      - Not built yet: ``quantizer:spec:thermo_monotonic*``.
    * - 8
      - Sampler input range. A PMOS-input StrongARM never decided at ss_cold near the top of the ring swing.
-     - The input stage is chosen by a bench at the crossing voltages.
-     - Not built yet: ``unbuilt:cell:sampler`` and ``unbuilt:study:crossings``.
+     - The input stage is chosen by a bench at both crossing voltages. The crossings of the extracted ring are
+       measured, and they fall outside the plan's input range of about 0.2 V to 0.65 V.
+     - ``doc/crossings.rst`` for the ring. Not built yet: ``unbuilt:cell:sampler`` and
+       ``unbuilt:study:crossings``.
    * - 9
      - CI time. Benches on the extracted quantizer would take about 140 CPU minutes.
      - Only the code and power benches hold the quantizer. ``.ci/run`` prints the time of each stage.
@@ -105,5 +109,7 @@ as written.
      - Adjacent taps cross at two voltages, high when tap k rises and low when it falls, and an input stage that
        is chosen at one crossing can be far below threshold at the other.
      - The sampler input stage is benched with ring waveforms at both crossings at every corner, and the
-       difference in effective sampling instant must stay well below one stage delay.
-     - Not built yet: ``unbuilt:cell:sampler`` and ``unbuilt:study:crossings``.
+       difference in effective sampling instant must stay well below one stage delay. On the extracted ring
+       the taps cross at 0.666 V and 16 mV at ss_cold, and no single pair type is over its threshold at both.
+     - ``doc/crossings.rst`` shows the two crossings at every corner. Not built yet: the rule stands in
+       ``unbuilt:cell:sampler``, and the bench waits with ``unbuilt:study:crossings``.

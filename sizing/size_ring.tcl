@@ -28,7 +28,6 @@ namespace eval sizing {
 
     variable reset_width 0.42
     variable reset_length 0.35
-    variable workers 2
 
     # Candidate rings, widths and lengths in um
     # The first three widen the plan's ring, the next four narrow the NMOS against a wide PMOS,
@@ -46,20 +45,12 @@ namespace eval sizing {
         {nmos_w 1.0 nmos_l 0.35 pmos_w 2.0  pmos_l 0.5}
     }
 }
+source [file join $sizing::root sizing common.tcl]
 source [file join $sizing::root measure kcco.tcl]
-
-# Check one number
-proc sizing::number {what value} {
-    set decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    if {![regexp $decimal [string trim $value]] || abs($value) == Inf} {
-        error "$what \"$value\" is not a number"
-    }
-    return [string trim $value]
-}
 
 # Check that a quantity is a positive number
 proc sizing::positive {what value} {
-    sizing::number $what $value
+    ringstudy::number $what $value
     if {$value <= 0} {
         error "$what $value is not positive"
     }
@@ -100,9 +91,9 @@ proc sizing::charge_farads {current stages swing hertz} {
 
 # Check the mirror headroom at the ring supply
 proc sizing::check_headroom {ring_volts vdd limit} {
-    sizing::number "ring supply" $ring_volts
-    sizing::number "VDD" $vdd
-    sizing::number "headroom limit" $limit
+    ringstudy::number "ring supply" $ring_volts
+    ringstudy::number "VDD" $vdd
+    ringstudy::number "headroom limit" $limit
     set headroom [expr {$vdd - $ring_volts}]
     if {$headroom < $limit} {
         error [format "mirror headroom %.4g V (VDD %.4g V less ring supply %.4g V) is under %.4g V" \
@@ -119,7 +110,7 @@ proc sizing::worst {deviations} {
     set worst_corner ""
     set worst_pct 0
     dict for {corner pct} $deviations {
-        sizing::number "deviation at $corner" $pct
+        ringstudy::number "deviation at $corner" $pct
         if {$worst_corner eq "" || $pct > $worst_pct} {
             set worst_corner $corner
             set worst_pct $pct
@@ -161,13 +152,13 @@ proc sizing::choose {records limit} {
 # C = sw_cap_mim_ca (w + dw) (l + dw) with dw = sw_cap_mim_dw, both from parameters_cap_nom.spice.
 proc sizing::mim_constants {kit} {
     set folder [file join $kit libs.tech combined continuous]
-    set model [sizing::read_text [file join $folder models_capacitors.spice]]
+    set model [ringstudy::read_text [file join $folder models_capacitors.spice]]
     set pattern {\.subckt\s+sky130_fd_pr__cap_mim_m3_1\s.*?wc = \{w\+sw_cap_mim_dw\*1e6\}.*?lc = \{l\+sw_cap_mim_dw\*1e6\}.*?carea = \{sw_cap_mim_ca\*wc\*lc}
     if {![regexp $pattern $model]} {
         error "the MIM model in $folder/models_capacitors.spice is not C = ca (w + dw) (l + dw)"
     }
     set path [file join $folder parameters_cap_nom.spice]
-    set text [sizing::read_text $path]
+    set text [ringstudy::read_text $path]
     # Add the corner shift once, since every section of the combined library sets corner_factor to 1
     set constants {}
     foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
@@ -205,7 +196,7 @@ proc sizing::mim_side {constants farads} {
 # Read the extracted wiring capacitance of each tap
 # Every capacitor that touches a tap counts in full, coupling to another net included.
 proc sizing::read_wiring {path taps} {
-    set text [sizing::read_text $path]
+    set text [ringstudy::read_text $path]
     set scale {"" 1 f 1e-15 a 1e-18 p 1e-12}
     set wiring [dict create]
     foreach tap $taps {
@@ -221,7 +212,7 @@ proc sizing::read_wiring {path taps} {
             ![regexp -nocase {^([0-9.]+(?:e[-+]?[0-9]+)?)(f|a|p)?$} [lindex $fields 3] -> value unit]} {
             error "$path: garbled capacitor line \"$line\""
         }
-        set farads [expr {[sizing::number "capacitance" $value] * [dict get $scale [string tolower $unit]]}]
+        set farads [expr {[ringstudy::number "capacitance" $value] * [dict get $scale [string tolower $unit]]}]
         foreach node [lrange $fields 1 2] {
             if {[dict exists $wiring $node]} {
                 dict set wiring $node [expr {[dict get $wiring $node] + $farads}]
@@ -234,7 +225,7 @@ proc sizing::read_wiring {path taps} {
             error "$path: no wiring capacitance on $tap"
         }
     }
-    puts "sizing: read $count wiring capacitors from [sizing::short $path]"
+    puts "sizing: read $count wiring capacitors from [ringstudy::short $path]"
     return $wiring
 }
 
@@ -301,13 +292,13 @@ proc sizing::sizes_text {sizes} {
 
     # Refuse sizes that the kit or the layout cannot take
     foreach key {nmos_w pmos_w} {
-        set value [sizing::number $key [dict get $sizes $key]]
+        set value [ringstudy::number $key [dict get $sizes $key]]
         if {$value < $min_width} {
             error "$key $value um is under $min_width um"
         }
     }
     foreach key {nmos_l pmos_l} {
-        set value [sizing::number $key [dict get $sizes $key]]
+        set value [ringstudy::number $key [dict get $sizes $key]]
         if {$value < $min_length} {
             error "$key $value um is under $min_length um"
         }
@@ -317,7 +308,7 @@ proc sizing::sizes_text {sizes} {
             error "$key [dict get $sizes $key] um is off the $device_grid um grid"
         }
     }
-    set load [sizing::number "load" [dict get $sizes load]]
+    set load [ringstudy::number "load" [dict get $sizes load]]
     if {$load < $min_load} {
         error "load side $load um is under $min_load um"
     }
@@ -328,7 +319,7 @@ proc sizing::sizes_text {sizes} {
     set widths {}
     set trims [expr {[dict exists $sizes trims] ? [dict get $sizes trims] : {}}]
     for {set stage 0} {$stage < $stages} {incr stage} {
-        set trim [expr {[llength $trims] ? [sizing::number "trim" [lindex $trims $stage]] : 0.0}]
+        set trim [expr {[llength $trims] ? [ringstudy::number "trim" [lindex $trims $stage]] : 0.0}]
         set width [expr {$load - $trim}]
         if {$width < $min_load - 1e-9} {
             error "load width $width um of node $stage is under $min_load um"
@@ -358,55 +349,10 @@ proc sizing::sizes_text {sizes} {
     return $text
 }
 
-# Read a whole file
-proc sizing::read_text {path} {
-    if {[catch {open $path r} channel]} {
-        error "can't read $path: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Write a whole file
-proc sizing::write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Read the "name = value" lines that a deck printed
-proc sizing::read_results {path names} {
-    set text [sizing::read_text $path]
-    set values [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {![regexp {^(\S+) = (\S+)$} $line -> name value]} {
-            error "$path:$number: garbled line \"$line\""
-        }
-        if {[dict exists $values $name]} {
-            error "$path:$number: $name given twice"
-        }
-        dict set values $name [sizing::number "$path:$number: $name" $value]
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "$path: no value of $name"
-        }
-    }
-    return $values
-}
-
 # Refuse a run whose log holds an error
 proc sizing::check_log {path} {
     set number 0
-    foreach line [split [sizing::read_text $path] \n] {
+    foreach line [split [ringstudy::read_text $path] \n] {
         incr number
         if {[regexp {^\s*(Error|ERROR)\y} $line]} {
             error "$path:$number: [string trim $line]"
@@ -414,51 +360,10 @@ proc sizing::check_log {path} {
     }
 }
 
-# Read the corners from the specification
-proc sizing::read_corners {path} {
-    set corners [dict create]
-    set current ""
-    set count 0
-    set number 0
-    foreach line [split [sizing::read_text $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> table]} {
-            set current [expr {$table eq "corner" ? [incr count] : ""}]
-            if {$current ne ""} {
-                dict set corners $current [dict create res nom cap nom]
-            }
-            continue
-        }
-        if {$current eq "" || $line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
-            error "$path:$number: can't read the corner line \"$line\""
-        }
-        dict set corners $current $key $value
-    }
-    set named [dict create]
-    dict for {index corner} $corners {
-        foreach key {name process vdd temp} {
-            if {![dict exists $corner $key]} {
-                error "$path: corner $index has no $key"
-            }
-        }
-        sizing::number "vdd of [dict get $corner name]" [dict get $corner vdd]
-        sizing::number "temp of [dict get $corner name]" [dict get $corner temp]
-        dict set named [dict get $corner name] $corner
-    }
-    return $named
-}
-
 # Read the ports and devices of the ring netlist
 proc sizing::read_netlist {path} {
-    set text [sizing::read_text $path]
-    if {![regexp -line {^\.subckt\s+cco_ring\s+(.*)$} $text -> ports]} {
-        error "$path holds no subcircuit cco_ring"
-    }
-    set ports [regexp -all -inline {\S+} $ports]
+    set text [ringstudy::read_text $path]
+    set found [ringstudy::ring_ports $path $text $sizing::stages]
     set devices {}
     set loads {}
     foreach line [split $text \n] {
@@ -474,11 +379,7 @@ proc sizing::read_netlist {path} {
             lappend loads [dict create node [lindex $fields 1] width $width length $length]
         }
     }
-    set taps [lsearch -all -inline -regexp $ports {^TAP[0-9]+$}]
-    if {[llength $taps] != $sizing::stages} {
-        error "$path: [llength $taps] taps, not $sizing::stages"
-    }
-    return [dict create ports $ports taps $taps devices $devices loads $loads]
+    return [dict create ports [dict get $found ports] taps [dict get $found taps] devices $devices loads $loads]
 }
 
 # Give the mean MIM load of a node
@@ -552,20 +453,7 @@ proc sizing::deck_head {title kit corner ring netlist ring_current} {
     lappend lines {*}[sizing::corner_lines $kit $corner]
     lappend lines ".include $netlist"
     lappend lines ".options reltol=1e-4 autostop"
-    lappend lines "VDD vdd 0 $vdd"
-    lappend lines "I0 vdd ring $ring_current"
-    lappend lines "VRST rst 0 PWL(0 $vdd 50n $vdd 51n 0)"
-    set nets {}
-    foreach port [dict get $ring ports] {
-        switch -regexp -- $port {
-            {^TAP[0-9]+$} {lappend nets [string tolower $port]}
-            {^RING$} {lappend nets ring}
-            {^RST$} {lappend nets rst}
-            {^VSS$} {lappend nets 0}
-            default {error "ring port $port is not known to the sizing decks"}
-        }
-    }
-    lappend lines "x1 [join $nets] cco_ring"
+    lappend lines {*}[ringstudy::ring_lines $vdd $ring_current [dict get $ring ports] "the sizing decks"]
     if {[dict size $sizing::wiring]} {
         lappend lines "* Wiring of the extracted layout, lumped to ground"
         dict for {tap farads} $sizing::wiring {
@@ -650,12 +538,12 @@ proc sizing::netlist {folder} {
 
     # Check that the netlist carries the candidate's sizes
     set expected {}
-    foreach line [split [sizing::read_text $sizes] \n] {
+    foreach line [split [ringstudy::read_text $sizes] \n] {
         if {[regexp {^set (ring_nmos_w|ring_pmos_w|ring_load_l) (\S+)$} $line -> name value]} {
             dict set expected $name $value
         }
     }
-    set text [sizing::read_text $netlist]
+    set text [ringstudy::read_text $netlist]
     foreach {name pattern} {
         ring_nmos_w {^XMN0 .*\sW=(\S+)}
         ring_pmos_w {^XMP0 .*\sW=(\S+)}
@@ -668,88 +556,16 @@ proc sizing::netlist {folder} {
     return $ring
 }
 
-# Run decks, at most two ngspice processes at a time
-# Each folder holds deck.spice, and ngspice writes run.log and its results there.
-proc sizing::run_decks {folders} {
-    variable workers
-    variable finished
-    variable root
-    set queue $folders
-    set running [dict create]
-    set failures {}
-    while {[llength $queue] > 0 || [dict size $running] > 0} {
-
-        # Start runs while a worker is free
-        while {[llength $queue] > 0 && [dict size $running] < $workers} {
-            set folder [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            file delete [file join $folder run.log]
-            set here [pwd]
-            cd $folder
-            set channel [open |[list ngspice -b deck.spice 2>@1] r]
-            cd $here
-            fconfigure $channel -blocking 0
-            set log [open [file join $folder run.log] w]
-            fileevent $channel readable [list sizing::drain $channel $log $folder]
-            dict set running $channel [list $folder [clock milliseconds]]
-            puts "sizing: ngspice started in [sizing::short $folder]"
-            flush stdout
-        }
-
-        # Wait for one to end
-        vwait sizing::finished
-        lassign $finished channel status message
-        lassign [dict get $running $channel] folder started
-        dict unset running $channel
-        set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-        if {$status == 0 && [catch {sizing::check_log [file join $folder run.log]} message]} {
-            set status 1
-        }
-        if {$status} {
-            lappend failures "[sizing::short $folder]: $message"
-            puts "sizing: ngspice failed in [sizing::short $folder] after $seconds s"
-        } else {
-            puts "sizing: ngspice ended in [sizing::short $folder] after $seconds s"
-        }
-        flush stdout
-    }
-    if {[llength $failures] > 0} {
-        error "[llength $failures] runs failed: [join $failures {; }]"
-    }
-}
-
-# Copy one run's output into its log
-proc sizing::drain {channel log folder} {
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    close $log
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    set sizing::finished [list $channel $status $message]
-}
-
-# Name a folder from the project's root
-proc sizing::short {path} {
-    variable root
-    set prefix $root/
-    if {[string first $prefix $path] == 0} {
-        return [string range $path [string length $prefix] end]
-    }
-    return $path
-}
-
 # Read a timing run
 proc sizing::read_point {folder} {
-    return [sizing::read_results [file join $folder results.txt] {frequency swing ring_mean ring_peak}]
+    return [ringstudy::read_results [file join $folder results.txt] {frequency swing ring_mean ring_peak}]
 }
 
 # Read a current sweep into the kcco figures
 proc sizing::read_sweep {folder} {
     set rings [kcco::read_steps [file join $folder kcco_steps.txt]]
     if {[dict keys $rings] ne "x1"} {
-        error "[sizing::short $folder]: steps of rings [dict keys $rings], not x1"
+        error "[ringstudy::short $folder]: steps of rings [dict keys $rings], not x1"
     }
     set pairs [dict get $rings x1]
     set currents [lmap {current frequency} $pairs {set current}]
@@ -761,7 +577,7 @@ proc sizing::read_sweep {folder} {
 proc sizing::prepare {folder sizes} {
     file delete -force $folder
     file mkdir $folder
-    sizing::write_text [file join $folder sizes.tcl] [sizing::sizes_text $sizes]
+    ringstudy::write_text [file join $folder sizes.tcl] [sizing::sizes_text $sizes]
     return [sizing::netlist $folder]
 }
 
@@ -795,11 +611,11 @@ proc sizing::land {kit corners constants candidates} {
             set ring [sizing::prepare $folder [dict get $records $name sizes]]
             dict set records $name ring $ring
             dict set records $name folder $folder
-            sizing::write_text [file join $folder deck.spice] [sizing::point_deck "sizing $name tt round $round" \
+            ringstudy::write_text [file join $folder deck.spice] [sizing::point_deck "sizing $name tt round $round" \
                 $kit $tt $ring [file join $folder cco_ring.spice] $current [expr {$round == 0}]]
             lappend folders $folder
         }
-        sizing::run_decks $folders
+        ringstudy::run_decks $folders sizing sizing::check_log
 
         # Correct the MIM from the frequency
         set still {}
@@ -809,7 +625,7 @@ proc sizing::land {kit corners constants candidates} {
             set point [sizing::read_point $folder]
             set ring [dict get $record ring]
             if {$round == 0} {
-                set caps [sizing::read_results [file join $folder caps.txt] {}]
+                set caps [ringstudy::read_results [file join $folder caps.txt] {}]
                 dict set record device_estimate_farads [sizing::device_farads $ring $caps]
             }
             set hertz [dict get $point frequency]
@@ -879,18 +695,18 @@ proc sizing::judge {kit corners records} {
             set folder [file join $root build sizing $name $corner_name]
             file delete -force $folder
             file mkdir $folder
-            sizing::write_text [file join $folder deck.spice] [sizing::sweep_deck "sizing $name $corner_name sweep" \
+            ringstudy::write_text [file join $folder deck.spice] [sizing::sweep_deck "sizing $name $corner_name sweep" \
                 $kit [dict get $corners $corner_name] $ring $netlist]
             lappend folders $folder
         }
         set folder [file join $root build sizing $name $headroom_corner]
         file delete -force $folder
         file mkdir $folder
-        sizing::write_text [file join $folder deck.spice] [sizing::point_deck "sizing $name $headroom_corner headroom" \
+        ringstudy::write_text [file join $folder deck.spice] [sizing::point_deck "sizing $name $headroom_corner headroom" \
             $kit [dict get $corners $headroom_corner] $ring $netlist $top_current 0]
         lappend folders $folder
     }
-    sizing::run_decks $folders
+    ringstudy::run_decks $folders sizing sizing::check_log
 
     # Read the figures back
     set vdd [dict get $corners $headroom_corner vdd]
@@ -928,11 +744,11 @@ proc sizing::record_corners {kit corners record} {
         set folder [file join $root build sizing chosen $corner_name]
         file delete -force $folder
         file mkdir $folder
-        sizing::write_text [file join $folder deck.spice] [sizing::sweep_deck "sizing chosen $corner_name sweep" \
+        ringstudy::write_text [file join $folder deck.spice] [sizing::sweep_deck "sizing chosen $corner_name sweep" \
             $kit [dict get $corners $corner_name] [dict get $record ring] [file join [dict get $record folder] cco_ring.spice]]
         lappend folders $folder
     }
-    sizing::run_decks $folders
+    ringstudy::run_decks $folders sizing sizing::check_log
     set figures [dict get $record figures]
     foreach corner_name $record_corners {
         dict set figures $corner_name [sizing::read_sweep [file join $root build sizing chosen $corner_name]]
@@ -1012,17 +828,9 @@ proc sizing::main {arguments} {
     } elseif {[llength $arguments] > 0} {
         error "usage: tclsh sizing/size_ring.tcl ?-wiring EXTRACTED_NETLIST?"
     }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    foreach tool {ngspice xschem} {
-        if {[auto_execok $tool] eq ""} {
-            error "no $tool on the path"
-        }
-    }
-    set kit [file join $::env(PDK_ROOT) sky130A]
+    set kit [ringstudy::kit {ngspice xschem}]
     set started [clock seconds]
-    set corners [sizing::read_corners [file join $root signoff quantizer.limits.toml]]
+    set corners [ringstudy::read_corners [file join $root signoff quantizer.limits.toml]]
     set constants [sizing::mim_constants $kit]
     puts [format "sizing: kit MIM %.4g fF/um2, sides grown by %.4g um" \
         [expr {[dict get $constants area_farads_per_um2] * 1e15}] [dict get $constants grow_um]]
@@ -1075,9 +883,9 @@ proc sizing::main {arguments} {
 
     # Write the sizes
     set text [sizing::sizes_text [dict get $record sizes]]
-    sizing::write_text [file join $root design sizes.tcl] $text
+    ringstudy::write_text [file join $root design sizes.tcl] $text
     set report [sizing::summary $records $chosen $laws $figures]
-    sizing::write_text [file join $root build sizing summary.txt] $report\n
+    ringstudy::write_text [file join $root build sizing summary.txt] $report\n
     puts $report
     puts "sizing: wrote design/sizes.tcl with $chosen after [expr {[clock seconds] - $started}] s"
 }

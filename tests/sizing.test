@@ -163,36 +163,36 @@ test sizing-4.9 {no candidate qualifies} -body {
 
 # Simulation output
 test sizing-5.1 {results as ngspice prints them} -body {
-    set values [sizing::read_results [file join $cases results_good.txt] {frequency swing ring_mean ring_peak}]
+    set values [ringstudy::read_results [file join $cases results_good.txt] {frequency swing ring_mean ring_peak}]
     list [dict get $values frequency] [dict get $values swing]
 } -result {1.2492431148e+06 5.8813668700e-01}
 
 test sizing-5.2 {garbled value} -body {
-    sizing::read_results [file join $cases results_garbled.txt] {frequency swing}
+    ringstudy::read_results [file join $cases results_garbled.txt] {frequency swing}
 } -returnCodes error -match glob -result {*results_garbled.txt:1: frequency "1.24924#31148e+06" is not a number}
 
 test sizing-5.3 {missing value} -body {
-    sizing::read_results [file join $cases results_missing.txt] {frequency swing}
+    ringstudy::read_results [file join $cases results_missing.txt] {frequency swing}
 } -returnCodes error -match glob -result {*results_missing.txt: no value of swing}
 
 test sizing-5.4 {error line among the values} -body {
-    sizing::read_results [file join $cases results_error_line.txt] {frequency swing}
+    ringstudy::read_results [file join $cases results_error_line.txt] {frequency swing}
 } -returnCodes error -match glob -result {*results_error_line.txt:2: garbled line "Error: no such vector swing"}
 
 test sizing-5.5 {value given twice} -body {
-    sizing::read_results [file join $cases results_twice.txt] {frequency swing}
+    ringstudy::read_results [file join $cases results_twice.txt] {frequency swing}
 } -returnCodes error -match glob -result {*results_twice.txt:3: swing given twice}
 
 test sizing-5.6 {empty results} -setup {
     set empty [makeFile "" sizing_empty.txt]
 } -body {
-    sizing::read_results $empty {frequency}
+    ringstudy::read_results $empty {frequency}
 } -cleanup {
     removeFile sizing_empty.txt
 } -returnCodes error -match glob -result {*sizing_empty.txt: no value of frequency}
 
 test sizing-5.7 {no results file} -body {
-    sizing::read_results [file join $cases no_such_file.txt] {frequency}
+    ringstudy::read_results [file join $cases no_such_file.txt] {frequency}
 } -returnCodes error -match glob -result {can't read *no_such_file.txt*}
 
 test sizing-5.8 {log with an error} -body {
@@ -208,7 +208,7 @@ test sizing-5.10 {netlist of another cell} -body {
 } -returnCodes error -match glob -result {*holds no subcircuit cco_ring}
 
 test sizing-5.11 {corners from the specification} -body {
-    set corners [sizing::read_corners [file join $root signoff quantizer.limits.toml]]
+    set corners [ringstudy::read_corners [file join $root signoff quantizer.limits.toml]]
     list [lsort [dict keys $corners]] [dict get $corners ss_cold process] [dict get $corners ss_cold vdd] \
         [dict get $corners ss_cold temp] [dict get $corners ss_cold cap] [dict get $corners tt cap]
 } -result {{ff_cold ff_hot ss_cold ss_hot tt} ss 1.1 -40 high nom}
@@ -216,7 +216,7 @@ test sizing-5.11 {corners from the specification} -body {
 test sizing-5.12 {garbled corner line} -setup {
     set limits [makeFile "\[\[corner\]\]\nname = \"tt\"\nprocess tt\n" sizing_limits.toml]
 } -body {
-    sizing::read_corners $limits
+    ringstudy::read_corners $limits
 } -cleanup {
     removeFile sizing_limits.toml
 } -returnCodes error -match glob -result {*sizing_limits.toml:3: can't read the corner line "process tt"}
@@ -268,13 +268,13 @@ test sizing-7.1 {ring netlist runs in ngspice} -setup {
     set ::ring [sizing::read_netlist $netlist]
     set folder [file join $run_dir tt]
     file mkdir $folder
-    set corners [sizing::read_corners [file join $root signoff quantizer.limits.toml]]
-    sizing::write_text [file join $folder deck.spice] [sizing::point_deck "sizing test at tt" \
+    set corners [ringstudy::read_corners [file join $root signoff quantizer.limits.toml]]
+    ringstudy::write_text [file join $folder deck.spice] [sizing::point_deck "sizing test at tt" \
         [file join $env(PDK_ROOT) sky130A] [dict get $corners tt] $::ring $netlist 1.2e-6 1]
     puts "sizing.test: running ngspice in $folder"
-    sizing::run_decks [list $folder]
+    ringstudy::run_decks [list $folder] sizing sizing::check_log
     set ::point [sizing::read_point $folder]
-    set ::caps [sizing::read_results [file join $folder caps.txt] {}]
+    set ::caps [ringstudy::read_results [file join $folder caps.txt] {}]
     list [llength [dict get $::ring devices]] [llength [dict get $::ring loads]]
 } -result {31 15}
 
@@ -306,7 +306,7 @@ test sizing-7.4 {candidate sizes reach the netlist} -body {
     set folder [file join $run_dir candidate]
     puts "sizing.test: netlisting a candidate in $folder"
     set ring [sizing::prepare $folder {nmos_w 3.0 nmos_l 0.5 pmos_w 7.0 pmos_l 1.5 load 5.55}]
-    set text [sizing::read_text [file join $folder cco_ring.spice]]
+    set text [ringstudy::read_text [file join $folder cco_ring.spice]]
     list [regexp -line {^XMN7 .* L=0.5 W=3.0 } $text] [regexp -line {^XMP7 .* L=1.5 W=7.0 } $text] \
         [lsort -unique [lmap load [dict get $ring loads] {list [dict get $load width] [dict get $load length]}]]
 } -result {1 1 {{5.55 5.55}}}

@@ -38,7 +38,7 @@ C {gnd.sym} 350 180 0 0 {name=l23 lab=GND}
 C {code_shown.sym} 60 260 0 0 {name=models only_toplevel=true
 format="tcleval( @value )"
 value=".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"}
-C {code_shown.sym} 60 320 0 0 {name=control only_toplevel=true value=".param vdd=1.2
+C {code_shown.sym} 60 320 0 0 {name=control only_toplevel=true value="* Take vdd from the corner, which signoff sets; add .param vdd=1.2 to run the deck alone
 * Stop each run one crossing after the window (autostop), so that slow corners still get 20 periods
 .options reltol=1e-4 autostop
 .meas tran t_stop when v(tap0)=v(tap1) rise=25

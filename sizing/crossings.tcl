@@ -1,0 +1,358 @@
+# Adjacent-tap crossing study
+
+namespace eval study {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable current 1.2e-6
+    variable settle 5
+    variable periods 10
+    variable max_step 0.5n
+    variable stop_time 100u
+
+    # Threshold probes, sizes in um and biases in V
+    variable probe_width 1
+    variable probe_lengths {short 0.35 long 1}
+    variable probe_gate 0.4
+    variable probe_drain 0.5
+
+    # Corner files of the combined library, by res and cap level
+    variable corner_files {
+        nom  {continuous/parameters_res_nom.spice continuous/parameters_cap_nom.spice
+              rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice}
+        high {continuous/parameters_res_high.spice continuous/parameters_cap_high.spice
+              rescap/res_high__cap_high.spice rescap/res_high__cap_high__lin.spice}
+        low  {continuous/parameters_res_low.spice continuous/parameters_cap_low.spice
+              rescap/res_low__cap_low.spice rescap/res_low__cap_low__lin.spice}
+    }
+}
+source [file join $study::root sizing common.tcl]
+source [file join $study::root measure crossings.tcl]
+
+# Read the corners from the specification, whose res and cap must match
+proc study::read_corners {path} {
+    set named [ringstudy::read_corners $path]
+    dict for {name corner} $named {
+        if {[dict get $corner res] ne [dict get $corner cap]} {
+            error "$path: corner $name has res [dict get $corner res] and cap [dict get $corner cap], and the kit pairs them"
+        }
+    }
+    if {[dict size $named] == 0} {
+        error "$path names no corner"
+    }
+    return $named
+}
+
+# Write the model lines of a corner from its section of the combined library
+# The sections tt, ss and ff carry nominal res and cap, so the nominal files are swapped for the
+# high or low ones, which are the files of sections hh and ll.
+proc study::model_lines {kit corner} {
+    variable corner_files
+    set folder [file join $kit libs.tech combined]
+    set library [file join $folder sky130.lib.spice]
+    set process [dict get $corner process]
+    set level [dict get $corner res]
+    if {![dict exists $corner_files $level]} {
+        error "corner [dict get $corner name]: res and cap \"$level\" are not nom, high or low"
+    }
+    set text [ringstudy::read_text $library]
+    if {![regexp -lineanchor "^\\.lib $process\\s*\n(.*?)^\\.endl $process\\s*$" $text -> section]} {
+        error "$library has no section $process"
+    }
+
+    # Swap the res and cap files
+    set swaps {}
+    foreach nominal [dict get $corner_files nom] wanted [dict get $corner_files $level] {
+        if {![regexp -line "^\\.include $nominal\\s*$" $section]} {
+            error "section $process of $library does not include $nominal"
+        }
+        lappend swaps ".include $nominal" ".include $wanted"
+    }
+    set lines [list "* section $process of [ringstudy::short $library], res and cap $level"]
+    foreach line [split [string map $swaps $section] \n] {
+        set line [string trim $line]
+        if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
+            set path [file join $folder $path]
+            if {![file exists $path]} {
+                error "no $path"
+            }
+            lappend lines ".include $path"
+        } elseif {[string match .param* $line]} {
+            lappend lines $line
+        } elseif {$line ne "" && [string index $line 0] ne "*"} {
+            error "section $process of $library holds a line that the study does not copy: $line"
+        }
+    }
+    return $lines
+}
+
+# Read the ports and device sizes of the ring netlist
+proc study::read_netlist {path} {
+    set text [ringstudy::read_text $path]
+    set ports [dict get [ringstudy::ring_ports $path $text $crossings::stages] ports]
+    set sizes [dict create]
+    foreach {kind pattern} {
+        pmos {sky130_fd_pr__pfet_01v8_lvt\s}
+        nmos {sky130_fd_pr__nfet_01v8_lvt\s}
+        mim {sky130_fd_pr__cap_mim_m3_1\s}
+    } {
+        set found {}
+        foreach line [split $text \n] {
+            if {[regexp -nocase "^x\\S*\\s.*$pattern" $line]
+                && [regexp -nocase {\sw=(\S+)} $line -> width] && [regexp -nocase {\sl=(\S+)} $line -> length]} {
+                lappend found "$width/$length"
+            }
+        }
+        if {[llength $found] == 0} {
+            error "$path: no $kind with W and L"
+        }
+        dict set sizes $kind [lsort -unique $found]
+    }
+    return [dict create ports $ports sizes $sizes]
+}
+
+# Write the deck of one corner
+proc study::deck {title kit corner netlist ports} {
+    variable current
+    variable settle
+    variable periods
+    variable max_step
+    variable stop_time
+    variable probe_width
+    variable probe_lengths
+    variable probe_gate
+    variable probe_drain
+    set vdd [dict get $corner vdd]
+
+    set lines [list "* Generated by sizing/crossings.tcl, $title"]
+    lappend lines {*}[study::model_lines $kit $corner]
+    lappend lines ".temp [dict get $corner temp]" ".include $netlist" ".options reltol=1e-4 autostop"
+
+    # Feed the ring and release RST
+    lappend lines {*}[ringstudy::ring_lines $vdd $current $ports "the study"]
+
+    # Bias devices of each type for their thresholds
+    lappend lines "VNGATE ngate 0 $probe_gate" "VNDRAIN ndrain 0 $probe_drain" \
+        "VPGATE pgate 0 -$probe_gate" "VPDRAIN pdrain 0 -$probe_drain"
+    set thresholds {}
+    dict for {size length} $probe_lengths {
+        foreach type {nmos pmos} {
+            set model sky130_fd_pr__[string index $type 0]fet_01v8_lvt
+            set prefix [string index $type 0]
+            lappend lines "x${type}_$size ${prefix}drain ${prefix}gate 0 0 $model W=$probe_width L=$length"
+            lappend thresholds "let vth_${type}_$size = @m.x${type}_$size.m$model\[vth\]"
+        }
+    }
+
+    # Stop one period after the window
+    set last [expr {$settle + $periods + 2}]
+    lappend lines ".meas tran t_stop when v(tap0)=v(tap1) rise=$last"
+    set vectors [list v(ring)]
+    for {set tap 0} {$tap < $crossings::stages} {incr tap} {
+        lappend vectors v(tap$tap)
+    }
+    lappend lines ".control" "set num_threads=1" "set numdgt=10" \
+        "op" {*}$thresholds \
+        "print [join [lmap line $thresholds {lindex $line 1}]] > thresholds.txt" \
+        "tran $max_step $stop_time 0 $max_step" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata samples.txt [join $vectors]" \
+        "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Refuse a run whose log shows a failure
+proc study::check_log {path} {
+    set number 0
+    foreach line [split [ringstudy::read_text $path] \n] {
+        incr number
+        if {[regexp {^\s*(Error|ERROR)\M|[Tt]imestep too small|aborted|failed} $line]} {
+            error "[ringstudy::short $path]:$number: [string trim $line]"
+        }
+    }
+}
+
+# Write the figures of one corner
+proc study::corner_report {name corner figures thresholds} {
+    set vdd [dict get $corner vdd]
+    set rising [dict get $figures rising mean]
+    set falling [dict get $figures falling mean]
+    set vth_n [dict get $thresholds vth_nmos_short]
+    set vth_p [dict get $thresholds vth_pmos_short]
+    set lines [list "corner $name, [dict get $corner process] [dict get $corner vdd] V [dict get $corner temp] C"]
+    foreach {label value} [list \
+        "window" [format "%.4g us to %.4g us, %d periods" [expr {[dict get $figures start] * 1e6}] \
+            [expr {[dict get $figures end] * 1e6}] [dict get $figures periods]] \
+        "period" [format "%.5g ns (%.5g to %.5g ns)" [expr {[dict get $figures period] * 1e9}] \
+            [expr {[dict get $figures period_min] * 1e9}] [expr {[dict get $figures period_max] * 1e9}]] \
+        "stage delay, period / 30" [format "%.4g ns" [expr {[dict get $figures stage_delay] * 1e9}]] \
+        "ring supply" [format "mean %.4f V, %.4f V to %.4f V, first half %.4f V, second half %.4f V" \
+            [dict get $figures ring_mean] [dict get $figures ring_min] [dict get $figures ring_max] \
+            [dict get $figures ring_early] [dict get $figures ring_late]] \
+        "tap swing" [format "%.4f V to %.4f V (tap minima up to %.4f V, maxima down to %.4f V)" \
+            [dict get $figures tap_low] [dict get $figures tap_high] \
+            [dict get $figures tap_low_max] [dict get $figures tap_high_min]] \
+        "mid-swing" [format "%.4f V" [dict get $figures middle]] \
+        "rising crossing" [format "%.4f V (%.4f V to %.4f V, sigma %.2g V, %d crossings), %+.4f V from mid-swing" \
+            $rising [dict get $figures rising min] [dict get $figures rising max] \
+            [dict get $figures rising sigma] [dict get $figures rising count] [dict get $figures rising_offset]] \
+        "falling crossing" [format "%.4f V (%.4f V to %.4f V, sigma %.2g V, %d crossings), %+.4f V from mid-swing" \
+            $falling [dict get $figures falling min] [dict get $figures falling max] \
+            [dict get $figures falling sigma] [dict get $figures falling count] [dict get $figures falling_offset]] \
+        "tap edge, 10-90%" [format "rise %.4g ns (%.4g to %.4g), fall %.4g ns (%.4g to %.4g)" \
+            [expr {[dict get $figures rise_time mean] * 1e9}] [expr {[dict get $figures rise_time min] * 1e9}] \
+            [expr {[dict get $figures rise_time max] * 1e9}] [expr {[dict get $figures fall_time mean] * 1e9}] \
+            [expr {[dict get $figures fall_time min] * 1e9}] [expr {[dict get $figures fall_time max] * 1e9}]] \
+        "model vth, L 0.35 um" [format "nfet %.4f V, pfet %.4f V" $vth_n $vth_p] \
+        "model vth, L 1 um" [format "nfet %.4f V, pfet %.4f V" [dict get $thresholds vth_nmos_long] \
+            [dict get $thresholds vth_pmos_long]] \
+        "NMOS pair drive" [format "%+.4f V rising, %+.4f V falling" \
+            [crossings::drive nmos $rising $vdd $vth_n] [crossings::drive nmos $falling $vdd $vth_n]] \
+        "PMOS pair drive at VDD" [format "%+.4f V rising, %+.4f V falling" \
+            [crossings::drive pmos $rising $vdd $vth_p] [crossings::drive pmos $falling $vdd $vth_p]] \
+        "PMOS pair drive at 1.1 V" [format "%+.4f V rising, %+.4f V falling" \
+            [crossings::drive pmos $rising 1.1 $vth_p] [crossings::drive pmos $falling 1.1 $vth_p]]] {
+        lappend lines [format "  %-26s %s" $label $value]
+    }
+    lappend lines "  mean crossings by pair (rising, falling)"
+    foreach pair [dict get $figures pairs] {
+        lassign $pair tap next up down
+        lappend lines [format "    taps %2d and %2d  %.4f V  %.4f V" $tap $next $up $down]
+    }
+    return $lines
+}
+
+# Write the tables of every corner
+proc study::table {corners results} {
+    set lines [list "Ring at 1.2 uA, crossings of adjacent taps (V, ns)"]
+    lappend lines [format "  %-8s %7s %7s %7s %7s %8s %7s %8s %8s %8s %8s %7s %7s %7s" \
+        corner ring low high middle rising sigma falling sigma rise_off fall_off delay edge_r edge_f]
+    dict for {name result} $results {
+        set figures [dict get $result figures]
+        lappend lines [format "  %-8s %7.4f %7.4f %7.4f %7.4f %8.4f %7.1e %8.4f %8.1e %+8.4f %+8.4f %7.4g %7.4g %7.4g" \
+            $name [dict get $figures ring_mean] [dict get $figures tap_low] [dict get $figures tap_high] \
+            [dict get $figures middle] [dict get $figures rising mean] [dict get $figures rising sigma] \
+            [dict get $figures falling mean] [dict get $figures falling sigma] \
+            [dict get $figures rising_offset] [dict get $figures falling_offset] \
+            [expr {[dict get $figures stage_delay] * 1e9}] [expr {[dict get $figures rise_time mean] * 1e9}] \
+            [expr {[dict get $figures fall_time mean] * 1e9}]]
+    }
+    lappend lines "" "Model thresholds at op (V) and input pair drive at the crossings, L 0.35 um (V)"
+    lappend lines [format "  %-8s %5s %8s %8s %8s %8s %9s %9s %9s %9s %9s %9s" corner vdd \
+        vthn vthp vthn_1um vthp_1um n_rising n_falling p_rising p_falling p_rise_1v1 p_fall_1v1]
+    dict for {name result} $results {
+        set figures [dict get $result figures]
+        set thresholds [dict get $result thresholds]
+        set vdd [dict get $corners $name vdd]
+        set vth_n [dict get $thresholds vth_nmos_short]
+        set vth_p [dict get $thresholds vth_pmos_short]
+        set drives {}
+        foreach {type supply} [list nmos $vdd pmos $vdd pmos 1.1] {
+            set threshold [expr {$type eq "nmos" ? $vth_n : $vth_p}]
+            foreach kind {rising falling} {
+                lappend drives [crossings::drive $type [dict get $figures $kind mean] $supply $threshold]
+            }
+        }
+        lappend lines [format "  %-8s %5.2f %8.4f %8.4f %8.4f %8.4f %+9.4f %+9.4f %+9.4f %+9.4f %+9.4f %+9.4f" \
+            $name $vdd $vth_n $vth_p [dict get $thresholds vth_nmos_long] [dict get $thresholds vth_pmos_long] {*}$drives]
+    }
+    return $lines
+}
+
+# Run the study at every corner
+proc study::main {arguments} {
+    variable root
+    variable settle
+    variable periods
+    set usage "usage: tclsh sizing/crossings.tcl ?-schematic? ?CORNER ...?"
+    set view extracted
+    set wanted {}
+    foreach argument $arguments {
+        if {$argument eq "-schematic"} {
+            set view schematic
+        } elseif {[string match -* $argument]} {
+            error $usage
+        } else {
+            lappend wanted $argument
+        }
+    }
+    set kit [ringstudy::kit ngspice]
+    set netlist [file join $root build [expr {$view eq "extracted" ? "extracted" : "xschem"}] cco_ring.spice]
+    if {![file exists $netlist]} {
+        error "no [ringstudy::short $netlist]; make it with [expr {$view eq "extracted" ?
+            "signoff extract signoff/quantizer.toml cco_ring" : "make build/xschem/cco_ring.spice"}]"
+    }
+
+    # Refuse a netlist older than the sizes or the layout it comes from
+    set sources [list [file join $root design sizes.tcl]]
+    if {$view eq "extracted"} {
+        lappend sources [file join $root build gds cco_ring.gds]
+    }
+    foreach source $sources {
+        if {[file exists $source] && [file mtime $source] > [file mtime $netlist]} {
+            error "[ringstudy::short $netlist] is older than [ringstudy::short $source]; rebuild with\
+                make build/gds/cco_ring.gds build/xschem/cco_ring.spice && signoff extract signoff/quantizer.toml cco_ring"
+        }
+    }
+    set ring [study::read_netlist $netlist]
+    set corners [study::read_corners [file join $root signoff quantizer.limits.toml]]
+    if {[llength $wanted] == 0} {
+        set wanted [dict keys $corners]
+    }
+    foreach name $wanted {
+        if {![dict exists $corners $name]} {
+            error "no corner $name in signoff/quantizer.limits.toml"
+        }
+    }
+    puts "crossings: [ringstudy::short $netlist] of [clock format [file mtime $netlist] -format {%Y-%m-%d %H:%M:%S}]"
+    set report [list "# Generated by sizing/crossings.tcl on [ringstudy::short $netlist]"]
+    dict for {kind found} [dict get $ring sizes] {
+        puts "crossings: $kind W/L [join $found {, }] um"
+        lappend report "ring $kind W/L [join $found {, }] um"
+    }
+    lappend report ""
+
+    # Write one deck a corner
+    set folders {}
+    foreach name $wanted {
+        set folder [file join $root build crossings $name $view]
+        file delete -force $folder
+        file mkdir $folder
+        ringstudy::write_text [file join $folder deck.spice] [study::deck "crossings study at $name on the $view ring" \
+            $kit [dict get $corners $name] $netlist [dict get $ring ports]]
+        lappend folders $folder
+    }
+    ringstudy::run_decks $folders crossings study::check_log %.1f
+
+    # Measure each run
+    set results [dict create]
+    foreach name $wanted folder $folders {
+        puts "crossings: reading [ringstudy::short $folder]"
+        flush stdout
+        set samples [crossings::read_samples [file join $folder samples.txt]]
+        if {[catch {crossings::study $samples $settle $periods} figures]} {
+            error "$name: $figures"
+        }
+        set thresholds [ringstudy::read_results [file join $folder thresholds.txt] \
+            {vth_nmos_short vth_pmos_short vth_nmos_long vth_pmos_long}]
+        dict set results $name [dict create figures $figures thresholds $thresholds]
+        set lines [study::corner_report $name [dict get $corners $name] $figures $thresholds]
+        ringstudy::write_text [file join $folder figures.txt] "# Generated by sizing/crossings.tcl\n[join $lines \n]\n"
+        puts [join $lines \n]
+        lappend report {*}$lines ""
+    }
+
+    # Sum up the corners
+    set table [study::table $corners $results]
+    lappend report {*}$table
+    ringstudy::write_text [file join $root build crossings summary_$view.txt] [join $report \n]\n
+    puts ""
+    puts [join $table \n]
+    puts "crossings: wrote [ringstudy::short [file join $root build crossings summary_$view.txt]]"
+}
+
+# Run only as a script, so that the tests can source the procs
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {study::main $::argv} message]} {
+        puts stderr "crossings: $message"
+        exit 1
+    }
+}

@@ -70,8 +70,21 @@ the quantizer is signed off. `SIGNOFF OPEN` means that everything that failed is
 `N passed, N failed` as its last line. A case that fails and is listed in `tests/misses` is printed as a listed
 miss and does not fail the run.
 
-`make sizes` runs the stage sizing script again and rewrites `design/sizes.tcl`. The normal build only reads that
-file.
+## Sizing the ring
+
+`make sizes` runs `sizing/size_ring.tcl`, which lands ten candidate rings at 1.25 MHz with 1.2 uA at tt, simulates
+their gain flatness at ff_hot and ss_hot, checks the mirror headroom at ss_cold and rewrites `design/sizes.tcl`
+with the flattest ring. When `build/extracted/cco_ring.spice` exists, the script also takes the wiring of that
+layout into the loads. After a new sizing, run `make`, extract again with
+`signoff extract signoff/quantizer.toml cco_ring`, and run `make sizes` once more, so that the loads match the
+wiring of the ring as drawn. The normal build only reads `design/sizes.tcl`. `doc/sizing.rst` gives the sweep,
+the laws and the figures of the chosen ring.
+
+## Studies
+
+`make crossings` runs `sizing/crossings.tcl`, which measures where adjacent taps of the extracted ring cross at
+each corner. The sampler's input stage is chosen from these figures, and `doc/crossings.rst` gives them.
+`doc/design_review.rst` follows each finding of the design reviews to the file, run or open row that answers it.
 
 ## Layout of the project
 
@@ -81,7 +94,7 @@ file.
 | layout/ | one script per cell that draws it from the library |
 | xschem/ | schematics and symbols of the cells, and the testbenches in xschem/bench/ |
 | measure/ | the scripts that turn bench results into figures |
-| sizing/ | the stage sizing script |
+| sizing/ | the stage sizing script and the crossing study |
 | design/ | sizes.tcl, written by the sizing script |
 | signoff/ | the sign-off configuration, the locked specification and the open list |
 | tests/ | tcltest suites, tests/magic/ (suites that run inside Magic), tests/cases/ and tests/fixtures/ |
