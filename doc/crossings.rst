@@ -17,13 +17,14 @@ sampler bench shows that it decides at both.
 Running the study
 -----------------
 
-Build and extract the ring, then run the script from the project's root.
+Build and extract the ring, then run the study from the project's root. ``make crossings`` runs
+``tclsh sizing/crossings.tcl``.
 
 .. code-block:: sh
 
    make build/gds/cco_ring.gds build/xschem/cco_ring.spice
    signoff extract signoff/quantizer.toml cco_ring
-   tclsh sizing/crossings.tcl
+   make crossings
 
 The script reads the corners from ``signoff/quantizer.limits.toml`` and runs ngspice once for each corner, two
 runs at a time, each in its own folder ``build/crossings/CORNER/extracted/``. A run takes about 10 s or less.
@@ -93,7 +94,8 @@ Results
 -------
 
 The table gives the extracted ring with 6 um / 1 um PMOS, 1 um / 0.35 um NMOS and MIM loads of 5.88 um or
-5.89 um by 5.89 um, 4.79 um by 5.89 um on TAP0, as made by ``tclsh sizing/crossings.tcl``. Voltages are in V and times in ns.
+5.89 um by 5.89 um, 4.79 um by 5.89 um on TAP0, as made by ``make crossings`` at commit 033fae4. Voltages are
+in V and times in ns.
 
 .. list-table:: Crossings of adjacent taps, extracted ring at 1.2 uA
    :header-rows: 1
@@ -166,7 +168,7 @@ settled in the window. Its ten periods agree within 0.02 ns, and the mean ring s
 both halves of the window.
 
 The schematic netlist gives the same crossings within 3 mV, while its stage delays are 10 % to 13 % shorter. The
-table below sets ``tclsh sizing/crossings.tcl -schematic`` beside the extracted run.
+table below sets ``tclsh sizing/crossings.tcl -schematic`` at commit 033fae4 beside the extracted run.
 
 .. list-table:: Schematic / extracted ring
    :header-rows: 1
@@ -218,7 +220,7 @@ source (both negative for the pfet), and the table lists the model's ``vth`` at 
 as the model gives them, positive for an enhancement device, so the short pfet at ff_hot has a threshold below
 zero. These are model thresholds, not decision times of a sampler.
 
-.. list-table:: Model thresholds, from ``tclsh sizing/crossings.tcl`` (V)
+.. list-table:: Model thresholds, from ``make crossings`` at commit 033fae4 (V)
    :header-rows: 1
    :widths: 16 12 18 18 18 18
 
