@@ -100,6 +100,12 @@ each corner. The sampler's input stage is chosen from these figures, and `doc/cr
 | tests/ | tcltest suites, tests/magic/ (suites that run inside Magic), tests/cases/ and tests/fixtures/ |
 | doc/ | the design review table and study reports |
 
+## CI time
+
+`.ci/run` prints the time of each stage and must end within 60 minutes on a 2-core machine. On 2026-12-22, a
+fresh clone of commit a3668de with an empty HOME took 135 s for `taskset -c 0,1 bash .ci/run`, of which the
+tcltest suites took 24 s and the rest of `make test`, mostly the kcco bench at five corners, 108 s.
+
 ## Open items
 
 `signoff/pending` holds every row of the specification that is not met yet, with its best figure and the reason,
