@@ -6,6 +6,7 @@ namespace eval crossings {
     variable edge_high 0.9
     variable decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
+source [file join [file dirname [info script]] samples.tcl]
 
 # Check one number
 proc crossings::number {what value} {
@@ -179,29 +180,18 @@ proc crossings::spread {values} {
         max [tcl::mathfunc::max {*}$values] sigma [expr {sqrt($squares / $count)}] count $count]
 }
 
-# Read the samples that ngspice's wrdata wrote, with its header of names
+# Read the samples into columns, every value a number and at least two of them
 proc crossings::read_samples {path} {
     variable decimal
-    if {[catch {open $path r} channel]} {
-        error "can't read $path: $channel"
-    }
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-
-    set names [lindex $lines 0]
-    if {[lindex $names 0] ne "time"} {
-        error "$path: no header of names on the first line"
-    }
+    set read [samples::read $path]
+    set names [dict get $read names]
     if {[llength [lsort -unique $names]] != [llength $names]} {
         error "$path: a name repeats in the header"
     }
     set columns [lrepeat [llength $names] {}]
     set number 1
-    foreach line [lrange $lines 1 end] {
+    foreach line [dict get $read rows] {
         incr number
-        if {[llength $line] != [llength $names]} {
-            error "$path:$number: [llength $line] fields, not [llength $names]"
-        }
         set index 0
         foreach value $line {
             if {![regexp $decimal $value]} {

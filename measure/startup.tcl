@@ -5,6 +5,7 @@ namespace eval startup {
     variable file_name startup_samples.txt
     variable cases {powerup reset}
 }
+source [file join [file dirname [info script]] samples.tcl]
 
 # Check one number from the bench
 proc startup::number {what value} {
@@ -38,31 +39,13 @@ proc startup::transition_points {taps supply} {
     return $count
 }
 
-# Read the samples that ngspice's wrdata wrote, with its header of names
+# Read the samples, which must hold at least one
 proc startup::read_samples {path} {
-    if {[catch {open $path r} channel]} {
-        error "can't read $path: $channel"
-    }
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-
-    set names [lindex $lines 0]
-    if {[lindex $names 0] ne "time"} {
-        error "$path: no header of names on the first line"
-    }
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[llength $line] != [llength $names]} {
-            error "$path:$number: [llength $line] fields, not [llength $names]"
-        }
-        lappend rows $line
-    }
-    if {[llength $rows] == 0} {
+    set samples [samples::read $path]
+    if {[llength [dict get $samples rows]] == 0} {
         error "$path holds no samples"
     }
-    return [dict create names $names rows $rows]
+    return $samples
 }
 
 # Check every sample of one ring
