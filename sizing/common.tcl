@@ -54,6 +54,18 @@ proc ringstudy::kit {tools} {
     return [file join $::env(PDK_ROOT) sky130A]
 }
 
+# Refuse a netlist that is older than a file it was made from
+proc ringstudy::check_fresh {netlist sources remedy} {
+    if {![file exists $netlist]} {
+        error "no [ringstudy::short $netlist]; make it with $remedy"
+    }
+    foreach source $sources {
+        if {[file exists $source] && [file mtime $source] > [file mtime $netlist]} {
+            error "[ringstudy::short $netlist] is older than [ringstudy::short $source]; rebuild with $remedy"
+        }
+    }
+}
+
 # Read the corners from the specification
 proc ringstudy::read_corners {path} {
     set corners [dict create]

@@ -276,22 +276,16 @@ proc study::main {arguments} {
     }
     set kit [ringstudy::kit ngspice]
     set netlist [file join $root build [expr {$view eq "extracted" ? "extracted" : "xschem"}] cco_ring.spice]
-    if {![file exists $netlist]} {
-        error "no [ringstudy::short $netlist]; make it with [expr {$view eq "extracted" ?
-            "signoff extract signoff/quantizer.toml cco_ring" : "make build/xschem/cco_ring.spice"}]"
-    }
 
     # Refuse a netlist older than the sizes or the layout it comes from
     set sources [list [file join $root design sizes.tcl]]
     if {$view eq "extracted"} {
         lappend sources [file join $root build gds cco_ring.gds]
+        set remedy "make build/gds/cco_ring.gds && signoff extract signoff/quantizer.toml cco_ring"
+    } else {
+        set remedy "make build/xschem/cco_ring.spice"
     }
-    foreach source $sources {
-        if {[file exists $source] && [file mtime $source] > [file mtime $netlist]} {
-            error "[ringstudy::short $netlist] is older than [ringstudy::short $source]; rebuild with\
-                make build/gds/cco_ring.gds build/xschem/cco_ring.spice && signoff extract signoff/quantizer.toml cco_ring"
-        }
-    }
+    ringstudy::check_fresh $netlist $sources $remedy
     set ring [study::read_netlist $netlist]
     set corners [study::read_corners [file join $root signoff quantizer.limits.toml]]
     if {[llength $wanted] == 0} {

@@ -57,36 +57,32 @@ proc sizing::positive {what value} {
     return $value
 }
 
-# Give the published law, f = I / (1.05 N^2 Vsw CL)
-proc sizing::published_hz {current stages swing farads} {
-    foreach {what value} [list current $current stages $stages swing $swing load $farads] {
+# Give I / (N Vsw X), the form of the charge law and of its solution for the load
+proc sizing::per_charge {current stages swing last last_name} {
+    foreach {what value} [list current $current stages $stages swing $swing $last_name $last] {
         sizing::positive $what $value
     }
-    return [expr {double($current) / (1.05 * $stages ** 2 * $swing * $farads)}]
+    return [expr {double($current) / ($stages * $swing * $last)}]
 }
 
 # Give the charge law, f = I / (N Vsw CL)
 proc sizing::charge_hz {current stages swing farads} {
-    foreach {what value} [list current $current stages $stages swing $swing load $farads] {
-        sizing::positive $what $value
-    }
-    return [expr {double($current) / ($stages * $swing * $farads)}]
-}
-
-# Solve the published law for the node load
-proc sizing::published_farads {current stages swing hertz} {
-    foreach {what value} [list current $current stages $stages swing $swing frequency $hertz] {
-        sizing::positive $what $value
-    }
-    return [expr {double($current) / (1.05 * $stages ** 2 * $swing * $hertz)}]
+    return [sizing::per_charge $current $stages $swing $farads load]
 }
 
 # Solve the charge law for the node load
 proc sizing::charge_farads {current stages swing hertz} {
-    foreach {what value} [list current $current stages $stages swing $swing frequency $hertz] {
-        sizing::positive $what $value
-    }
-    return [expr {double($current) / ($stages * $swing * $hertz)}]
+    return [sizing::per_charge $current $stages $swing $hertz frequency]
+}
+
+# Give the published law, f = I / (1.05 N^2 Vsw CL), which is the charge law over 1.05 N
+proc sizing::published_hz {current stages swing farads} {
+    return [expr {[sizing::charge_hz $current $stages $swing $farads] / (1.05 * $stages)}]
+}
+
+# Solve the published law for the node load
+proc sizing::published_farads {current stages swing hertz} {
+    return [expr {[sizing::charge_farads $current $stages $swing $hertz] / (1.05 * $stages)}]
 }
 
 # Check the mirror headroom at the ring supply
@@ -837,6 +833,8 @@ proc sizing::main {arguments} {
 
     # Read the wiring of the last extracted layout
     if {$wiring_path ne ""} {
+        ringstudy::check_fresh $wiring_path [list [file join $root design sizes.tcl] [file join $root build gds cco_ring.gds]] \
+            "make build/gds/cco_ring.gds && signoff extract signoff/quantizer.toml cco_ring"
         set taps {}
         for {set stage 0} {$stage < $stages} {incr stage} {
             lappend taps TAP$stage

@@ -57,6 +57,30 @@ test sizing-1.7 {zero load} -body {
     sizing::charge_hz 1.2e-6 15 0.6 0
 } -returnCodes error -result {load 0 is not positive}
 
+test sizing-1.8 {zero frequency in the solved law} -body {
+    sizing::published_farads 1.2e-6 15 0.6 0
+} -returnCodes error -result {frequency 0 is not positive}
+
+# Freshness of an extracted netlist
+test sizing-1.9 {netlist newer than its sources passes, older fails} -body {
+    set fresh_folder [file join $run_dir fresh]
+    file mkdir $fresh_folder
+    set fresh_source [file join $fresh_folder layout.gds]
+    set fresh_netlist [file join $fresh_folder extracted.spice]
+    ringstudy::write_text $fresh_source x
+    ringstudy::write_text $fresh_netlist x
+    file mtime $fresh_source 1000000000
+    file mtime $fresh_netlist 1000000100
+    set newer [catch {ringstudy::check_fresh $fresh_netlist [list $fresh_source] "extract it"}]
+    file mtime $fresh_source 1000000200
+    set older [catch {ringstudy::check_fresh $fresh_netlist [list $fresh_source] "extract it"} message]
+    list $newer $older [string match "*extracted.spice is older than*layout.gds; rebuild with extract it" $message]
+} -result {0 1 1}
+
+test sizing-1.10 {missing netlist fails} -body {
+    ringstudy::check_fresh [file join $run_dir fresh none.spice] {} "extract it"
+} -returnCodes error -match glob -result {no *none.spice; make it with extract it}
+
 # The kit's MIM
 # 2e-15 * (6.5 + 0.15)^2 = 2e-15 * 44.2225 = 88.445 fF
 test sizing-2.1 {MIM capacitance} -body {
