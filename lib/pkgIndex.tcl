@@ -1,5 +1,7 @@
 # Package index of sugar
 package ifneeded sugar 0.1 [list apply {{dir} {
-    source [file join $dir rules.tcl]
-    source [file join $dir sugar.tcl]
+    foreach part {rules common via mos mimcap guardring invchain} {
+        source [file join $dir $part.tcl]
+    }
+    package provide sugar 0.1
 }} $dir]
