@@ -10,13 +10,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/$(PDK).magicrc
 # Pass one --tcl only, since xschem keeps the last one given.
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-CELLS := cco_ring
+CELLS := cco_ring bias_mirror cco_pair
 BENCHES := $(basename $(notdir $(wildcard xschem/bench/*.sch)))
 
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH_NETLISTS := $(BENCHES:%=build/bench/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SYMBOLS := $(wildcard xschem/*.sym)
+DESIGN := design/sizes.tcl design/mirror.tcl
 
 .PHONY: all netlists layouts sizes crossings test kit clean
 .DELETE_ON_ERROR:
@@ -43,22 +44,25 @@ crossings: kit
 	tclsh sizing/crossings.tcl
 
 # Netlist cells as subcircuits
-build/xschem/%.spice: xschem/%.sch $(SYMBOLS) design/sizes.tcl xschem/xschemrc | kit
+build/xschem/%.spice: xschem/%.sch $(SYMBOLS) $(DESIGN) xschem/xschemrc | kit
 	@mkdir -p $(@D) "$(HOME)/.xschem"
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* for $<"; rm -f $@; exit 1; }
 
 # Netlist testbenches as decks
-build/bench/%.spice: xschem/bench/%.sch $(CELLS:%=xschem/%.sch) $(SYMBOLS) design/sizes.tcl xschem/xschemrc | kit
+build/bench/%.spice: xschem/bench/%.sch $(CELLS:%=xschem/%.sch) $(SYMBOLS) $(DESIGN) xschem/xschemrc | kit
 	@mkdir -p $(@D) "$(HOME)/.xschem"
 	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # Draw layouts
-build/gds/%.gds: layout/%.tcl layout/draw.tcl $(wildcard lib/*.tcl) design/sizes.tcl | kit
+build/gds/%.gds: layout/%.tcl layout/draw.tcl $(wildcard lib/*.tcl) $(DESIGN) | kit
 	@mkdir -p $(@D) build/mag
 	CELL=$* $(MAGIC) layout/draw.tcl < /dev/null
 	@test -s $@ || { echo "Magic wrote no layout for $*"; exit 1; }
+
+# Place the ring pair from the drawn rings and mirror
+build/gds/cco_pair.gds: build/gds/cco_ring.gds build/gds/bias_mirror.gds
 
 # Run the suites, print the open list, then sign off with the verdict last
 test: all

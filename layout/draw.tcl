@@ -6,7 +6,9 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 proc draw {root cell} {
     lappend ::auto_path [file join $root lib]
     package require sugar
-    namespace eval :: [list source [file join $root design sizes.tcl]]
+    foreach sizes {sizes mirror} {
+        namespace eval :: [list source [file join $root design $sizes.tcl]]
+    }
 
     file mkdir [file join $root build gds] [file join $root build mag]
     magic::snap internal
