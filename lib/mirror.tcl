@@ -1,0 +1,215 @@
+# Current mirror array
+
+proc sugar::mirror {args} {
+    variable rules
+    set command sugar::mirror
+    set defaults {type "" w "" l "" series 1 pattern "" nets "" gate "" source "" body "" x 0 y 0}
+    set options [sugar::Options $command $defaults $args]
+    dict with options {}
+
+    # Check everything before drawing
+    set layers [sugar::Device $command $type]
+    sugar::Size $command $type $w $l 1
+    sugar::Count $command series $series 1
+    if {[catch {llength $pattern} count]} {
+        error "$command: pattern \"$pattern\" is not a list of letters"
+    }
+    if {$count < 3} {
+        error "$command: pattern \"$pattern\" holds fewer than three letters"
+    }
+    foreach letter $pattern {
+        if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $letter]} {
+            error "$command: pattern holds \"$letter\", which is not a letter"
+        }
+    }
+    if {[lindex $pattern 0] ne "D" || [lindex $pattern end] ne "D"} {
+        error "$command: pattern \"$pattern\" does not begin and end with the dummy D"
+    }
+    set inner [lrange $pattern 1 end-1]
+    if {"D" in $inner} {
+        error "$command: pattern \"$pattern\" holds a dummy D inside"
+    }
+    if {[catch {dict size $nets}]} {
+        error "$command: nets \"$nets\" is not a list of letter and net pairs"
+    }
+    foreach letter [lsort -unique $inner] {
+        if {![dict exists $nets $letter]} {
+            error "$command: nets gives no net to letter $letter of the pattern"
+        }
+    }
+    dict for {letter net} $nets {
+        if {$letter eq "D"} {
+            error "$command: nets gives net \"$net\" to the dummy D, which is tied to the source"
+        }
+        if {$letter ni $inner} {
+            error "$command: nets gives net \"$net\" to letter $letter, which the pattern does not use"
+        }
+        sugar::Net $command "of letter $letter in nets" $net
+    }
+    foreach net {gate source body} {
+        sugar::Net $command $net [set $net]
+    }
+    sugar::Number $command x $x
+    sugar::Number $command y $y
+
+    # Set the segment size
+    set cut $rules(licon.1)
+    set length [expr {$l + 2 * $rules(sd_extension)}]
+    set source_depth [expr {$rules(licon.5a) + $cut + $rules(gate_bar_gap)}]
+    set gate_height [expr {$w + $rules(gate_bar_gap) + $cut + 2 * $rules(licon.8a)}]
+
+    # Space the rows so that a gate strip is li.3 from the source bars above it
+    set row_pitch [expr {$gate_height + $rules(li.3) + $source_depth}]
+    set row_pitch [expr {ceil($row_pitch / $rules(grid) - 1e-6) * $rules(grid)}]
+
+    # Leave room between units for the gate strap beside a neighbour's drain riser
+    set spacing 0.4
+
+    # Keep diffusion and metal clear of a guard ring drawn on the outline
+    set margin 0.3
+
+    # Rail, tracks and risers
+    set rail_depth 0.45
+    set track_width 0.33
+    set track_pitch 0.5
+    set track_gap 0.25
+    set riser_width 0.3
+
+    # Set the tracks, drain nets first in the order given
+    set track_nets {}
+    if {$gate ni [dict values $nets]} {
+        lappend track_nets $gate
+    }
+    dict for {letter net} $nets {
+        if {$net ni $track_nets} {
+            lappend track_nets $net
+        }
+    }
+
+    # Set the outline
+    set units [llength $pattern]
+    set first_x [expr {$x + $margin}]
+    set last_right [expr {$first_x + $units * $length + ($units - 1) * $spacing}]
+    set base_y [expr {$y + $margin + $rail_depth + $source_depth - $rules(li.1) - $rules(li.5)}]
+    set top_y [expr {$base_y + ($series - 1) * $row_pitch}]
+    set track_y [expr {$top_y + $gate_height + $track_gap}]
+    set outline_top [expr {$track_y + ([llength $track_nets] - 1) * $track_pitch + $track_width + $margin}]
+    set bbox [lmap value [list $x $y [expr {$last_right + $margin}] $outline_top] {sugar::Grid $value}]
+
+    # Draw the segments row by row
+    set strap_unit [expr {$units / 2}]
+    set placed {}
+    set centres [dict create]
+    for {set row 0} {$row < $series} {incr row} {
+        set row_y [expr {$base_y + $row * $row_pitch}]
+        for {set unit 0} {$unit < $units} {incr unit} {
+            set letter [lindex $pattern $unit]
+            set unit_x [expr {$first_x + $unit * ($length + $spacing)}]
+            set drain_net [expr {$letter eq "D" ? $source : [dict get $nets $letter]}]
+            set device [sugar::mos -type $type -w $w -l $l -x $unit_x -y $row_y -gate_side top \
+                -gate [expr {$letter eq "D" ? $source : $gate}] -source $source -drain $drain_net -body $body]
+            dict set placed $row $unit $device
+            if {$row == 0} {
+                dict lappend centres $letter [sugar::Grid [expr {$unit_x + $length / 2.0}]]
+            }
+        }
+    }
+
+    # Join the sources of row 0 into the source rail
+    set rail_top [lindex [dict get $placed 0 0 source box] 3]
+    set rail [list $first_x [expr {$rail_top - $rail_depth}] $last_right $rail_top]
+    sugar::paint li {*}$rail
+    set rail [sugar::paint m1 {*}$rail]
+    set rail_middle [expr {([lindex $rail 1] + [lindex $rail 3]) / 2.0}]
+    dict for {unit device} [dict get $placed 0] {
+        foreach column [concat [dict get $device source x] [dict get $device drain x]] {
+            sugar::paint mcon [expr {$column - $cut / 2}] [expr {$rail_middle - $cut / 2}] \
+                [expr {$column + $cut / 2}] [expr {$rail_middle + $cut / 2}]
+        }
+    }
+
+    # Join each segment's drain to the source of the segment above
+    for {set row 1} {$row < $series} {incr row} {
+        dict for {unit device} [dict get $placed $row] {
+            lassign [dict get $device source box] a b c d
+            set drain_x [dict get $device drain x]
+            sugar::paint li $a $b [expr {$drain_x + $cut / 2}] $d
+            set middle [expr {($b + $d) / 2.0}]
+            sugar::paint mcon [expr {$drain_x - $cut / 2}] [expr {$middle - $cut / 2}] \
+                [expr {$drain_x + $cut / 2}] [expr {$middle + $cut / 2}]
+            lassign [dict get $placed [expr {$row - 1}] $unit drain box] p q r s
+            sugar::paint m1 $p [expr {($q + $s) / 2.0}] $r [expr {$middle + $cut / 2 + $rules(met1.5)}]
+        }
+    }
+
+    # Tie every dummy off to its source
+    for {set row 0} {$row < $series} {incr row} {
+        foreach unit [list 0 [expr {$units - 1}]] {
+            set device [dict get $placed $row $unit]
+            set source_x [dict get $device source x]
+            lassign [dict get $device gate box] a b c d
+            set left [expr {$source_x - $cut / 2}]
+            sugar::paint li $left [expr {$b - $rules(gate_bar_gap)}] [expr {$source_x + $cut / 2}] $d
+            sugar::paint li $left $b $c $d
+            lassign [dict get $device drain box] p q r s
+            sugar::paint m1 [expr {$left - $rules(met1.4)}] $q $r $s
+            set middle [expr {($q + $s) / 2.0}]
+            sugar::paint mcon $left [expr {$middle - $cut / 2}] [expr {$source_x + $cut / 2}] [expr {$middle + $cut / 2}]
+        }
+    }
+
+    # Join the gates of each row over the active units
+    set gate_rows {}
+    for {set row 0} {$row < $series} {incr row} {
+        lassign [dict get $placed $row 1 gate box] a b c d
+        lassign [dict get $placed $row [expr {$units - 2}] gate box] p q r s
+        sugar::paint li $a $b $r $d
+        lappend gate_rows [expr {($b + $d) / 2.0}]
+    }
+
+    # Run one track a net above the top row
+    set tracks [dict create]
+    set track_middle [dict create]
+    set low $track_y
+    foreach net $track_nets {
+        set box [sugar::paint m1 $first_x $low $last_right [expr {$low + $track_width}]]
+        dict set tracks $net [dict create layer m1 box $box]
+        dict set track_middle $net [expr {$low + $track_width / 2.0}]
+        set low [expr {$low + $track_pitch}]
+    }
+
+    # Lift each top-row drain to its net's track
+    set top [expr {$series - 1}]
+    for {set unit 1} {$unit < $units - 1} {incr unit} {
+        set device [dict get $placed $top $unit]
+        set drain_x [dict get $device drain x]
+        lassign [dict get $device drain box] p q r s
+        set from [expr {($q + $s) / 2.0}]
+        set to [dict get $track_middle [dict get $device drain net]]
+        sugar::via -from m1 -to m2 -x $drain_x -y $from
+        sugar::paint m2 [expr {$drain_x - $riser_width / 2}] $from [expr {$drain_x + $riser_width / 2}] $to
+        sugar::via -from m1 -to m2 -x $drain_x -y $to
+    }
+
+    # Strap the row gates at the middle unit's source column, which no jumper or riser uses
+    set strap_x [dict get $placed 0 $strap_unit source x]
+    foreach middle $gate_rows {
+        sugar::via -from li -to m2 -x $strap_x -y $middle
+    }
+    set gate_middle [dict get $track_middle $gate]
+    sugar::paint m2 [expr {$strap_x - $riser_width / 2}] [lindex $gate_rows 0] \
+        [expr {$strap_x + $riser_width / 2}] $gate_middle
+    sugar::via -from m1 -to m2 -x $strap_x -y $gate_middle
+
+    # Fill the outline with the well of a PMOS, so that an n-tap ring drawn on it merges with it
+    set well ""
+    if {[dict get $layers well] ne ""} {
+        set well [sugar::paint nwell {*}$bbox]
+    }
+
+    return [dict create type $type w $w l $l series $series pattern $pattern bbox $bbox \
+        tracks $tracks \
+        gate [dict create net $gate layer m1 box [dict get $tracks $gate box]] \
+        source [dict create net $source layer m1 box $rail] \
+        body $body well $well units $centres]
+}
