@@ -75,7 +75,7 @@ proc sugar::mirror {args} {
     set track_gap 0.25
     set riser_width 0.3
 
-    # Set the tracks, drain nets first in the order given
+    # Order the tracks, a gate track of its own lowest and then the drain nets as given
     set track_nets {}
     if {$gate ni [dict values $nets]} {
         lappend track_nets $gate
