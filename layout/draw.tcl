@@ -12,6 +12,7 @@ proc draw {root cell} {
 
     file mkdir [file join $root build gds] [file join $root build mag]
     magic::snap internal
+    magic::addpath [file join $root build mag]
     magic::cellname rename (UNNAMED) $cell
     magic::load $cell -silent
     namespace eval :: [list source [file join $root layout $cell.tcl]]

@@ -123,3 +123,13 @@ proc sugar::place {args} {
     set bbox [lmap value [list $x $y [expr {$x + $width}] [expr {$y + $height}]] {sugar::Grid $value}]
     return [dict create instance $instance cell $cell flip $flip bbox $bbox ports $ports]
 }
+
+# Give the width and height of a saved cell, in um
+proc sugar::extent {args} {
+    set command sugar::extent
+    set options [sugar::Options $command {cell ""} $args]
+    dict with options {}
+    sugar::Net $command cell $cell
+    lassign [dict get [sugar::Ports $command [sugar::View $command $cell]] bbox] left bottom right top
+    return [list [sugar::Grid [expr {$right - $left}]] [sugar::Grid [expr {$top - $bottom}]]]
+}

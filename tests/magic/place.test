@@ -112,5 +112,13 @@ test place-2.6 {box of a cell that holds a subcell} -body {
         [expr {[found $instance/WEST] eq [dict get $placed ports WEST box]}] [dict exists $placed ports EAST]
 } -result {1 {1.000 1.000 9.000 9.000} 1 0}
 
+test place-3.1 {extent of a flat cell and of a holder} -body {
+    list [sugar::extent -cell place_child] [sugar::extent -cell place_holder]
+} -result {{6.000 7.000} {8.000 8.000}}
+
+test place-3.2 {extent of a cell without a saved view} -body {
+    list [catch {sugar::extent -cell nokit_cell} message] $message
+} -match glob -result {1 {*cell "nokit_cell" has no saved view*}}
+
 cleanupTests
 quit -noprompt

@@ -1,0 +1,23 @@
+# Bias mirror
+
+# Draw the units in common centroid
+set array [sugar::mirror -type pfet_01v8_lvt -w $mirror_w -l $mirror_l -series $mirror_series \
+    -pattern {D A B B A R A B B A D} -nets {R IBIAS A OUTP B OUTN} \
+    -gate IBIAS -source VDD -body VDD]
+lassign [dict get $array bbox] left bottom right top
+
+# Tie the well to VDD and the substrate around it to VSS
+set well_tie [sugar::guardring -box [dict get $array bbox] -width 0.6 -type ntap -net VDD]
+set substrate_tie [sugar::guardring -box [sugar::grow [dict get $well_tie outer] 0.6] -width 0.6 -type ptap -net VSS]
+
+# Join the source rail to the well tie on both sides
+lassign [dict get $array source box] a b c d
+sugar::paint m1 $left $b $a $d
+sugar::paint m1 $c $b $right $d
+
+# Label the ports
+foreach net {IBIAS OUTP OUTN} {
+    sugar::pin -name $net -layer m1 -box [dict get $array tracks $net box]
+}
+sugar::pin -name VDD -layer m1 -box [dict get $array source box]
+sugar::pin -name VSS -layer m1 -box [dict get $substrate_tie sides bottom]

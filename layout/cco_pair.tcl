@@ -1,0 +1,54 @@
+# Matched ring pair
+
+set ring_gap 4.0
+set mirror_gap 2.0
+set drop_inset 1.5
+
+# Place the rings as mirror images about x = 0, their reset ends facing
+lassign [sugar::extent -cell cco_ring] ring_width ring_height
+set ring_p [sugar::place -cell cco_ring -x [expr {-$ring_gap / 2 - $ring_width}] -y 0 -flip h]
+set ring_n [sugar::place -cell cco_ring -x [expr {$ring_gap / 2}] -y 0]
+
+# Place the mirror above them, tracks down
+lassign [sugar::extent -cell bias_mirror] mirror_width mirror_height
+set mirror_y [expr {$ring_height + $mirror_gap}]
+set mirror [sugar::place -cell bias_mirror -x [expr {-$mirror_width / 2}] -y $mirror_y -flip v]
+
+# Drop each output to its ring supply over the dummies, where the mirror has no metal 2
+foreach {output ring side} [list OUTP $ring_p -1 OUTN $ring_n 1] {
+    lassign [dict get $mirror ports $output box] a b c d
+    set x [expr {$side < 0 ? $a + $drop_inset : $c - $drop_inset}]
+    set track_y [expr {($b + $d) / 2.0}]
+    lassign [dict get $ring ports RING box] p q r s
+    set supply_y [expr {($q + $s) / 2.0}]
+    sugar::via -from m1 -to m2 -x $x -y $track_y
+    sugar::via -from m1 -to m2 -x $x -y $supply_y
+    set drop($output) [list [expr {$x - 0.2}] $supply_y [expr {$x + 0.2}] $track_y]
+}
+sugar::pin -name IINP -layer m2 -box $drop(OUTP)
+sugar::pin -name IINN -layer m2 -box $drop(OUTN)
+
+# Join the substrate ties of the mirror and the rings
+foreach {output side} {OUTP 1 OUTN -1} {
+    lassign $drop($output) a b c d
+    set x [expr {($a + $c) / 2.0 + 3.0 * $side}]
+    sugar::paint m1 [expr {$x - 0.3}] [expr {$ring_height - 0.3}] [expr {$x + 0.3}] [expr {$mirror_y + 0.3}]
+}
+
+# Join the reset inputs across the gap
+lassign [dict get $ring_p ports RST box] a b c d
+lassign [dict get $ring_n ports RST box] e f g h
+set reset_y [expr {($b + $d) / 2.0}]
+sugar::via -from m1 -to m2 -x [expr {($a + $c) / 2.0}] -y $reset_y
+sugar::via -from m1 -to m2 -x [expr {($e + $g) / 2.0}] -y $reset_y
+sugar::paint m2 [expr {($a + $c) / 2.0}] [expr {$reset_y - 0.2}] [expr {($e + $g) / 2.0}] [expr {$reset_y + 0.2}]
+sugar::pin -name RST -layer m2 -box [list -0.5 [expr {$reset_y - 0.2}] 0.5 [expr {$reset_y + 0.2}]]
+
+# Label the taps, the supply and ground
+for {set tap 0} {$tap < $ring_stages} {incr tap} {
+    sugar::pin -name TAPP$tap -layer m3 -box [dict get $ring_p ports TAP$tap box]
+    sugar::pin -name TAPN$tap -layer m3 -box [dict get $ring_n ports TAP$tap box]
+}
+sugar::pin -name VDD -layer m1 -box [dict get $mirror ports VDD box]
+sugar::pin -name IBIAS -layer m1 -box [dict get $mirror ports IBIAS box]
+sugar::pin -name VSS -layer m1 -box [dict get $mirror ports VSS box]
