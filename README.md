@@ -33,6 +33,7 @@ a missing net name, with a message that names the option, and then draws nothing
 | Proc | Draws |
 | --- | --- |
 | `sugar::mos` | one nfet_01v8_lvt or pfet_01v8_lvt with any number of fingers, its gates joined on one side, its sources in li on the other and its drains in metal 1 |
+| `sugar::ccpair` | two matched devices A and B with a common source, in ABBA order or as a 2 x 2 cross, each net on a metal 2 strap across the pair, under one n-well for PMOS |
 | `sugar::mimcap` | a cap_mim_m3_1 with its metal 3 bottom plate and metal 4 top plate |
 | `sugar::invchain` | an open inverter chain or a ring, with a MIM load on every stage, every node brought up to metal 3 and a reset switch on node 0 |
 | `sugar::guardring` | a p-tap or n-tap ring up to metal 1 around a box |
