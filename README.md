@@ -34,10 +34,12 @@ a missing net name, with a message that names the option, and then draws nothing
 | --- | --- |
 | `sugar::mos` | one nfet_01v8_lvt or pfet_01v8_lvt with any number of fingers, its gates joined on one side, its sources in li on the other and its drains in metal 1 |
 | `sugar::mirror` | a current mirror of unit devices in a pattern such as D A B B A R A B B A D, each unit drawn as segments in series, one row a segment, with dummies tied off at both ends, a common gate and every drain taken to a metal 1 track of its net |
+| `sugar::ccpair` | two matched devices A and B with a common source, in ABBA order or as a 2 x 2 cross, each net on a metal 2 strap across the pair, under one n-well for PMOS |
 | `sugar::mimcap` | a cap_mim_m3_1 with its metal 3 bottom plate and metal 4 top plate |
 | `sugar::invchain` | an open inverter chain or a ring, with a MIM load on every stage, every node brought up to metal 3 and a reset switch on node 0 |
 | `sugar::guardring` | a p-tap or n-tap ring up to metal 1 around a box |
 | `sugar::via`, `sugar::pin` | a contact stack between two layers, and a labelled port on a metal |
+| `sugar::place`, `sugar::extent` | an instance of a drawn cell, flipped as asked, with its ports where they land, and the size of a drawn cell |
 
 The design rules are given once, in `lib/rules.tcl`. Each cell has a script `layout/CELL.tcl` that draws it from
 these procs, and `layout/draw.tcl` runs it in Magic and writes `build/gds/CELL.gds`.
