@@ -17,7 +17,7 @@ CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH_NETLISTS := $(BENCHES:%=build/bench/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SYMBOLS := $(wildcard xschem/*.sym)
-DESIGN := design/sizes.tcl design/mirror.tcl
+DESIGN := design/sizes.tcl design/mirror.tcl design/sweep.tcl
 
 .PHONY: all netlists layouts sizes crossings test kit clean
 .DELETE_ON_ERROR:
