@@ -6,7 +6,7 @@ set sweep_mos_min_l 0.35
 set sweep_mos_typical_w 2.0
 set sweep_mos_typical_l 1.0
 
-# MIM capacitors at the kit's smallest and at a typical size, not square so that a swap of W and L shows
+# MIM capacitors at the kit's smallest and at a typical size
 set sweep_mim_min_w 2.0
 set sweep_mim_min_l 2.0
 set sweep_mim_typical_w 6.0
