@@ -181,6 +181,24 @@ test guardring-2.2 {n-tap ring in its well is clean} -body {
     list [drc_errors] [dict get $guard type]
 } -result {0 ntap}
 
+test guardring-2.3 {n-tap ring at the smallest width is clean} -body {
+    fresh
+    sugar::guardring -box {0 0 4 4} -type ntap -width 0.41 -net VDD
+    drc_errors
+} -result 0
+
+test guardring-2.4 {n-tap ring widens its well outward to the smallest well width} -body {
+    fresh
+    set guard [sugar::guardring -box {0 0 4 4} -type ntap -width 0.41 -net VDD]
+    list [dict get $guard outer] [dict get $guard well]
+} -result {{-0.410 -0.410 4.410 4.410} {-0.660 -0.660 4.660 4.660}}
+
+test guardring-2.5 {p-tap ring draws no well} -body {
+    fresh
+    set guard [sugar::guardring -box {0 0 4 4} -type ptap -width 0.41 -net VSS]
+    list [drc_errors] [dict get $guard well]
+} -result {0 {}}
+
 # Vias and pins
 
 test via-1.1 {layer below the start} -body {
