@@ -36,15 +36,20 @@ proc sugar::guardring {args} {
         sugar::paint m1 $p $q $r $s
     }
 
-    # Put an n-type ring in its own well
+    # Put an n-type ring in its own well, widened outward where the tap is narrower than a well
+    set well ""
     if {$type eq "ntap"} {
-        set margin $rules(difftap.10)
-        sugar::paint nwell [expr {$a - $margin}] [expr {$b - $margin}] [expr {$x1 + $margin}] [expr {$d + $margin}]
-        sugar::paint nwell [expr {$x2 - $margin}] [expr {$b - $margin}] [expr {$c + $margin}] [expr {$d + $margin}]
-        sugar::paint nwell [expr {$a - $margin}] [expr {$b - $margin}] [expr {$c + $margin}] [expr {$y1 + $margin}]
-        sugar::paint nwell [expr {$a - $margin}] [expr {$y2 - $margin}] [expr {$c + $margin}] [expr {$d + $margin}]
+        set inside $rules(difftap.10)
+        set outside [expr {max($rules(difftap.10), $rules(nwell.1) - $width - $inside)}]
+        set well [list [expr {$a - $outside}] [expr {$b - $outside}] [expr {$c + $outside}] [expr {$d + $outside}]]
+        lassign $well p q r s
+        sugar::paint nwell $p $q [expr {$x1 + $inside}] $s
+        sugar::paint nwell [expr {$x2 - $inside}] $q $r $s
+        sugar::paint nwell $p $q $r [expr {$y1 + $inside}]
+        sugar::paint nwell $p [expr {$y2 - $inside}] $r $s
+        set well [lmap value $well {sugar::Grid $value}]
     }
     set outer [lmap value [list $a $b $c $d] {sugar::Grid $value}]
-    return [dict create net $net type $type inner $box outer $outer layer m1 sides $sides]
+    return [dict create net $net type $type inner $box outer $outer well $well layer m1 sides $sides]
 }
 
