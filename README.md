@@ -35,11 +35,30 @@ a missing net name, with a message that names the option, and then draws nothing
 | `sugar::mos` | one nfet_01v8_lvt or pfet_01v8_lvt with any number of fingers, its gates joined on one side, its sources in li on the other and its drains in metal 1 |
 | `sugar::mimcap` | a cap_mim_m3_1 with its metal 3 bottom plate and metal 4 top plate |
 | `sugar::invchain` | an open inverter chain or a ring, with a MIM load on every stage, every node brought up to metal 3 and a reset switch on node 0 |
-| `sugar::guardring` | a p-tap or n-tap ring up to metal 1 around a box |
+| `sugar::guardring` | a p-tap or n-tap ring up to metal 1 around a box, an n-tap ring in a well at least as wide as the smallest well |
 | `sugar::via`, `sugar::pin` | a contact stack between two layers, and a labelled port on a metal |
 
 The design rules are given once, in `lib/rules.tcl`. Each cell has a script `layout/CELL.tcl` that draws it from
 these procs, and `layout/draw.tcl` runs it in Magic and writes `build/gds/CELL.gds`.
+
+## The sweep cells
+
+The sweep cells sign off the library itself. Each draws one primitive at its smallest legal size and at a
+typical size, and `signoff` judges them like any other cell, with DRC in the KLayout deck and in Magic's full rules,
+LVS with device sizes against the schematic, and extraction. The sizes are in `design/sweep.tcl`, which both the
+schematics and the layout scripts read. The devices' gates, drains and sources are brought out as ports by
+`layout/sweep_parts.tcl`, which draws only through the library's procs.
+
+| Cell | Draws |
+| --- | --- |
+| `sweep_mos` | six nfet_01v8_lvt in a p-tap ring on VSS and six pfet_01v8_lvt in an n-tap ring on VDD, each type at the smallest and at a typical size with one, two and three fingers, the gate side alternating so that each size and each finger count has its gate on both sides, and every gate, drain and source a port |
+| `sweep_mimcap` | a cap_mim_m3_1 at the kit's smallest size and one at a typical size, each plate a port |
+| `sweep_invchain` | an open chain of two stages and a three-stage ring with the smallest devices and loads, each in its own p-tap ring, every tap, supply and reset a port |
+| `sweep_guardring` | p-tap rings on VSS and n-tap rings on VDD at the smallest and at a typical width, each around a smallest device that it ties |
+
+The PMOS in `sweep_mos` and `sweep_guardring` stand close enough that their wells overlap, and the well of the
+n-tap ring meets theirs at both ends of the row. Sweep cells for `sugar::mirror` and `sugar::ccpair` follow those
+primitives.
 
 ## What you need
 
@@ -91,11 +110,11 @@ each corner. The sampler's input stage is chosen from these figures, and `doc/cr
 | Folder | Contents |
 | --- | --- |
 | lib/ | the layout library `sugar` and its design rules (lib/rules.tcl) |
-| layout/ | one script per cell that draws it from the library |
+| layout/ | one script per cell that draws it from the library, and the parts that the sweep cells share |
 | xschem/ | schematics and symbols of the cells, and the testbenches in xschem/bench/ |
 | measure/ | the scripts that turn bench results into figures |
 | sizing/ | the stage sizing script and the crossing study |
-| design/ | sizes.tcl, written by the sizing script |
+| design/ | sizes.tcl, written by the sizing script, and the sizes of the sweep cells in sweep.tcl |
 | signoff/ | the sign-off configuration, the locked specification and the open list |
 | tests/ | tcltest suites, tests/magic/ (suites that run inside Magic), tests/cases/ and tests/fixtures/ |
 | doc/ | the design review table and study reports |
