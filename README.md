@@ -56,8 +56,9 @@ schematics and the layout scripts read. The devices' gates, drains and sources a
 | `sweep_invchain` | an open chain of two stages and a three-stage ring with the smallest devices and loads, each in its own p-tap ring, every tap, supply and reset a port |
 | `sweep_guardring` | p-tap rings on VSS and n-tap rings on VDD at the smallest and at a typical width, each around a smallest device that it ties |
 
-The PMOS in `sweep_mos` and `sweep_guardring` stand close enough that their wells overlap, and the well of the
-n-tap ring meets theirs at both ends of the row. Sweep cells for `sugar::mirror` and `sugar::ccpair` follow those
+The PMOS of `sweep_mos` stand close enough that their wells overlap. In both `sweep_mos` and `sweep_guardring` the
+well of the n-tap ring meets the devices' wells at both ends, and stays a full well space clear of them above and
+below. Sweep cells for `sugar::mirror` and `sugar::ccpair` follow those
 primitives.
 
 ## What you need
