@@ -12,6 +12,6 @@ set sweep_mim_min_l 2.0
 set sweep_mim_typical_w 6.0
 set sweep_mim_typical_l 4.0
 
-# Guard ring widths, the smallest that holds a contact and the width of the ring cell
+# Guard ring widths, the smallest that holds a contact and the width around cco_ring
 set sweep_ring_min_width 0.41
 set sweep_ring_typical_width 0.6

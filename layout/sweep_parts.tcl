@@ -26,7 +26,7 @@ proc sweep_device {type w l fingers x y side name body} {
 }
 
 # Give the height by which a device narrower than the smallest well sits above the row.
-# The library centres such a device in its well, and a step of a few nm between the bottoms of
+# The library centres such a device in its well, and a step of 30 nm between the bottoms of
 # adjacent wells breaks Magic's well width rule.
 proc sweep_lift {w} {
     set grown [expr {$w + 2 * $sugar::rules(difftap.8)}]
