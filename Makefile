@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/$(PDK).magicrc
 # Pass one --tcl only, since xschem keeps the last one given.
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-CELLS := cco_ring bias_mirror cco_pair
+CELLS := cco_ring bias_mirror cco_pair sweep_mirror sweep_ccpair
 BENCHES := $(basename $(notdir $(wildcard xschem/bench/*.sch)))
 
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
