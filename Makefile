@@ -17,9 +17,9 @@ CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH_NETLISTS := $(BENCHES:%=build/bench/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SYMBOLS := $(wildcard xschem/*.sym)
-DESIGN := design/sizes.tcl design/mirror.tcl
+DESIGN := design/sizes.tcl design/mirror.tcl design/benches.tcl
 
-.PHONY: all netlists layouts sizes crossings test kit clean
+.PHONY: all netlists layouts sizes sampler_load crossings test kit clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -38,6 +38,10 @@ WIRING := $(wildcard build/extracted/cco_ring.spice)
 
 sizes: kit
 	tclsh sizing/size_ring.tcl $(if $(WIRING),-wiring $(WIRING))
+
+# Take the sampler input load of the benches from the gate charge of a sampler input pair
+sampler_load: kit
+	tclsh sizing/sampler_load.tcl
 
 # Measure the adjacent-tap crossings of the extracted ring
 crossings: kit

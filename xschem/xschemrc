@@ -7,10 +7,11 @@ source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 set project_xschem_dir [file normalize [file dirname [info script]]]
 append XSCHEM_LIBRARY_PATH :$project_xschem_dir
 
-# Read the ring sizes, or the candidate named by SUGAR_SIZES while sizing, and the mirror sizes
+# Read the ring sizes, or the candidate named by SUGAR_SIZES while sizing, the mirror sizes and the bench loads
 if {[info exists env(SUGAR_SIZES)] && $env(SUGAR_SIZES) ne ""} {
     source $env(SUGAR_SIZES)
 } else {
     source [file join [file dirname $project_xschem_dir] design sizes.tcl]
 }
 source [file join [file dirname $project_xschem_dir] design mirror.tcl]
+source [file join [file dirname $project_xschem_dir] design benches.tcl]
