@@ -14,40 +14,46 @@ proc kcco::number {what value} {
     return $value
 }
 
-# Compute gain and flatness of one ring
-proc kcco::figures {currents frequencies} {
-    variable steps_ua
-    if {[llength $currents] != [llength $frequencies]} {
-        error "[llength $currents] currents but [llength $frequencies] frequencies"
+# Match each frequency to its step
+# Values are in SI_UNIT, and SCALE turns a step in STEP_UNIT into SI_UNIT. Returns a dictionary
+# from step to frequency that holds every step once.
+proc kcco::by_step {quantity si_unit steps step_unit scale values frequencies} {
+    if {[llength $values] != [llength $frequencies]} {
+        error "[llength $values] $quantity values but [llength $frequencies] frequencies"
     }
-
-    # Match each pair to its step
     set by_step [dict create]
-    foreach current $currents frequency $frequencies {
-        kcco::number "current" $current
-        kcco::number "frequency at $current A" $frequency
+    foreach value $values frequency $frequencies {
+        kcco::number $quantity $value
+        kcco::number "frequency at $value $si_unit" $frequency
         if {$frequency <= 0} {
-            error "frequency $frequency at $current A is not positive"
+            error "frequency $frequency at $value $si_unit is not positive"
         }
         set step ""
-        foreach candidate $steps_ua {
-            if {abs($current / 1e-6 - $candidate) <= 1e-6 * $candidate} {
+        foreach candidate $steps {
+            if {abs($value / $scale - $candidate) <= 1e-6 * $candidate} {
                 set step $candidate
             }
         }
         if {$step eq ""} {
-            error "current $current A is not one of the steps ($steps_ua uA)"
+            error "$quantity $value $si_unit is not one of the steps ($steps $step_unit)"
         }
         if {[dict exists $by_step $step]} {
-            error "two frequencies at $step uA"
+            error "two frequencies at $step $step_unit"
         }
         dict set by_step $step $frequency
     }
-    foreach step $steps_ua {
+    foreach step $steps {
         if {![dict exists $by_step $step]} {
-            error "no frequency at $step uA"
+            error "no frequency at $step $step_unit"
         }
     }
+    return $by_step
+}
+
+# Compute gain and flatness of one ring
+proc kcco::figures {currents frequencies} {
+    variable steps_ua
+    set by_step [kcco::by_step current A $steps_ua uA 1e-6 $currents $frequencies]
 
     # Take central differences at 1.05, 1.2 and 1.35 uA
     set f [lmap step $steps_ua {dict get $by_step $step}]
@@ -77,16 +83,25 @@ proc kcco::figures {currents frequencies} {
         frequency_hz [lindex $f 3]]
 }
 
-# Compare two rings at 1.2 uA
+# Compare two rings, the first less the second over their mean, in %
 proc kcco::offset {frequency_first frequency_second} {
     set mean [expr {($frequency_first + $frequency_second) / 2.0}]
     return [expr {($frequency_first - $frequency_second) / $mean * 100}]
 }
 
-# Read the steps that the bench wrote
-# The deck prints two lines a step, "current_RING = A" and then "frequency_RING = HZ", each
-# name perhaps behind the name of its ngspice plot.
-proc kcco::read_steps {path} {
+# Give the steps of CCO_P and of CCO_N, which the benches name p and n
+proc kcco::pair {rings} {
+    set names [lsort [dict keys $rings]]
+    if {$names ne {n p}} {
+        error "rings [join $names {, }] found, not p and n"
+    }
+    return [list [dict get $rings p] [dict get $rings n]]
+}
+
+# Read the steps that a bench wrote
+# The deck prints two lines a step, "STEP_RING = VALUE" and then "frequency_RING = HZ", each
+# name perhaps behind the name of its ngspice plot. STEP names the stepped quantity.
+proc kcco::read_steps {path {step current}} {
     if {[catch {open $path r} channel]} {
         error "can't read $path: $channel"
     }
@@ -102,24 +117,25 @@ proc kcco::read_steps {path} {
         if {$line eq "" || [string match "#*" $line]} {
             continue
         }
-        if {![regexp {^(?:\w+\.)?(current|frequency)_(\w+) = (\S+)$} $line -> kind ring value]} {
+        if {![regexp {^(?:\w+\.)?([a-z]+)_(\w+) = (\S+)$} $line -> kind ring value]
+                || $kind ni [list $step frequency]} {
             error "$path:$number: garbled line \"$line\""
         }
-        if {$kind eq "current"} {
+        if {$kind eq $step} {
             if {$pending ne ""} {
-                error "$path:$number: no frequency after the current on line [lindex $pending 2]"
+                error "$path:$number: no frequency after the $step on line [lindex $pending 2]"
             }
             set pending [list $ring $value $number]
             continue
         }
         if {$pending eq "" || [lindex $pending 0] ne $ring} {
-            error "$path:$number: frequency of ring $ring without its current"
+            error "$path:$number: frequency of ring $ring without its $step"
         }
         dict lappend rings $ring [lindex $pending 1] $value
         set pending ""
     }
     if {$pending ne ""} {
-        error "$path: no frequency after the current on line [lindex $pending 2]"
+        error "$path: no frequency after the $step on line [lindex $pending 2]"
     }
     if {[dict size $rings] == 0} {
         error "$path holds no steps"
@@ -127,27 +143,27 @@ proc kcco::read_steps {path} {
     return $rings
 }
 
-# Print the figures of every ring
-proc kcco::main {arguments} {
-    variable file_name
+# Find the steps file, given or in the run folder of signoff
+proc kcco::steps_path {arguments script file_name} {
     if {[llength $arguments] > 1} {
-        error "usage: tclsh measure/kcco.tcl ?STEPS_FILE?"
+        error "usage: tclsh $script ?STEPS_FILE?"
     }
     if {[llength $arguments] == 1} {
-        set path [lindex $arguments 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) $file_name]
-    } else {
-        error "no steps file given and SIGNOFF_DIR is not set"
+        return [lindex $arguments 0]
     }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return [file join $::env(SIGNOFF_DIR) $file_name]
+    }
+    error "no steps file given and SIGNOFF_DIR is not set"
+}
 
+# Print the figures of both rings and their offset
+proc kcco::main {arguments} {
+    variable file_name
+    set path [kcco::steps_path $arguments measure/kcco.tcl $file_name]
     puts "kcco: reading $path"
-    set rings [kcco::read_steps $path]
-    if {[dict size $rings] > 2} {
-        error "$path holds [dict size $rings] rings, at most two are compared"
-    }
     set centre_frequencies {}
-    dict for {ring pairs} $rings {
+    foreach ring {p n} pairs [kcco::pair [kcco::read_steps $path]] {
         set currents [lmap {current frequency} $pairs {set current}]
         set frequencies [lmap {current frequency} $pairs {set frequency}]
         if {[catch {kcco::figures $currents $frequencies} figures]} {
@@ -160,9 +176,7 @@ proc kcco::main {arguments} {
         puts [format "kcco_dev_pct = %.6g" [dict get $figures kcco_dev_pct]]
         lappend centre_frequencies [dict get $figures frequency_hz]
     }
-    if {[llength $centre_frequencies] == 2} {
-        puts [format "offset_pct = %.6g" [kcco::offset {*}$centre_frequencies]]
-    }
+    puts [format "offset_pct = %.6g" [kcco::offset {*}$centre_frequencies]]
 }
 
 # Run only as a script, so that the sizing script can source the arithmetic

@@ -98,7 +98,7 @@ test kcco-2.1 {garbled frequency} -body {
 test kcco-2.2 {missing frequency} -body {
     lassign [curve 0.9 0 0.05] currents frequencies
     kcco::figures $currents [lrange $frequencies 0 5]
-} -returnCodes error -result {7 currents but 6 frequencies}
+} -returnCodes error -result {7 current values but 6 frequencies}
 
 test kcco-2.3 {empty frequency} -body {
     lassign [curve 0.9 0 0.05] currents frequencies
@@ -160,11 +160,9 @@ proc run_script {args} {
     return [list $status $output]
 }
 
-test kcco-3.1 {one ring from the bench} -body {
-    lassign [run_script [file join $cases one_ring.txt]] status output
-    list $status [regexp -line {^kcco_ghz_per_a = 1198\.3$} $output] \
-        [regexp -line {^kcco_dev_pct = 2\.96838$} $output] [regexp {offset_pct} $output]
-} -result {0 1 1 0}
+test kcco-3.1 {one ring refused, since the bench holds both} -body {
+    run_script [file join $cases one_ring.txt]
+} -match glob -result {1 {*rings x1 found, not p and n*}}
 
 test kcco-3.2 {two rings and their offset} -body {
     lassign [run_script [file join $cases two_rings.txt]] status output
@@ -177,15 +175,43 @@ test kcco-3.2 {two rings and their offset} -body {
 test kcco-3.3 {steps file from SIGNOFF_DIR} -setup {
     set saved [array get ::env SIGNOFF_DIR]
     set ::env(SIGNOFF_DIR) [makeDirectory kcco_run]
-    file copy -force [file join $cases one_ring.txt] [file join $::env(SIGNOFF_DIR) kcco_steps.txt]
+    file copy -force [file join $cases two_rings.txt] [file join $::env(SIGNOFF_DIR) kcco_steps.txt]
 } -body {
     lassign [run_script] status output
-    list $status [regexp -line {^kcco_ghz_per_a = 1198\.3$} $output]
+    list $status [regexp -line {^offset_pct = 1\.00503$} $output]
 } -cleanup {
     unset ::env(SIGNOFF_DIR)
     array set ::env $saved
     removeDirectory kcco_run
 } -result {0 1}
+
+test kcco-3.16 {both rings from the bench} -body {
+    lassign [run_script [file join $cases ss_cold_schematic.txt]] status output
+    list $status [regexp -all -inline -line {^\S+ = \S+$} $output]
+} -result {0 {{kcco_ghz_per_a = 770.847} {kcco_dev_pct = 1.46519} {kcco_ghz_per_a = 770.847} {kcco_dev_pct = 1.46519} {offset_pct = 0}}}
+
+# The offset is CCO_P less CCO_N whichever ring the file gives first
+test kcco-3.11 {offset with CCO_N printed first} -body {
+    lassign [run_script [file join $cases n_first.txt]] status output
+    list $status [regexp -line {^offset_pct = 1\.00503$} $output]
+} -result {0 1}
+
+test kcco-3.12 {offset with CCO_P the slower ring} -body {
+    lassign [run_script [file join $cases p_slow.txt]] status output
+    list $status [regexp -line {^offset_pct = -1\.00503$} $output]
+} -result {0 1}
+
+test kcco-3.13 {rings under other names} -body {
+    run_script [file join $cases other_names.txt]
+} -match glob -result {1 {*rings xn, xp found, not p and n*}}
+
+test kcco-3.14 {step printed twice} -body {
+    run_script [file join $cases duplicated_step.txt]
+} -match glob -result {1 {*ring p: two frequencies at 1.2 uA*}}
+
+test kcco-3.15 {steps of another quantity} -body {
+    run_script [file join $root tests cases supply two_rings.txt]
+} -match glob -result {1 {*garbled line "supply_p = 1.1000000000e+00"*}}
 
 test kcco-3.4 {garbled frequency in the file} -body {
     run_script [file join $cases garbled_frequency.txt]
@@ -193,15 +219,15 @@ test kcco-3.4 {garbled frequency in the file} -body {
 
 test kcco-3.5 {missing frequency in the file} -body {
     run_script [file join $cases missing_frequency.txt]
-} -match glob -result {1 {*no frequency after the current on line 8*}}
+} -match glob -result {1 {*no frequency after the current on line 14*}}
 
 test kcco-3.6 {missing step in the file} -body {
     run_script [file join $cases missing_step.txt]
-} -match glob -result {1 {*no frequency at 1.425 uA*}}
+} -match glob -result {1 {*ring p: no frequency at 1.425 uA*}}
 
 test kcco-3.7 {error line in the file} -body {
     run_script [file join $cases error_line.txt]
-} -match glob -result {1 {*garbled line "Error: no such vector frequency_x1"*}}
+} -match glob -result {1 {*garbled line "Error: no such vector frequency_p"*}}
 
 test kcco-3.8 {unreadable file} -body {
     run_script [file join $cases no_such_file.txt]
