@@ -31,6 +31,7 @@ proc match::main {arguments} {
     puts [format "mismatch_pct = %.6g" [kcco::offset {*}$frequencies]]
 }
 
+# Run only as a script, so that the tests can source the procs
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {match::main $::argv} message]} {
         puts stderr "match: $message"

@@ -40,6 +40,7 @@ proc supply::main {arguments} {
     }
 }
 
+# Run only as a script, so that the tests can source the procs
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {supply::main $::argv} message]} {
         puts stderr "supply: $message"
