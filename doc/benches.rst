@@ -1,0 +1,295 @@
+Ring pair benches
+=================
+
+The benches kcco, supply and match hold the cell ``cco_pair``, which is the bias mirror and the two rings CCO_P
+and CCO_N. They judge the gain, supply and matching rows of the specification on the ring pair alone, so that
+they stay short enough for CI. This guide tells you what each bench does, where its sampler load comes from and
+what the benches gave on the schematic.
+
+How the benches drive the pair
+------------------------------
+
+Every bench drives ``cco_pair`` in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Drive
+   * - VDD
+     - V1, at the corner's ``vdd``, which signoff sets. The supply bench steps V1 itself.
+   * - IBIAS
+     - an ideal sink of 0.3 uA to ground, so the mirror gives each ring 1.2 uA
+   * - IINP, IINN
+     - ideal sources from ground into the ring supplies. Only the kcco bench sets them, and the other benches
+       leave the pins open.
+   * - RST
+     - high for 50 ns, then low, so that both rings start together from the same state
+   * - TAPP0 to TAPP14, TAPN0 to TAPN14
+     - a capacitor to ground on every tap that stands for the input load of its samplers
+   * - CLK
+     - not on the pair. No sampler is clocked, so the rings run without kickback.
+
+Each run times both rings in the same way. It lets each ring settle for three periods and then times 20
+periods between rising crossings of TAP0 and TAP1, at reltol of 1e-4. Two ``.meas`` lines wait for the 25th
+crossing of each ring, and ``autostop`` ends the transient only when both have passed it. The slower ring
+therefore always gets its 20 periods, and a slow corner only makes the run longer. With CCO_N at 0.7 uA and
+CCO_P at 1.2 uA at tt, a run ended at the 25th crossing of CCO_N at 28.5 us, long after that of CCO_P at
+17.8 us. The transient stops at
+400 us at the latest, which is room for about 60 kHz.
+
+The rings have settled by the fourth crossing. At ss and -40 C with VDD at 1.1 V and 1.2 uA, three windows of
+20 periods that start at the 4th, 24th and 44th crossing of CCO_P gave 1.1284143 MHz, 1.1284306 MHz and
+1.1284313 MHz. That run left out the high MIM corner, so it shows the settling and not the ss_cold frequency.
+
+Each deck writes its steps to a file in the run folder, and a script in ``measure/`` reads it and prints the
+figures. The file holds two lines a ring and step, such as ``current_p = 1.2e-06`` and then
+``frequency_p = 1.36e+06``. Ring p is CCO_P and ring n is CCO_N. The scripts refuse a file that lacks either
+ring or holds another, a line that they can't read, a step that is missing or given twice, and a frequency that
+is not a positive number. ``measure/supply.tcl`` and ``measure/match.tcl`` use the reader, step matching and
+offset arithmetic of ``measure/kcco.tcl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 28 26
+
+   * - Bench
+     - Runs
+     - Prints
+     - Rows
+   * - kcco
+     - seven ring currents, 0.975 uA to 1.425 uA, at every corner
+     - ``kcco_ghz_per_a`` and ``kcco_dev_pct`` for each ring, ``offset_pct``
+     - kcco_min, kcco_flatness, ring_offset
+   * - supply
+     - VDD at 1.1 V, 1.2 V and 1.3 V at every corner's process and temperature
+     - ``fshift_pct`` for each ring
+     - vdd_shift
+   * - match
+     - 1.2 uA, once a mismatch sample, 40 samples at tt
+     - ``mismatch_pct``
+     - ring_mismatch
+
+The kcco bench
+--------------
+
+ISIGNALP and ISIGNALN add the same signal current to both rings, from -0.225 uA to +0.225 uA in steps of
+0.075 uA, so that each ring runs at 0.975 uA to 1.425 uA around the 1.2 uA of the mirror. The steps file gives
+each step as the ring current, 1.2 uA plus the signal current. The mirror's own error shifts every step by the
+same amount and does not enter the gain, which is the slope of the frequency against the signal current.
+
+``measure/kcco.tcl`` takes the local gain at 1.05 uA, 1.2 uA and 1.35 uA as the central difference of the steps
+on either side. ``kcco_ghz_per_a`` is the gain at 1.2 uA, and ``kcco_dev_pct`` is the larger deviation of the
+two end gains from it. ``offset_pct`` is CCO_P less CCO_N over their mean at 1.2 uA, in %, whichever ring the
+file gives first.
+
+The supply bench
+----------------
+
+V1 steps VDD through 1.1 V, 1.2 V and 1.3 V at the process and temperature of the corner, whatever the corner's
+own ``vdd``. IINP and IINN stay open, so each ring runs from its 1.2 uA of mirror current. ``measure/supply.tcl``
+prints ``fshift_pct`` for each ring, the largest less the smallest of the three frequencies over the frequency
+at 1.2 V, in %.
+
+The match bench
+---------------
+
+The match bench runs the pair once at 1.2 uA. signoff gives each run its own mismatch sample, 40 of them at tt
+for the row ``ring_mismatch``, and judges the mean plus and minus 3 sigma. ``measure/match.tcl`` prints
+``mismatch_pct`` once a sample, CCO_P less CCO_N over their mean, in %.
+
+The sampler load
+----------------
+
+No sampler exists yet, so each tap carries a bench capacitor in its place. Each tap feeds two samplers, as the
+input of one and the reference of the next, and the sampler needs a complementary input stage to decide at both
+crossings of adjacent taps. The load of one tap is therefore twice the gate load of a small complementary pair,
+an nfet_01v8_lvt and a pfet_01v8_lvt of 0.42 um x 0.35 um.
+
+``make sampler_load`` runs ``sizing/sampler_load.tcl``. It ramps the joined gates of such a pair from 0 V to the
+top of the tap swing in 1 us at each corner, with the NMOS source, drain and body on ground and the PMOS
+source, drain and body on VDD, where the pair takes the most charge. The charge that the ramp delivers, times
+two and over the swing, is the load of one tap. The swings are those of the extracted ring in "Adjacent-tap
+crossings of the ring", section Results. The script writes the tt figure, rounded to 0.1 fF, to
+``design/benches.tcl``, and the bench schematics read it through ``xschem/xschemrc``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - Swing (V)
+     - Pair charge (fC)
+     - Load of a tap (fF)
+   * - tt
+     - 0.609
+     - 1.117
+     - 3.668
+   * - ss_cold
+     - 0.743
+     - 1.094
+     - 2.946
+   * - ss_hot
+     - 0.576
+     - 1.047
+     - 3.635
+   * - ff_cold
+     - 0.623
+     - 1.159
+     - 3.721
+   * - ff_hot
+     - 0.474
+     - 0.909
+     - 3.834
+
+The benches use 3.7 fF a tap at every corner.
+
+A hand figure bounds it from above. The kit's models for these sizes give the NMOS an oxide of 4.148 nm, 8.33
+fF/um², an effective length of 0.326 um and an overlap of 0.239 fF/um on each side, which makes 1.14 fF of
+channel and 0.20 fF of overlap. The PMOS has 4.23 nm, 8.16 fF/um², an effective length of 0.374 um and 0.02
+fF/um, which makes 1.28 fF and 0.02 fF. With both channels formed over the whole swing the pair would take
+2.64 fF, or 5.3 fF a tap. The simulated 1.83 fF of the pair at tt is 69 % of that. The PMOS is on over the
+whole swing and gives about 1.3 fF, while the NMOS forms its channel only over the top 0.2 V or so and adds
+about 0.5 fF.
+
+The capacitor is linear and the real load is not, since most of the NMOS charge comes at the top of the swing.
+It stands in until the sampler exists. Then the extracted sampler's input load replaces it, and
+``design/benches.tcl`` holds that figure instead.
+
+Results on the schematic
+------------------------
+
+These figures come from ``signoff sim signoff/quantizer.toml BENCH --schematic`` on the schematics of
+``cco_pair``, ``bias_mirror`` and ``cco_ring`` with 3.7 fF on every tap. Without mismatch the two rings are
+identical, so each row gives one figure for both rings, and ``offset_pct`` is 0 at every corner.
+
+.. list-table:: kcco bench
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Frequency at 1.2 uA (MHz)
+     - Gain at 1.2 uA (GHz/A)
+     - Worst deviation (%)
+     - Row kcco_flatness
+   * - tt
+     - 1.3609
+     - 991.3
+     - 2.107
+     - fails
+   * - ss_cold
+     - 1.0122
+     - 770.8
+     - 1.465
+     - holds
+   * - ss_hot
+     - 1.2435
+     - 883.2
+     - 2.384
+     - fails
+   * - ff_cold
+     - 1.5135
+     - 1121.9
+     - 1.899
+     - holds
+   * - ff_hot
+     - 1.5247
+     - 1206.6
+     - 2.910
+     - fails
+
+The gain stays above the 500 GHz/A floor at every corner. The flatness row fails at tt, ss_hot and ff_hot, as it
+does on the extracted MIM ring, and stays on the open list.
+
+.. list-table:: supply bench
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Frequency at 1.1 V (MHz)
+     - Frequency at 1.2 V (MHz)
+     - Frequency at 1.3 V (MHz)
+     - fshift_pct (%)
+   * - tt
+     - 1.3589
+     - 1.3609
+     - 1.3620
+     - 0.223
+   * - ss_cold
+     - 1.0122
+     - 1.0156
+     - 1.0170
+     - 0.477
+   * - ss_hot
+     - 1.2435
+     - 1.2455
+     - 1.2466
+     - 0.243
+   * - ff_cold
+     - 1.5103
+     - 1.5123
+     - 1.5135
+     - 0.206
+   * - ff_hot
+     - 1.5220
+     - 1.5236
+     - 1.5247
+     - 0.172
+
+The frequency rises with VDD at every corner, and the largest shift, 0.477 % at ss_cold, is far inside the
+row's 3 %.
+
+.. list-table:: match bench, three samples
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Sample 1 (%)
+     - Sample 2 (%)
+     - Sample 3 (%)
+     - Mean plus and minus 3 sigma (%)
+   * - tt
+     - -0.019
+     - -0.312
+     - -0.402
+     - -0.844 to +0.355
+   * - ss_cold
+     - -0.152
+     - -0.440
+     - -0.029
+     - -0.840 to +0.426
+
+Three samples say little about the spread, and only the 40 samples of ``signoff run`` judge the row.
+
+Run time
+--------
+
+Each bench corner runs one ngspice process on one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Run
+     - Time on one core
+   * - kcco, one corner
+     - 80 s at tt, 100 s at ss_cold, 408 s for all five
+   * - supply, one corner
+     - 35 s at tt, 42 s at ss_cold, 184 s for all five
+   * - match, one sample
+     - 12 s at tt, 15 s at ss_cold, about 480 s for the 40 samples of the row
+   * - sampler load, all five corners
+     - about 3.5 s a corner
+
+On two cores ``signoff run`` takes about 3.5 minutes for kcco, 1.5 minutes for supply and 4 minutes for match.
+Each planted fault that fails a kcco row runs kcco again, so two such faults add about 7 minutes, and the three
+benches come to about 16 minutes of the CI hour.
+
+What the benches leave out
+--------------------------
+
+The benches run the schematic until the layout of ``cco_pair`` exists, and then signoff runs them on the
+extracted pair. No sampler is clocked, so they leave out the kick of the samplers, which lowered a ring's
+frequency by 7.2 % in finding 5 of the "Design review table". One run of the clocked, extracted quantizer
+measures that difference, and it waits on the open list as ``unbuilt:bench:clocked_kcco``.
