@@ -436,5 +436,5 @@ What this study leaves out
 --------------------------
 
 The runs use the schematic with an ideal current source on RING and the extracted wiring lumped to ground. They
-leave out the sampler input load on the taps and the output resistance of the mirror. The kcco rows are judged by
-``signoff`` on the extracted ring, as in the table above.
+leave out the sampler input load on the taps and the output resistance of the mirror. The kcco bench now holds
+``cco_pair`` with the mirror and a sampler load on every tap, and "Ring pair benches" gives its figures.
