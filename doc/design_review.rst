@@ -30,9 +30,10 @@ Findings of the first review
        VDD 1.1 V, so KCCO fell below its floor and the frequency moved with the supply.
      - The weak-inversion ring sits lower. The sizing script refuses a ring that leaves less than 0.3 V across a
        mirror output at ss_cold and 1.1 V.
-     - The headroom check of ``sizing/size_ring.tcl`` and its test in ``tests/sizing.test``. The rows
-       ``vdd_shift`` and ``kcco_min`` with the real mirror wait in ``quantizer:spec:vdd_shift*`` and the cell
-       row ``unbuilt:cell:cco_pair``.
+     - The headroom check of ``sizing/size_ring.tcl`` and its test in ``tests/sizing.test``, and the check
+       of ``sizing/size_mirror.tcl`` with the mirror feeding the ring (``doc/mirror.rst``).
+       ``spec:vdd_shift`` (bench ``supply``) and ``spec:kcco_min`` (bench ``kcco``) on the extracted
+       ``cco_pair``, which holds the real mirror.
    * - 3
      - Latch polarity. A PMOS-input StrongARM resets its outputs low, and a NAND latch behind it reads zero for
        half of every clock period.
@@ -46,15 +47,17 @@ Findings of the first review
    * - 5
      - Kickback. Fifteen clocked samplers moved the ring frequency by 7.2 % and made its period wobble, which
        spoils short frequency windows.
-     - The kcco bench holds the ring with CLK idle and measures over at least 20 periods. The sampler input load
-       joins the bench once the sampler exists.
-     - Bench ``kcco`` (``xschem/bench/kcco.sch``). The sampler load and the clocked run wait in
-       ``unbuilt:cell:sampler`` and ``unbuilt:bench:clocked_kcco``.
+     - The kcco and supply benches hold ``cco_pair`` with CLK idle and measure over at least 20 periods. Each
+       tap carries a capacitor that stands for the input load of its two samplers, taken from the gate charge
+       of a small complementary pair until the sampler exists.
+     - Benches ``kcco`` and ``supply``, and the sampler load in ``doc/benches.rst``. The extracted sampler
+       load waits in ``unbuilt:cell:sampler`` and the clocked run in ``unbuilt:bench:clocked_kcco``.
    * - 6
      - End gains. One-sided differences at the end steps read the gain half a step inside the range, and a
        failing ring passed.
      - Seven steps from 0.975 uA to 1.425 uA, central differences, reltol of 1e-4.
-     - ``measure/kcco.tcl`` and its tests in ``tests/kcco.test``.
+     - ``measure/kcco.tcl`` and its tests in ``tests/kcco.test``, which also check the order of the two rings
+       and the sign of the offset.
    * - 7
      - Dither. With a free-running clock an ideal quantizer's count dithers by one, so monotonicity can't be
        judged.

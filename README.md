@@ -6,7 +6,8 @@ pfet_01v8_lvt, and every cell is drawn from the library's procs.
 
 The quantizer holds two 15-stage current-controlled rings fed by one PMOS mirror. Samplers read adjacent taps of
 each ring at every clock edge, and XOR gates turn the two codes into the thermometer code TH[14:0], with a lead/lag
-bit MSB. The first cell built is `cco_ring`, one ring with its MIM loads, reset switch, n-well tie and guard ring.
+bit MSB. The cells built so far are `cco_ring`, one ring with its MIM loads, reset switch, n-well tie and guard
+ring, `bias_mirror`, the PMOS mirror that feeds both rings, and `cco_pair`, the mirror with both rings.
 
 ## The ring cell
 
@@ -22,6 +23,37 @@ node 0 low while RST is high, and a p-tap guard ring ties the substrate to VSS. 
 | RING | supply | the ring supply, fed with the ring current |
 | RST | input | high holds TAP0 at VSS, and the ring starts when it falls |
 | VSS | ground | ground and substrate |
+
+## The bias mirror
+
+`bias_mirror` is a pfet_01v8_lvt mirror from VDD with a ratio of 1:4:4. IBIAS, 0.3 uA drawn out of the pin,
+flows through one diode-connected reference unit, and each output of four units gives 1.2 uA. Every unit is four
+segments in series, drawn in four rows, so that a long device keeps within the kit's model range. The units
+stand in the common-centroid pattern D A B B A R A B B A D, with dummies D tied off to VDD at both ends. An
+n-tap ring on VDD ties the well, and a p-tap ring on VSS surrounds it. The segment size is read from
+`design/mirror.tcl`, which `make mirror` writes (see "Sizing the mirror" below).
+
+| Port | Direction | Meaning |
+| --- | --- | --- |
+| VDD | supply | the supply, 1.1 V to 1.3 V |
+| IBIAS | input | the reference current, 0.3 uA drawn out of the pin |
+| OUTP, OUTN | output | 1.2 uA each, into the ring supplies of CCO_P and CCO_N |
+| VSS | ground | ground and substrate |
+
+## The ring pair
+
+`cco_pair` places two `cco_ring` cells as mirror images about the centre line, their reset ends facing, with
+`bias_mirror` above them and its outputs facing down. Each output drops in metal 2 to its ring's supply over the
+mirror's dummies, so that both routes are mirror images too. Without mismatch the extracted rings differ by
+less than 0.001 % in frequency.
+
+| Port | Direction | Meaning |
+| --- | --- | --- |
+| VDD, VSS | supply | the supply and ground |
+| IBIAS | input | the reference current of the mirror |
+| IINP, IINN | input | the ring supplies of CCO_P and CCO_N, where the signal currents are added |
+| RST | input | high holds TAP0 of both rings at VSS, and both start together when it falls |
+| TAPP0 to TAPP14, TAPN0 to TAPN14 | output | the nodes of CCO_P and CCO_N |
 
 ## The layout library
 
@@ -61,8 +93,15 @@ schematics and the layout scripts read. The devices' gates, drains and sources a
 
 The PMOS of `sweep_mos` stand close enough that their wells overlap. In both `sweep_mos` and `sweep_guardring` the
 well of the n-tap ring meets the devices' wells at both ends, and stays a full well space clear of them above and
-below. Sweep cells for `sugar::mirror` and `sugar::ccpair` follow those
-primitives.
+below.
+
+| Cell | Draws |
+| --- | --- |
+| `sweep_mirror` | an NMOS array of the smallest segment in one row with a diode-connected letter, and PMOS arrays of two and of three rows, one of them with a gate net that no letter drives, each in its guard rings |
+| `sweep_ccpair` | NMOS pairs in ABBA order at the smallest size and as a cross with two fingers, and PMOS pairs in ABBA order with three fingers and as a cross, each in its guard rings |
+
+`xschem/sweep_schematics.tcl` writes the schematics of these two cells. After you change it, run it with tclsh
+and commit the schematics with it.
 
 ## What you need
 
@@ -103,6 +142,37 @@ layout into the loads. After a new sizing, run `make`, extract again with
 wiring of the ring as drawn. The normal build only reads `design/sizes.tcl`. `doc/sizing.rst` gives the sweep,
 the laws and the figures of the chosen ring.
 
+## Sizing the mirror
+
+`make mirror` runs `sizing/size_mirror.tcl`. It draws the mirror alone through a Monte Carlo run with the kit's
+mismatch at every corner, compares the spread of the two outputs with a hand figure from the kit's mismatch
+parameter and gm/I, checks that the mirror keeps 0.3 V across each output at ss_cold and VDD 1.1 V with the
+ring attached, and writes the smallest unit that meets a spread of 0.6 % (1 sigma) at every corner to
+`design/mirror.tcl`. `doc/mirror.rst` gives the candidates and the figures.
+
+## Benches
+
+The benches of the specification hold `cco_pair`, so that CI stays short. Each tap carries a capacitor that
+stands for the input load of its two samplers until the sampler is drawn. `make sampler_load` runs
+`sizing/sampler_load.tcl`, which takes that load from the gate charge of a small complementary input pair and
+writes it to `design/benches.tcl`. `doc/benches.rst` tells you how each bench drives the pair.
+
+| Bench | Runs | Prints | Rows |
+| --- | --- | --- | --- |
+| kcco | seven ring currents from 0.975 uA to 1.425 uA at every corner | `kcco_ghz_per_a` and `kcco_dev_pct` of each ring, `offset_pct` | kcco_min, kcco_flatness, ring_offset |
+| supply | VDD at 1.1 V, 1.2 V and 1.3 V at every corner's process and temperature | `fshift_pct` of each ring | vdd_shift |
+| match | both rings at 1.2 uA, 40 mismatch samples at tt | `mismatch_pct` | ring_mismatch |
+
+## Planted faults
+
+`signoff` plants each fault in a copy of the project, builds it with `make all` and checks that the row named
+fails. Each patch in `tests/faults/` says in its first lines that it is a deliberate test bug.
+
+| Fault | Patch | Caught by |
+| --- | --- | --- |
+| stage_load_widened | the MIM of ring node 7 widened in `design/sizes.tcl` until the charge law puts KCCO about 10 % under 500 GHz/A at ss_cold | spec:kcco_min |
+| mirror_missized | a fifth unit on output OUTP of the mirror, in schematic and layout alike | spec:ring_offset |
+
 ## Studies
 
 `make crossings` runs `sizing/crossings.tcl`, which measures where adjacent taps of the extracted ring cross at
@@ -117,10 +187,10 @@ each corner. The sampler's input stage is chosen from these figures, and `doc/cr
 | layout/ | one script per cell that draws it from the library, and the parts that the sweep cells share |
 | xschem/ | schematics and symbols of the cells, and the testbenches in xschem/bench/ |
 | measure/ | the scripts that turn bench results into figures |
-| sizing/ | the stage sizing script and the crossing study |
-| design/ | sizes.tcl, written by the sizing script, and the sizes of the sweep cells in sweep.tcl |
+| sizing/ | the stage and mirror sizing scripts, the sampler load study and the crossing study |
+| design/ | sizes.tcl and mirror.tcl, written by the sizing scripts, benches.tcl, written by the sampler load study, and the sizes of the sweep cells in sweep.tcl |
 | signoff/ | the sign-off configuration, the locked specification and the open list |
-| tests/ | tcltest suites, tests/magic/ (suites that run inside Magic), tests/cases/ and tests/fixtures/ |
+| tests/ | tcltest suites, tests/magic/ (suites that run inside Magic), tests/cases/, tests/fixtures/ and tests/faults/ (planted faults) |
 | doc/ | the design review table and study reports |
 
 ## CI time
