@@ -18,7 +18,7 @@ BENCH_NETLISTS := $(BENCHES:%=build/bench/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SYMBOLS := $(wildcard xschem/*.sym)
 
-.PHONY: all netlists layouts sizes crossings test kit clean
+.PHONY: all netlists layouts sizes mirror crossings test kit clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -37,6 +37,10 @@ WIRING := $(wildcard build/extracted/cco_ring.spice)
 
 sizes: kit
 	tclsh sizing/size_ring.tcl $(if $(WIRING),-wiring $(WIRING))
+
+# Size the bias mirror unit, with the ring netlist for the headroom run
+mirror: kit build/xschem/cco_ring.spice
+	tclsh sizing/size_mirror.tcl
 
 # Measure the adjacent-tap crossings of the extracted ring
 crossings: kit

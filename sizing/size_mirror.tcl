@@ -1,0 +1,727 @@
+# Bias mirror unit sizing
+
+namespace eval mirror {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable reference 0.3e-6
+    variable ratio 4
+    variable series 4
+
+    # Hold each output 0.36 V below VDD, which is 1.1 V less the 0.74 V ring supply at ss_cold.
+    # No corner leaves an output less, so this is where it sits nearest to leaving saturation.
+    variable output_volts 0.36
+
+    # Split the copies into decks of 25, since the parse time of ngspice grows about as the square
+    # of the kit's device count. Batch k, counted from 1, runs with seed k in every Monte Carlo.
+    variable copies 300
+    variable batch 25
+
+    # Take gm/I from 0.3 uA over 1.02 and times 1.02
+    variable gm_step 1.02
+
+    # Hold the two figures within a factor of 1.2 either way, about halfway in log to sqrt(2)
+    variable agreement 1.2
+
+    variable spread_limit 0.6
+    variable headroom_limit 0.3
+    variable headroom_corner ss_cold
+    variable held_volts 0.6
+
+    # Check the kit's threshold shifts on single devices of 10 um2 and 40 um2
+    variable check_sizes {small {2.0 5.0} large {4.0 10.0}}
+    variable check_count 300
+    variable check_seed 1001
+
+    variable min_width 0.42
+    variable min_length 0.35
+    variable max_length 20.0
+    variable device_grid 0.005
+
+    # Candidate segments, W and L in um, four in series a unit
+    variable candidates {
+        {2.0 5.0} {2.0 7.5} {2.0 10.0}
+        {3.0 5.0} {3.0 7.5} {3.0 10.0}
+        {4.0 5.0} {4.0 7.5} {4.0 10.0}
+    }
+}
+source [file join $mirror::root sizing size_ring.tcl]
+
+# Give the size name of a candidate
+proc mirror::candidate_name {width length} {
+    return "w[sizing::decimal $width]_l[sizing::decimal $length]"
+}
+
+# Give the gate area of one unit in um2
+proc mirror::unit_area {width length} {
+    variable series
+    return [expr {$series * $width * $length}]
+}
+
+# Read the kit's threshold mismatch constant of pfet_01v8_lvt in V um
+# The kit shifts each device's threshold by the constant times AGAUSS(0,1,1) over sqrt(W L) in um.
+proc mirror::kit_avt {kit} {
+    set folder [file join $kit libs.tech combined continuous]
+    set name sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt
+    set model [ringstudy::read_text [file join $folder models_fet.spice]]
+    set start [string first ".subckt  sky130_fd_pr__pfet_01v8_lvt " $model]
+    set end [string first ".ends sky130_fd_pr__pfet_01v8_lvt" $model $start]
+    set form "$name*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
+    if {$start < 0 || $end < 0 || [string first $form [string range $model $start $end]] < 0} {
+        error "the pfet_01v8_lvt of $folder/models_fet.spice does not shift its threshold by $name over sqrt(W L)"
+    }
+    set path [file join $folder models_global.spice]
+    if {![regexp -line "^\\+\\s*$name\\s*=\\s*(\\S+)" [ringstudy::read_text $path] -> value]} {
+        error "$path: no value of $name"
+    }
+    return [sizing::positive $name $value]
+}
+
+# Give the hand figure of the output spread in %, sqrt(2) A_VT (gm/I) / sqrt(4 x 4 x W x L)
+proc mirror::hand_pct {avt gm_per_volt width length} {
+    variable ratio
+    variable series
+    foreach {what value} [list A_VT $avt gm/I $gm_per_volt W $width L $length] {
+        sizing::positive $what $value
+    }
+    return [expr {100 * sqrt(2) * $avt * $gm_per_volt / sqrt($ratio * $series * $width * $length)}]
+}
+
+# Give gm/I as d ln(I) / d Vsg from two currents
+proc mirror::gm_per_volt {low_current low_volts high_current high_volts} {
+    foreach {what value} [list "low current" $low_current "high current" $high_current] {
+        sizing::positive $what $value
+    }
+    ringstudy::number "low Vsg" $low_volts
+    ringstudy::number "high Vsg" $high_volts
+    if {$high_current <= $low_current} {
+        error [format "high current %.4g A is not above low current %.4g A" $high_current $low_current]
+    }
+    if {$high_volts <= $low_volts} {
+        error [format "Vsg %.4g V at the high current is not above %.4g V at the low one" $high_volts $low_volts]
+    }
+    return [expr {log(double($high_current) / $low_current) / ($high_volts - $low_volts)}]
+}
+
+# Give the 1 sigma spread in % of (IA - IB) over their mean
+proc mirror::spread_pct {pairs} {
+    if {[llength $pairs] < 2} {
+        error "[llength $pairs] copies give no spread"
+    }
+    set values {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "copy \"$pair\" is not a pair of currents"
+        }
+        lassign $pair first second
+        sizing::positive "output current A" $first
+        sizing::positive "output current B" $second
+        lappend values [expr {100.0 * ($first - $second) / (($first + $second) / 2.0)}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
+# Give the mean of IA / IR
+proc mirror::mean_ratio {pairs reference} {
+    sizing::positive "reference current" $reference
+    if {[llength $pairs] == 0} {
+        error "no copy to average"
+    }
+    set sum 0.0
+    foreach pair $pairs {
+        set sum [expr {$sum + [sizing::positive "output current A" [lindex $pair 0]] / $reference}]
+    }
+    return [expr {$sum / [llength $pairs]}]
+}
+
+# Refuse a Monte Carlo figure that the hand figure does not bear out
+proc mirror::agree {what simulated hand tolerance} {
+    sizing::positive "Monte Carlo spread of $what" $simulated
+    sizing::positive "hand spread of $what" $hand
+    set factor [expr {$simulated / $hand}]
+    if {$factor > $tolerance || $factor < 1.0 / $tolerance} {
+        error [format "%s: Monte Carlo spread %.4g%% and hand figure %.4g%% differ by a factor of %.3f, beyond %.3g" \
+            $what $simulated $hand $factor $tolerance]
+    }
+    return $factor
+}
+
+# Pick the corner with the largest spread
+proc mirror::worst {spreads} {
+    if {[dict size $spreads] == 0} {
+        error "no corner to judge"
+    }
+    set worst_corner ""
+    set worst_pct 0
+    dict for {corner pct} $spreads {
+        ringstudy::number "spread at $corner" $pct
+        if {$worst_corner eq "" || $pct > $worst_pct} {
+            set worst_corner $corner
+            set worst_pct $pct
+        }
+    }
+    return [list $worst_corner $worst_pct]
+}
+
+# Choose the unit of least gate area that holds the spread and the headroom
+# Each record holds name, area, spreads (corner to percent), headroom and vdd, or a refusal.
+# Equal areas go to the smaller worst spread.
+proc mirror::choose {records spread_limit headroom_limit} {
+    set best ""
+    set refusals {}
+    foreach record $records {
+        set name [dict get $record name]
+        if {[dict exists $record refusal]} {
+            lappend refusals "$name: [dict get $record refusal]"
+            continue
+        }
+        lassign [mirror::worst [dict get $record spreads]] corner pct
+        if {$pct > $spread_limit} {
+            lappend refusals [format "%s: spread %.4g%% at %s is over %.4g%%" $name $pct $corner $spread_limit]
+            continue
+        }
+        if {[catch {sizing::check_headroom [dict get $record ring_volts] [dict get $record vdd] $headroom_limit} message]} {
+            lappend refusals "$name: $message"
+            continue
+        }
+        set area [sizing::positive "area of $name" [dict get $record area]]
+        if {$best eq "" || $area < $best_area - 1e-9 || (abs($area - $best_area) <= 1e-9 && $pct < $best_pct)} {
+            set best $name
+            set best_area $area
+            set best_pct $pct
+        }
+    }
+    if {$best eq ""} {
+        error "no candidate unit qualifies ([join $refusals {; }])"
+    }
+    return $best
+}
+
+# Write the lines of one unit, four segments in series from TOP down to BOTTOM
+proc mirror::unit_lines {name top bottom gate width length} {
+    variable series
+    set lines {}
+    set source $top
+    for {set segment 1} {$segment <= $series} {incr segment} {
+        set drain [expr {$segment == $series ? $bottom : "${name}_$segment"}]
+        lappend lines "x${name}_$segment $drain $gate $source vdd sky130_fd_pr__pfet_01v8_lvt W=$width L=$length"
+        set source $drain
+    }
+    return $lines
+}
+
+# Write the mirror subcircuit, one reference unit and four units for each output
+# The n-well sits on VDD. The dummies are left out, since their gates are off.
+proc mirror::bank_lines {width length} {
+    variable ratio
+    set lines [list ".subckt bias_mirror vdd ref outa outb"]
+    lappend lines {*}[mirror::unit_lines r vdd ref ref $width $length]
+    foreach output {a b} {
+        for {set unit 1} {$unit <= $ratio} {incr unit} {
+            lappend lines {*}[mirror::unit_lines $output$unit vdd out$output ref $width $length]
+        }
+    }
+    lappend lines ".ends bias_mirror"
+    return $lines
+}
+
+# Write the model lines of a corner, with mismatch or without
+proc mirror::model_lines {kit corner with_mismatch} {
+    set process [dict get $corner process]
+    if {$with_mismatch} {
+        set section ${process}_mm
+        set library [file join $kit libs.tech combined sky130.lib.spice]
+        set text [ringstudy::read_text $library]
+        if {![regexp -lineanchor "^\\.lib $section\\s*\n(.*?)^\\.endl $section" $text -> body]
+            || ![regexp -line {^\.param MC_MM_SWITCH=1\s*$} $body]} {
+            error "$library has no section $section with MC_MM_SWITCH=1"
+        }
+        set corner [dict replace $corner process $section]
+    }
+    return [sizing::corner_lines $kit $corner]
+}
+
+# Write the Monte Carlo deck of one batch of copies
+proc mirror::mc_deck {title kit corner width length first count seed} {
+    variable reference
+    variable output_volts
+    set vdd [dict get $corner vdd]
+    set held [format %.6g [expr {$vdd - $output_volts}]]
+    set lines [list "* $title" ".options seed=$seed"]
+    lappend lines {*}[mirror::model_lines $kit $corner 1]
+    lappend lines {*}[mirror::bank_lines $width $length]
+    lappend lines "VDD vdd 0 $vdd"
+
+    # Give each copy its reference and hold its outputs
+    set prints {}
+    for {set copy $first} {$copy < $first + $count} {incr copy} {
+        lappend lines "IR$copy ref$copy 0 [format %.6g $reference]" "xm$copy vdd ref$copy a$copy b$copy bias_mirror" \
+            "VA$copy a$copy 0 $held" "VB$copy b$copy 0 $held"
+        lappend prints "print i(va$copy) i(vb$copy) [expr {$copy == $first ? ">" : ">>"}] results.txt"
+    }
+    lappend lines ".control" "set num_threads=1" "set numdgt=10" "op" {*}$prints ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Read the output currents of one batch
+proc mirror::read_mc {folder first count} {
+    set names {}
+    for {set copy $first} {$copy < $first + $count} {incr copy} {
+        lappend names i(va$copy) i(vb$copy)
+    }
+    set values [ringstudy::read_results [file join $folder results.txt] $names]
+    if {[dict size $values] != [llength $names]} {
+        error "[ringstudy::short $folder]: [dict size $values] currents, not [llength $names]"
+    }
+    set pairs {}
+    for {set copy $first} {$copy < $first + $count} {incr copy} {
+        lappend pairs [list [dict get $values i(va$copy)] [dict get $values i(vb$copy)]]
+    }
+    return $pairs
+}
+
+# Write the deck that takes gm/I of one nominal unit for every candidate
+proc mirror::gm_deck {title kit corner sizes} {
+    variable reference
+    variable gm_step
+    set lines [list "* $title"]
+    lappend lines {*}[mirror::model_lines $kit $corner 0]
+    lappend lines "VDD vdd 0 [dict get $corner vdd]"
+    set prints {}
+    set index 0
+    foreach size $sizes {
+        lassign $size width length
+        foreach level {low high} current [list [expr {$reference / $gm_step}] [expr {$reference * $gm_step}]] {
+            set node ${level}_$index
+            lappend lines {*}[mirror::unit_lines $node vdd $node $node $width $length]
+            lappend lines [format "I%s %s 0 %.9g" $node $node $current]
+            lappend prints "let vsg_$node = v(vdd) - v($node)" "print vsg_$node >> results.txt"
+        }
+        incr index
+    }
+    lappend lines ".control" "set num_threads=1" "set numdgt=10" "op" "echo > results.txt" {*}$prints ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Read gm/I and Vsg of every candidate from one corner
+proc mirror::read_gm {folder sizes} {
+    variable reference
+    variable gm_step
+    set names {}
+    for {set index 0} {$index < [llength $sizes]} {incr index} {
+        lappend names vsg_low_$index vsg_high_$index
+    }
+    set values [ringstudy::read_results [file join $folder results.txt] $names]
+    set figures {}
+    for {set index 0} {$index < [llength $sizes]} {incr index} {
+        set low [dict get $values vsg_low_$index]
+        set high [dict get $values vsg_high_$index]
+        set gm [mirror::gm_per_volt [expr {$reference / $gm_step}] $low [expr {$reference * $gm_step}] $high]
+        lappend figures [dict create gm_per_volt $gm vsg [expr {($low + $high) / 2}]]
+    }
+    return $figures
+}
+
+# Write the deck that feeds the ring from output A at the headroom corner
+# Output B, equal to A without mismatch, is held 0.6 V below VDD to give the current there.
+proc mirror::headroom_deck {title kit corner width length netlist ports extra} {
+    variable reference
+    variable held_volts
+    set vdd [dict get $corner vdd]
+    set lines [list "* $title"]
+    lappend lines {*}[mirror::model_lines $kit $corner 0]
+    lappend lines ".include $netlist" ".options reltol=1e-4 autostop"
+    lappend lines {*}[mirror::bank_lines $width $length]
+    lappend lines {*}[ringstudy::ring_lines $vdd $extra $ports "the mirror study"]
+    lappend lines "IR ref 0 [format %.6g $reference]" "xmirror vdd ref feed held bias_mirror" "VFEED feed ring 0" \
+        "VHELD held 0 [format %.6g [expr {$vdd - $held_volts}]]"
+    lappend lines "* Stop each run one crossing after the window" ".meas tran t_stop when v(tap0)=v(tap1) rise=25"
+    lappend lines ".control" "set num_threads=1" "set numdgt=10" \
+        "tran 1n 400u" \
+        "meas tran t_first when v(tap0)=v(tap1) rise=4" \
+        "meas tran t_last when v(tap0)=v(tap1) rise=24" \
+        "let frequency = 20 / (t_last - t_first)" \
+        "meas tran ring_mean avg v(ring) from=t_first to=t_last" \
+        "meas tran feed_mean avg i(vfeed) from=t_first to=t_last" \
+        "meas tran held_mean avg i(vheld) from=t_first to=t_last" \
+        "print frequency ring_mean feed_mean held_mean > results.txt" \
+        ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Read the headroom run
+proc mirror::read_headroom {folder} {
+    return [ringstudy::read_results [file join $folder results.txt] {frequency ring_mean feed_mean held_mean}]
+}
+
+# Write the deck that checks the kit's threshold shifts on single devices
+proc mirror::check_deck {title kit corner} {
+    variable check_sizes
+    variable check_count
+    variable check_seed
+    set lines [list "* $title" ".options seed=$check_seed"]
+    lappend lines {*}[mirror::model_lines $kit $corner 1]
+    lappend lines "VDD vdd 0 [dict get $corner vdd]"
+    set prints {}
+    dict for {group size} $check_sizes {
+        lassign $size width length
+        for {set copy 1} {$copy <= $check_count} {incr copy} {
+            lappend lines "x${group}_$copy 0 0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=$width L=$length"
+            lappend prints "print @m.x${group}_$copy.msky130_fd_pr__pfet_01v8_lvt\[vth\] >> results.txt"
+        }
+    }
+    lappend lines ".control" "set num_threads=1" "set numdgt=10" "op" "echo > results.txt" {*}$prints ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Check that every device has its own threshold shift, scaled as A_VT / sqrt(W L)
+proc mirror::judge_check {what thresholds avt tolerance} {
+    variable check_sizes
+    set sigmas {}
+    dict for {group size} $check_sizes {
+        set values [dict get $thresholds $group]
+        if {[llength [lsort -unique -real $values]] != [llength $values]} {
+            error "$what: two $group devices have the same threshold, so the kit gives no shift of its own to each"
+        }
+        set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        set sum 0.0
+        foreach value $values {
+            set sum [expr {$sum + ($value - $mean) ** 2}]
+        }
+        set sigma [expr {sqrt($sum / ([llength $values] - 1))}]
+        lassign $size width length
+        set expected [expr {$avt / sqrt($width * $length)}]
+        dict set sigmas $group [dict create sigma $sigma expected $expected]
+        set factor [expr {$sigma / $expected}]
+        if {$factor > $tolerance || $factor < 1.0 / $tolerance} {
+            error [format "%s: threshold spread %.4g mV of the %s devices is a factor %.3f from A_VT / sqrt(W L) = %.4g mV" \
+                $what [expr {$sigma * 1e3}] $group $factor [expr {$expected * 1e3}]]
+        }
+    }
+    return $sigmas
+}
+
+# Read the thresholds of a check run
+proc mirror::read_check {folder} {
+    variable check_sizes
+    variable check_count
+    set names {}
+    dict for {group size} $check_sizes {
+        for {set copy 1} {$copy <= $check_count} {incr copy} {
+            lappend names @m.x${group}_$copy.msky130_fd_pr__pfet_01v8_lvt\[vth\]
+        }
+    }
+    set values [ringstudy::read_results [file join $folder results.txt] $names]
+    set thresholds {}
+    dict for {group size} $check_sizes {
+        for {set copy 1} {$copy <= $check_count} {incr copy} {
+            dict lappend thresholds $group [dict get $values @m.x${group}_$copy.msky130_fd_pr__pfet_01v8_lvt\[vth\]]
+        }
+    }
+    return $thresholds
+}
+
+# Refuse a run whose log holds an error or a failed step
+proc mirror::check_log {path} {
+    set number 0
+    foreach line [split [ringstudy::read_text $path] \n] {
+        incr number
+        if {[regexp {^\s*(Error|ERROR)\M|[Tt]imestep too small|singular matrix|aborted|failed} $line]} {
+            error "[ringstudy::short $path]:$number: [string trim $line]"
+        }
+    }
+}
+
+# Write the unit file text
+proc mirror::mirror_text {width length} {
+    variable series
+    variable min_width
+    variable min_length
+    variable max_length
+    variable device_grid
+    set width [ringstudy::number "mirror W" $width]
+    set length [ringstudy::number "mirror L" $length]
+    if {$width < $min_width} {
+        error "mirror W $width um is under $min_width um"
+    }
+    if {$length < $min_length} {
+        error "mirror L $length um is under $min_length um"
+    }
+    if {$length > $max_length} {
+        error "mirror L $length um is over the model's $max_length um"
+    }
+    foreach {what value} [list W $width L $length] {
+        if {![sizing::on_grid $value $device_grid]} {
+            error "mirror $what $value um is off the $device_grid um grid"
+        }
+    }
+    set text "# Generated by sizing/size_mirror.tcl, do not edit by hand\n"
+    append text "set mirror_w [sizing::decimal $width]\n"
+    append text "set mirror_l [sizing::decimal $length]\n"
+    append text "set mirror_series $series\n"
+    return $text
+}
+
+# Give the batches of a Monte Carlo, each as first copy, count and seed
+proc mirror::batches {copies batch} {
+    set batches {}
+    set index 0
+    for {set first 1} {$first <= $copies} {incr first $batch} {
+        lappend batches [list $first [expr {min($batch, $copies - $first + 1)}] [incr index]]
+    }
+    return $batches
+}
+
+# Write the Monte Carlo decks of one candidate at one corner
+proc mirror::prepare_mc {folder kit corner width length copies} {
+    variable batch
+    set folders {}
+    foreach part [mirror::batches $copies $batch] {
+        lassign $part first count seed
+        set sub [file join $folder batch_$seed]
+        file mkdir $sub
+        ringstudy::write_text [file join $sub deck.spice] [mirror::mc_deck \
+            "mirror [mirror::candidate_name $width $length] [dict get $corner name] copies $first to [expr {$first + $count - 1}]" \
+            $kit $corner $width $length $first $count $seed]
+        lappend folders $sub
+    }
+    return $folders
+}
+
+# Read every batch of one Monte Carlo
+proc mirror::collect_mc {folder copies} {
+    variable batch
+    set pairs {}
+    foreach part [mirror::batches $copies $batch] {
+        lassign $part first count seed
+        lappend pairs {*}[mirror::read_mc [file join $folder batch_$seed] $first $count]
+    }
+    return $pairs
+}
+
+# Check the kit's mismatch on each process that the corners use
+proc mirror::check_kit {kit corners avt} {
+    variable root
+    variable agreement
+    set folders {}
+    set processes {}
+    dict for {name corner} $corners {
+        set process [dict get $corner process]
+        if {[dict exists $processes $process]} {
+            continue
+        }
+        dict set processes $process $name
+        set folder [file join $root build mirror check $process]
+        file mkdir $folder
+        ringstudy::write_text [file join $folder deck.spice] \
+            [mirror::check_deck "mirror threshold check at ${process}_mm" $kit $corner]
+        lappend folders $folder
+    }
+    ringstudy::run_decks $folders mirror mirror::check_log
+    set checks {}
+    dict for {process name} $processes {
+        set thresholds [mirror::read_check [file join $root build mirror check $process]]
+        set sigmas [mirror::judge_check "${process}_mm" $thresholds $avt $agreement]
+        dict set checks $process $sigmas
+        puts [format "mirror: %s_mm gives every device its own threshold, %.4g mV and %.4g mV against %.4g mV and %.4g mV" \
+            $process [expr {[dict get $sigmas small sigma] * 1e3}] [expr {[dict get $sigmas large sigma] * 1e3}] \
+            [expr {[dict get $sigmas small expected] * 1e3}] [expr {[dict get $sigmas large expected] * 1e3}]]
+    }
+    return $checks
+}
+
+# Print the summary tables
+proc mirror::summary {avt checks corners records chosen} {
+    variable reference
+    variable ratio
+    variable series
+    variable copies
+    variable output_volts
+    variable headroom_corner
+    variable held_volts
+    variable spread_limit
+    variable agreement
+    set lines {}
+    lappend lines [format "Kit A_VT of pfet_01v8_lvt %.4g mV um" [expr {$avt * 1e3}]]
+    lappend lines "" "Threshold check (300 devices a size, 1 sigma in mV, simulated against A_VT / sqrt(W L))"
+    lappend lines [format "  %-8s %12s %12s %12s %12s" process 10um2 expected 40um2 expected]
+    dict for {process sigmas} $checks {
+        lappend lines [format "  %-8s %12.4g %12.4g %12.4g %12.4g" ${process}_mm \
+            [expr {[dict get $sigmas small sigma] * 1e3}] [expr {[dict get $sigmas small expected] * 1e3}] \
+            [expr {[dict get $sigmas large sigma] * 1e3}] [expr {[dict get $sigmas large expected] * 1e3}]]
+    }
+
+    # Tabulate the spreads
+    set header [format "  %-12s %8s" name area_um2]
+    foreach corner [dict keys $corners] {
+        append header [format " %17s" $corner]
+    }
+    lappend lines "" [format "Spread of (IA - IB) / mean, 1 sigma in %%, Monte Carlo / hand (%d copies, outputs %.2f V below VDD, limit %.2f%%, agreement within %.2f)" \
+        $copies $output_volts $spread_limit $agreement] $header
+    dict for {name record} $records {
+        set row [format "  %-12s %8.2f" $name [dict get $record area]]
+        foreach corner [dict keys $corners] {
+            append row [format " %17s" [format "%.3f / %.3f" [dict get $record spreads $corner] [dict get $record hands $corner]]]
+        }
+        lappend lines $row
+    }
+
+    # Tabulate gm/I and the mean ratio
+    set header [format "  %-12s" name]
+    foreach corner [dict keys $corners] {
+        append header [format " %22s" $corner]
+    }
+    lappend lines "" [format "gm/I of one unit at %.2g uA in /V, its Vsg in V, and mean IA/IR of the Monte Carlo (nominal %d)" \
+        [expr {$reference * 1e6}] $ratio] $header
+    dict for {name record} $records {
+        set row [format "  %-12s" $name]
+        foreach corner [dict keys $corners] {
+            append row [format " %22s" [format "%.3f %.4f %.4f" [dict get $record gms $corner] \
+                [dict get $record vsgs $corner] [dict get $record ratios $corner]]]
+        }
+        lappend lines $row
+    }
+
+    # Tabulate the headroom
+    lappend lines "" [format "Headroom at %s with the ring at 1.425 uA (V, uA), and output A against B held %.2f V below VDD" \
+        $headroom_corner $held_volts]
+    lappend lines [format "  %-12s %10s %10s %10s %10s %10s %12s" name ring_v headroom feed_ua held_ua feed/held ring_hz]
+    dict for {name record} $records {
+        lappend lines [format "  %-12s %10.4f %10.4f %10.4f %10.4f %10.4f %12.6g" $name [dict get $record ring_volts] \
+            [dict get $record headroom] [expr {[dict get $record feed] * 1e6}] [expr {[dict get $record held] * 1e6}] \
+            [expr {[dict get $record feed] / [dict get $record held]}] [dict get $record frequency]]
+    }
+    if {$chosen ne ""} {
+        lappend lines "" "Chosen unit $chosen, four segments in series"
+    }
+    return [join $lines \n]
+}
+
+# Size the mirror unit and write design/mirror.tcl
+proc mirror::main {arguments} {
+    variable root
+    variable candidates
+    variable copies
+    variable reference
+    variable ratio
+    variable agreement
+    variable spread_limit
+    variable headroom_limit
+    variable headroom_corner
+
+    if {[llength $arguments] > 0} {
+        error "usage: tclsh sizing/size_mirror.tcl"
+    }
+    set kit [ringstudy::kit {ngspice}]
+    set started [clock seconds]
+    set corners [ringstudy::read_corners [file join $root signoff quantizer.limits.toml]]
+    if {![dict exists $corners $headroom_corner]} {
+        error "the specification has no corner $headroom_corner"
+    }
+    set netlist [file join $root build xschem cco_ring.spice]
+    ringstudy::check_fresh $netlist [list [file join $root design sizes.tcl] [file join $root xschem cco_ring.sch]] \
+        "make build/xschem/cco_ring.spice"
+    set ports [dict get [ringstudy::ring_ports $netlist [ringstudy::read_text $netlist] $sizing::stages] ports]
+    set avt [mirror::kit_avt $kit]
+    puts [format "mirror: kit A_VT %.4g mV um, %d candidates at %d corners" [expr {$avt * 1e3}] \
+        [llength $candidates] [dict size $corners]]
+    file delete -force [file join $root build mirror]
+
+    # Check the kit's mismatch first
+    set checks [mirror::check_kit $kit $corners $avt]
+
+    # Write every deck
+    set top_current [expr {[tcl::mathfunc::max {*}$kcco::steps_ua] * 1e-6}]
+    set extra [expr {$top_current - $ratio * $reference}]
+    set folders {}
+    foreach corner_name [dict keys $corners] {
+        set folder [file join $root build mirror gm $corner_name]
+        file mkdir $folder
+        ringstudy::write_text [file join $folder deck.spice] \
+            [mirror::gm_deck "mirror gm/I at $corner_name" $kit [dict get $corners $corner_name] $candidates]
+        lappend folders $folder
+    }
+    foreach size $candidates {
+        lassign $size width length
+        set name [mirror::candidate_name $width $length]
+        set folder [file join $root build mirror $name headroom]
+        file mkdir $folder
+        ringstudy::write_text [file join $folder deck.spice] [mirror::headroom_deck "mirror $name headroom" $kit \
+            [dict get $corners $headroom_corner] $width $length $netlist $ports $extra]
+        lappend folders $folder
+        foreach corner_name [dict keys $corners] {
+            lappend folders {*}[mirror::prepare_mc [file join $root build mirror $name $corner_name] $kit \
+                [dict get $corners $corner_name] $width $length $copies]
+        }
+    }
+    puts "mirror: [llength $folders] decks"
+    ringstudy::run_decks $folders mirror mirror::check_log
+
+    # Read the figures back
+    set records [dict create]
+    set gms [dict create]
+    foreach corner_name [dict keys $corners] {
+        dict set gms $corner_name [mirror::read_gm [file join $root build mirror gm $corner_name] $candidates]
+    }
+    set index 0
+    foreach size $candidates {
+        lassign $size width length
+        set name [mirror::candidate_name $width $length]
+        set record [dict create name $name width $width length $length area [mirror::unit_area $width $length]]
+        foreach corner_name [dict keys $corners] {
+            set pairs [mirror::collect_mc [file join $root build mirror $name $corner_name] $copies]
+            set gm [lindex [dict get $gms $corner_name] $index]
+            dict set record spreads $corner_name [mirror::spread_pct $pairs]
+            dict set record hands $corner_name [mirror::hand_pct $avt [dict get $gm gm_per_volt] $width $length]
+            dict set record gms $corner_name [dict get $gm gm_per_volt]
+            dict set record vsgs $corner_name [dict get $gm vsg]
+            dict set record ratios $corner_name [mirror::mean_ratio $pairs $reference]
+        }
+        set point [mirror::read_headroom [file join $root build mirror $name headroom]]
+        set vdd [dict get $corners $headroom_corner vdd]
+        dict set record vdd $vdd
+        dict set record ring_volts [dict get $point ring_mean]
+        dict set record headroom [expr {$vdd - [dict get $point ring_mean]}]
+        dict set record feed [dict get $point feed_mean]
+        dict set record held [dict get $point held_mean]
+        dict set record frequency [dict get $point frequency]
+        lassign [mirror::worst [dict get $record spreads]] corner pct
+        puts [format "mirror: %s worst spread %.3f%% at %s (hand %.3f%%), headroom %.4g V, output at %.4g of its current at %.2g V" \
+            $name $pct $corner [dict get $record hands $corner] [dict get $record headroom] \
+            [expr {[dict get $record feed] / [dict get $record held]}] $mirror::held_volts]
+        dict set records $name $record
+        incr index
+    }
+    set report [mirror::summary $avt $checks $corners $records ""]
+    ringstudy::write_text [file join $root build mirror summary.txt] $report\n
+    puts $report
+
+    # Hold the Monte Carlo to the hand figures
+    dict for {name record} $records {
+        foreach corner_name [dict keys $corners] {
+            mirror::agree "$name at $corner_name" [dict get $record spreads $corner_name] \
+                [dict get $record hands $corner_name] $agreement
+        }
+    }
+
+    # Choose and write the unit
+    set chosen [mirror::choose [dict values $records] $spread_limit $headroom_limit]
+    set record [dict get $records $chosen]
+    set text [mirror::mirror_text [dict get $record width] [dict get $record length]]
+    set report [mirror::summary $avt $checks $corners $records $chosen]
+    ringstudy::write_text [file join $root build mirror summary.txt] $report\n
+    ringstudy::write_text [file join $root design mirror.tcl] $text
+    puts "mirror: chose $chosen"
+    puts "mirror: wrote design/mirror.tcl after [expr {[clock seconds] - $started}] s"
+}
+
+# Run only as a script, so that the tests can source the procs
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {mirror::main $::argv} message]} {
+        puts stderr "mirror: $message"
+        exit 1
+    }
+}
