@@ -6,9 +6,8 @@ namespace eval mirror {
     variable ratio 4
     variable series 4
 
-    # Hold each output 0.36 V below VDD, which is 1.1 V less the 0.74 V ring supply at ss_cold.
-    # No corner leaves an output less, so this is where it sits nearest to leaving saturation.
-    variable output_volts 0.36
+    # Hold each output at the ring supply of its corner, from a run of the nominal ring at 1.2 uA.
+    # One hold of VDD less 0.36 V at every corner left the outputs out of saturation at the hot corners.
 
     # Split the copies into decks of 25, since the parse time of ngspice grows about as the square
     # of the kit's device count. Batch k, counted from 1, runs with seed k in every Monte Carlo.
@@ -17,6 +16,10 @@ namespace eval mirror {
 
     # Take gm/I from 0.3 uA over 1.02 and times 1.02
     variable gm_step 1.02
+
+    # Shift the kit's pfet_01v8_lvt threshold parameter by 0.5 mV to weigh a threshold against the gate
+    variable shift_name sw_vth0_sky130_fd_pr__pfet_01v8_lvt_mc
+    variable shift_volts 0.5e-3
 
     # Hold the two figures within a factor of 1.2 either way, about halfway in log to sqrt(2)
     variable agreement 1.2
@@ -244,12 +247,14 @@ proc mirror::model_lines {kit corner with_mismatch} {
     return [sizing::corner_lines $kit $corner]
 }
 
-# Write the Monte Carlo deck of one batch of copies
-proc mirror::mc_deck {title kit corner width length first count seed} {
+# Write the Monte Carlo deck of one batch of copies, the outputs held at RING_VOLTS
+proc mirror::mc_deck {title kit corner width length first count seed ring_volts} {
     variable reference
-    variable output_volts
     set vdd [dict get $corner vdd]
-    set held [format %.6g [expr {$vdd - $output_volts}]]
+    set held [format %.4f [ringstudy::number "ring supply" $ring_volts]]
+    if {$held <= 0 || $held >= $vdd} {
+        error "ring supply $held V is not between 0 and VDD $vdd V"
+    }
     set lines [list "* $title" ".options seed=$seed"]
     lappend lines {*}[mirror::model_lines $kit $corner 1]
     lappend lines {*}[mirror::bank_lines $width $length]
@@ -283,44 +288,77 @@ proc mirror::read_mc {folder first count} {
     return $pairs
 }
 
-# Write the deck that takes gm/I of one nominal unit for every candidate
-proc mirror::gm_deck {title kit corner sizes} {
+# Write the deck of nominal diode-connected units for every candidate
+# The gm/I deck runs each unit at three currents. The shift deck runs it at 0.3 uA with the kit's
+# threshold parameter moved, and both print the threshold shift that the kit gave the top segment.
+proc mirror::unit_deck {title kit corner sizes shifted} {
     variable reference
     variable gm_step
+    variable shift_name
+    variable shift_volts
     set lines [list "* $title"]
     lappend lines {*}[mirror::model_lines $kit $corner 0]
+    set levels [list mid $reference]
+    if {$shifted} {
+        lappend lines ".param $shift_name = $shift_volts"
+    } else {
+        lappend levels low [expr {$reference / $gm_step}] high [expr {$reference * $gm_step}]
+    }
     lappend lines "VDD vdd 0 [dict get $corner vdd]"
     set prints {}
     set index 0
     foreach size $sizes {
         lassign $size width length
-        foreach level {low high} current [list [expr {$reference / $gm_step}] [expr {$reference * $gm_step}]] {
+        foreach {level current} $levels {
             set node ${level}_$index
             lappend lines {*}[mirror::unit_lines $node vdd $node $node $width $length]
             lappend lines [format "I%s %s 0 %.9g" $node $node $current]
             lappend prints "let vsg_$node = v(vdd) - v($node)" "print vsg_$node >> results.txt"
         }
+        lappend prints "let delvto_$index = @m.xmid_${index}_1.msky130_fd_pr__pfet_01v8_lvt\[delvto\]" \
+            "print delvto_$index >> results.txt"
         incr index
     }
     lappend lines ".control" "set num_threads=1" "set numdgt=10" "op" "echo > results.txt" {*}$prints ".endc" ".end"
     return [join $lines \n]\n
 }
 
-# Read gm/I and Vsg of every candidate from one corner
-proc mirror::read_gm {folder sizes} {
+# Give how far the unit's Vsg moves for each volt of the kit's threshold shift, at a fixed current
+proc mirror::threshold_weight {vsg shifted_vsg delvto shifted_delvto} {
+    foreach {what value} [list Vsg $vsg "shifted Vsg" $shifted_vsg "threshold shift" $delvto \
+        "shifted threshold shift" $shifted_delvto] {
+        ringstudy::number $what $value
+    }
+    set moved [expr {$shifted_delvto - $delvto}]
+    if {abs($moved) < 1e-6} {
+        error [format "the kit's threshold shift moved by %.4g V only" $moved]
+    }
+    set weight [expr {($vsg - $shifted_vsg) / $moved}]
+    if {$weight <= 0} {
+        error [format "Vsg moved %.4g V against a threshold shift of %.4g V" [expr {$shifted_vsg - $vsg}] $moved]
+    }
+    return $weight
+}
+
+# Read gm/I, Vsg and the threshold weight of every candidate at one corner
+proc mirror::read_units {folder shifted_folder sizes} {
     variable reference
     variable gm_step
     set names {}
+    set shifted_names {}
     for {set index 0} {$index < [llength $sizes]} {incr index} {
-        lappend names vsg_low_$index vsg_high_$index
+        lappend names vsg_low_$index vsg_mid_$index vsg_high_$index delvto_$index
+        lappend shifted_names vsg_mid_$index delvto_$index
     }
     set values [ringstudy::read_results [file join $folder results.txt] $names]
+    set shifted [ringstudy::read_results [file join $shifted_folder results.txt] $shifted_names]
     set figures {}
     for {set index 0} {$index < [llength $sizes]} {incr index} {
-        set low [dict get $values vsg_low_$index]
-        set high [dict get $values vsg_high_$index]
-        set gm [mirror::gm_per_volt [expr {$reference / $gm_step}] $low [expr {$reference * $gm_step}] $high]
-        lappend figures [dict create gm_per_volt $gm vsg [expr {($low + $high) / 2}]]
+        set gm [mirror::gm_per_volt [expr {$reference / $gm_step}] [dict get $values vsg_low_$index] \
+            [expr {$reference * $gm_step}] [dict get $values vsg_high_$index]]
+        set weight [mirror::threshold_weight [dict get $values vsg_mid_$index] [dict get $shifted vsg_mid_$index] \
+            [dict get $values delvto_$index] [dict get $shifted delvto_$index]]
+        lappend figures [dict create gm_per_volt $gm vsg [dict get $values vsg_mid_$index] weight $weight]
     }
     return $figures
 }
@@ -476,7 +514,7 @@ proc mirror::batches {copies batch} {
 }
 
 # Write the Monte Carlo decks of one candidate at one corner
-proc mirror::prepare_mc {folder kit corner width length copies} {
+proc mirror::prepare_mc {folder kit corner width length copies ring_volts} {
     variable batch
     set folders {}
     foreach part [mirror::batches $copies $batch] {
@@ -485,7 +523,7 @@ proc mirror::prepare_mc {folder kit corner width length copies} {
         file mkdir $sub
         ringstudy::write_text [file join $sub deck.spice] [mirror::mc_deck \
             "mirror [mirror::candidate_name $width $length] [dict get $corner name] copies $first to [expr {$first + $count - 1}]" \
-            $kit $corner $width $length $first $count $seed]
+            $kit $corner $width $length $first $count $seed $ring_volts]
         lappend folders $sub
     }
     return $folders
@@ -500,6 +538,31 @@ proc mirror::collect_mc {folder copies} {
         lappend pairs {*}[mirror::read_mc [file join $folder batch_$seed] $first $count]
     }
     return $pairs
+}
+
+# Write the decks of the ring supply and of the nominal units at every corner
+proc mirror::prepare_units {folder kit corners sizes netlist ports} {
+    variable reference
+    variable ratio
+    set ring [dict create ports $ports devices {}]
+    set folders {}
+    dict for {name corner} $corners {
+        foreach kind {supply gm shift} {
+            set sub [file join $folder $kind $name]
+            file mkdir $sub
+            switch $kind {
+                supply {
+                    set deck [sizing::point_deck "mirror ring supply at $name" $kit $corner $ring $netlist \
+                        [expr {$ratio * $reference}] 0]
+                }
+                gm {set deck [mirror::unit_deck "mirror units at $name" $kit $corner $sizes 0]}
+                shift {set deck [mirror::unit_deck "mirror units at $name, threshold shifted" $kit $corner $sizes 1]}
+            }
+            ringstudy::write_text [file join $sub deck.spice] $deck
+            lappend folders $sub
+        }
+    }
+    return $folders
 }
 
 # Check the kit's mismatch on each process that the corners use
@@ -534,19 +597,18 @@ proc mirror::check_kit {kit corners avt} {
 }
 
 # Print the summary tables
-proc mirror::summary {avt checks corners records chosen} {
+proc mirror::summary {avt checks corners supplies records chosen} {
     variable reference
     variable ratio
-    variable series
     variable copies
-    variable output_volts
+    variable check_count
     variable headroom_corner
     variable held_volts
     variable spread_limit
     variable agreement
     set lines {}
     lappend lines [format "Kit A_VT of pfet_01v8_lvt %.4g mV um" [expr {$avt * 1e3}]]
-    lappend lines "" "Threshold check (300 devices a size, 1 sigma in mV, simulated against A_VT / sqrt(W L))"
+    lappend lines "" "Threshold check ($check_count devices a size, 1 sigma in mV, simulated against A_VT / sqrt(W L))"
     lappend lines [format "  %-8s %12s %12s %12s %12s" process 10um2 expected 40um2 expected]
     dict for {process sigmas} $checks {
         lappend lines [format "  %-8s %12.4g %12.4g %12.4g %12.4g" ${process}_mm \
@@ -554,17 +616,39 @@ proc mirror::summary {avt checks corners records chosen} {
             [expr {[dict get $sigmas large sigma] * 1e3}] [expr {[dict get $sigmas large expected] * 1e3}]]
     }
 
+    # List the output holds
+    lappend lines "" [format "Ring supply of the nominal ring at %.2g uA, where the outputs are held (V)" \
+        [expr {$ratio * $reference * 1e6}]]
+    lappend lines [format "  %-8s %8s %8s %8s" corner vdd ring vsd]
+    dict for {name ring_volts} $supplies {
+        set vdd [dict get $corners $name vdd]
+        lappend lines [format "  %-8s %8.3f %8.4f %8.4f" $name $vdd $ring_volts [expr {$vdd - $ring_volts}]]
+    }
+
     # Tabulate the spreads
     set header [format "  %-12s %8s" name area_um2]
     foreach corner [dict keys $corners] {
         append header [format " %17s" $corner]
     }
-    lappend lines "" [format "Spread of (IA - IB) / mean, 1 sigma in %%, Monte Carlo / hand (%d copies, outputs %.2f V below VDD, limit %.2f%%, agreement within %.2f)" \
-        $copies $output_volts $spread_limit $agreement] $header
+    lappend lines "" [format "Spread of (IA - IB) / mean, 1 sigma in %%, Monte Carlo / hand (%d copies, limit %.2f%%)" \
+        $copies $spread_limit] $header
     dict for {name record} $records {
         set row [format "  %-12s %8.2f" $name [dict get $record area]]
         foreach corner [dict keys $corners] {
             append row [format " %17s" [format "%.3f / %.3f" [dict get $record spreads $corner] [dict get $record hands $corner]]]
+        }
+        lappend lines $row
+    }
+
+    # Tabulate the ratio of the figures and the threshold weight
+    lappend lines "" [format "Monte Carlo over hand (held within %.2f either way) / Vsg shift over the kit's threshold shift" \
+        $agreement] [format "  %-12s%s" name [string range $header 23 end]]
+    dict for {name record} $records {
+        set row [format "  %-12s" $name]
+        foreach corner [dict keys $corners] {
+            append row [format " %17s" [format "%.3f / %.3f" \
+                [expr {[dict get $record spreads $corner] / [dict get $record hands $corner]}] \
+                [dict get $record weights $corner]]]
         }
         lappend lines $row
     }
@@ -611,6 +695,7 @@ proc mirror::main {arguments} {
     variable spread_limit
     variable headroom_limit
     variable headroom_corner
+    variable held_volts
 
     if {[llength $arguments] > 0} {
         error "usage: tclsh sizing/size_mirror.tcl"
@@ -628,33 +713,40 @@ proc mirror::main {arguments} {
     set avt [mirror::kit_avt $kit]
     puts [format "mirror: kit A_VT %.4g mV um, %d candidates at %d corners" [expr {$avt * 1e3}] \
         [llength $candidates] [dict size $corners]]
-    file delete -force [file join $root build mirror]
+    set folder [file join $root build mirror]
+    file delete -force $folder
 
     # Check the kit's mismatch first
     set checks [mirror::check_kit $kit $corners $avt]
 
-    # Write every deck
+    # Run the ring supply and the nominal units
+    ringstudy::run_decks [mirror::prepare_units $folder $kit $corners $candidates $netlist $ports] \
+        mirror mirror::check_log
+    set supplies [dict create]
+    set units [dict create]
+    dict for {name corner} $corners {
+        set point [sizing::read_point [file join $folder supply $name]]
+        dict set supplies $name [dict get $point ring_mean]
+        dict set units $name [mirror::read_units [file join $folder gm $name] [file join $folder shift $name] $candidates]
+        puts [format "mirror: ring supply %.4f V at %s, so the outputs are held with %.4f V across them" \
+            [dict get $point ring_mean] $name [expr {[dict get $corner vdd] - [dict get $point ring_mean]}]]
+    }
+
+    # Write the Monte Carlo and headroom decks
     set top_current [expr {[tcl::mathfunc::max {*}$kcco::steps_ua] * 1e-6}]
     set extra [expr {$top_current - $ratio * $reference}]
     set folders {}
-    foreach corner_name [dict keys $corners] {
-        set folder [file join $root build mirror gm $corner_name]
-        file mkdir $folder
-        ringstudy::write_text [file join $folder deck.spice] \
-            [mirror::gm_deck "mirror gm/I at $corner_name" $kit [dict get $corners $corner_name] $candidates]
-        lappend folders $folder
-    }
     foreach size $candidates {
         lassign $size width length
         set name [mirror::candidate_name $width $length]
-        set folder [file join $root build mirror $name headroom]
-        file mkdir $folder
-        ringstudy::write_text [file join $folder deck.spice] [mirror::headroom_deck "mirror $name headroom" $kit \
+        set sub [file join $folder $name headroom]
+        file mkdir $sub
+        ringstudy::write_text [file join $sub deck.spice] [mirror::headroom_deck "mirror $name headroom" $kit \
             [dict get $corners $headroom_corner] $width $length $netlist $ports $extra]
-        lappend folders $folder
-        foreach corner_name [dict keys $corners] {
-            lappend folders {*}[mirror::prepare_mc [file join $root build mirror $name $corner_name] $kit \
-                [dict get $corners $corner_name] $width $length $copies]
+        lappend folders $sub
+        dict for {corner_name corner} $corners {
+            lappend folders {*}[mirror::prepare_mc [file join $folder $name $corner_name] $kit $corner $width $length \
+                $copies [dict get $supplies $corner_name]]
         }
     }
     puts "mirror: [llength $folders] decks"
@@ -662,25 +754,22 @@ proc mirror::main {arguments} {
 
     # Read the figures back
     set records [dict create]
-    set gms [dict create]
-    foreach corner_name [dict keys $corners] {
-        dict set gms $corner_name [mirror::read_gm [file join $root build mirror gm $corner_name] $candidates]
-    }
     set index 0
     foreach size $candidates {
         lassign $size width length
         set name [mirror::candidate_name $width $length]
         set record [dict create name $name width $width length $length area [mirror::unit_area $width $length]]
-        foreach corner_name [dict keys $corners] {
-            set pairs [mirror::collect_mc [file join $root build mirror $name $corner_name] $copies]
-            set gm [lindex [dict get $gms $corner_name] $index]
+        dict for {corner_name corner} $corners {
+            set pairs [mirror::collect_mc [file join $folder $name $corner_name] $copies]
+            set unit [lindex [dict get $units $corner_name] $index]
             dict set record spreads $corner_name [mirror::spread_pct $pairs]
-            dict set record hands $corner_name [mirror::hand_pct $avt [dict get $gm gm_per_volt] $width $length]
-            dict set record gms $corner_name [dict get $gm gm_per_volt]
-            dict set record vsgs $corner_name [dict get $gm vsg]
+            dict set record hands $corner_name [mirror::hand_pct $avt [dict get $unit gm_per_volt] $width $length]
+            dict set record gms $corner_name [dict get $unit gm_per_volt]
+            dict set record vsgs $corner_name [dict get $unit vsg]
+            dict set record weights $corner_name [dict get $unit weight]
             dict set record ratios $corner_name [mirror::mean_ratio $pairs $reference]
         }
-        set point [mirror::read_headroom [file join $root build mirror $name headroom]]
+        set point [mirror::read_headroom [file join $folder $name headroom]]
         set vdd [dict get $corners $headroom_corner vdd]
         dict set record vdd $vdd
         dict set record ring_volts [dict get $point ring_mean]
@@ -691,12 +780,12 @@ proc mirror::main {arguments} {
         lassign [mirror::worst [dict get $record spreads]] corner pct
         puts [format "mirror: %s worst spread %.3f%% at %s (hand %.3f%%), headroom %.4g V, output at %.4g of its current at %.2g V" \
             $name $pct $corner [dict get $record hands $corner] [dict get $record headroom] \
-            [expr {[dict get $record feed] / [dict get $record held]}] $mirror::held_volts]
+            [expr {[dict get $record feed] / [dict get $record held]}] $held_volts]
         dict set records $name $record
         incr index
     }
-    set report [mirror::summary $avt $checks $corners $records ""]
-    ringstudy::write_text [file join $root build mirror summary.txt] $report\n
+    set report [mirror::summary $avt $checks $corners $supplies $records ""]
+    ringstudy::write_text [file join $folder summary.txt] $report\n
     puts $report
 
     # Hold the Monte Carlo to the hand figures
@@ -711,8 +800,8 @@ proc mirror::main {arguments} {
     set chosen [mirror::choose [dict values $records] $spread_limit $headroom_limit]
     set record [dict get $records $chosen]
     set text [mirror::mirror_text [dict get $record width] [dict get $record length]]
-    set report [mirror::summary $avt $checks $corners $records $chosen]
-    ringstudy::write_text [file join $root build mirror summary.txt] $report\n
+    set report [mirror::summary $avt $checks $corners $supplies $records $chosen]
+    ringstudy::write_text [file join $folder summary.txt] $report\n
     ringstudy::write_text [file join $root design mirror.tcl] $text
     puts "mirror: chose $chosen"
     puts "mirror: wrote design/mirror.tcl after [expr {[clock seconds] - $started}] s"

@@ -82,11 +82,25 @@ test mirror-2.3 {Vsg that does not rise fails} -body {
     mirror::gm_per_volt 0.2e-6 0.6 0.4e-6 0.6
 } -returnCodes error -result {Vsg 0.6 V at the high current is not above 0.6 V at the low one}
 
-# ln(1.02^2) / (0.84 V - 0.83 V) = 0.0396053 / 0.01 = 3.960525 /V
-test mirror-2.4 {gm/I from a results file} -body {
-    set figure [lindex [mirror::read_gm [case_folder gm_good] {{2.0 7.5}}] 0]
-    list [near [dict get $figure gm_per_volt] 3.960525] [near [dict get $figure vsg] 0.835]
-} -result {1 1}
+# ln(1.02^2) / (0.84 V - 0.83 V) = 0.0396053 / 0.01 = 3.960525 /V, and the threshold shift of 1 mV
+# moves Vsg by 0.835 V - 0.83425 V = 0.75 mV
+test mirror-2.4 {gm/I and threshold weight from results files} -body {
+    set figure [lindex [mirror::read_units [case_folder gm_good] [case_folder shift_good] {{2.0 7.5}}] 0]
+    list [near [dict get $figure gm_per_volt] 3.960525] [near [dict get $figure vsg] 0.835] \
+        [near [dict get $figure weight] 0.75]
+} -result {1 1 1}
+
+test mirror-2.5 {threshold weight that falls fails} -body {
+    mirror::threshold_weight 0.835 0.836 0 1e-3
+} -returnCodes error -result {Vsg moved 0.001 V against a threshold shift of 0.001 V}
+
+test mirror-2.6 {threshold shift that did not move fails} -body {
+    mirror::read_units [case_folder gm_good] [case_folder shift_flat] {{2.0 7.5}}
+} -returnCodes error -result {the kit's threshold shift moved by 0 V only}
+
+test mirror-2.7 {shift results without the threshold fail} -body {
+    mirror::read_units [case_folder gm_good] [case_folder shift_missing] {{2.0 7.5}}
+} -returnCodes error -match glob -result {*shift_missing*results.txt: no value of delvto_0}
 
 # Spread of (IA - IB) over their mean
 # +2 %, -2 % and 0 % have a mean of 0 and a sample sigma of sqrt((4 + 4 + 0) / 2) = 2 %
@@ -152,12 +166,12 @@ test mirror-4.7 {batch with a copy more than it holds fails} -body {
 } -returnCodes error -match glob -result {*results.txt: no value of i(va3)}
 
 test mirror-4.8 {gm results that fall with the current fail} -body {
-    mirror::read_gm [case_folder gm_reversed] {{2.0 7.5}}
+    mirror::read_units [case_folder gm_reversed] [case_folder shift_good] {{2.0 7.5}}
 } -returnCodes error -match glob -result {Vsg 0.83 V at the high current is not above 0.84 V at the low one}
 
 test mirror-4.9 {gm results with a garbled line fail} -body {
-    mirror::read_gm [case_folder gm_garbled] {{2.0 7.5}}
-} -returnCodes error -match glob -result {*results.txt:3: garbled line "vsg_high_0 8.4000000000e-01"}
+    mirror::read_units [case_folder gm_garbled] [case_folder shift_good] {{2.0 7.5}}
+} -returnCodes error -match glob -result {*results.txt:4: garbled line "vsg_high_0 8.4000000000e-01"}
 
 # Logs
 test mirror-5.1 {clean log passes} -body {
@@ -282,13 +296,18 @@ test mirror-9.3 {Monte Carlo deck takes the mismatch section, a seed and one thr
     }
 } -body {
     set corner [dict create name ss_cold process ss vdd 1.1 temp -40 res high cap high]
-    set deck [mirror::mc_deck "test" [file join $run_dir kit] $corner 3.0 7.5 26 2 2]
+    set deck [mirror::mc_deck "test" [file join $run_dir kit] $corner 3.0 7.5 26 2 2 0.7321]
     list [regexp -line {^\.options seed=2$} $deck] [regexp -line {^\.lib \S+sky130\.lib\.spice ss_mm$} $deck] \
         [regexp -line {^set num_threads=1$} $deck] [regexp -line {^\.temp -40$} $deck] \
-        [regexp -line {^VA27 a27 0 0\.74$} $deck] [regexp -all -line {^IR\d+ ref\d+ 0 3e-07$} $deck]
+        [regexp -line {^VA27 a27 0 0\.7321$} $deck] [regexp -all -line {^IR\d+ ref\d+ 0 3e-07$} $deck]
 } -result {1 1 1 1 1 2}
 
-test mirror-9.4 {section without mismatch fails} -body {
+test mirror-9.4 {outputs held above VDD fail} -body {
+    set corner [dict create name ss_cold process ss vdd 1.1 temp -40 res high cap high]
+    mirror::mc_deck "test" [file join $run_dir kit] $corner 3.0 7.5 1 2 1 1.2
+} -returnCodes error -result {ring supply 1.2000 V is not between 0 and VDD 1.1 V}
+
+test mirror-9.5 {section without mismatch fails} -body {
     ringstudy::write_text [file join $run_dir kit libs.tech combined sky130.lib.spice] \
         ".lib ss_mm\n.param MC_MM_SWITCH=0\n.endl ss_mm\n"
     mirror::model_lines [file join $run_dir kit] [dict create name ss_cold process ss temp -40 res high cap high] 1
@@ -324,7 +343,7 @@ test mirror-10.5 {size off the grid} -body {
 test mirror-11.1 {chosen unit at tt, 100 copies, within a factor of 1.2 of the hand figure} -setup {
     file delete -force [file join $run_dir real]
 } -body {
-    set kit [ringstudy::kit {ngspice}]
+    set kit [ringstudy::kit {ngspice xschem}]
     set reader [interp create]
     $reader eval [ringstudy::read_text [file join $root design mirror.tcl]]
     lassign [$reader eval {list $mirror_w $mirror_l $mirror_series}] width length series
@@ -332,18 +351,26 @@ test mirror-11.1 {chosen unit at tt, 100 copies, within a factor of 1.2 of the h
     if {$series != $mirror::series} {
         error "design/mirror.tcl has $series segments, not $mirror::series"
     }
-    set corner [dict get [ringstudy::read_corners [file join $root signoff quantizer.limits.toml]] tt]
-    set folders [mirror::prepare_mc [file join $run_dir real mc] $kit $corner $width $length 100]
-    set gm_folder [file join $run_dir real gm]
-    file mkdir $gm_folder
-    ringstudy::write_text [file join $gm_folder deck.spice] \
-        [mirror::gm_deck "mirror test gm/I at tt" $kit $corner [list [list $width $length]]]
-    puts "mirror_study.test: [llength $folders] Monte Carlo batches and one gm/I run of $width/$length at tt"
-    ringstudy::run_decks [concat $folders [list $gm_folder]] mirror mirror::check_log
-    set simulated [mirror::spread_pct [mirror::collect_mc [file join $run_dir real mc] 100]]
-    set gm [dict get [lindex [mirror::read_gm $gm_folder [list [list $width $length]]] 0] gm_per_volt]
-    set hand [mirror::hand_pct [mirror::kit_avt $kit] $gm $width $length]
-    puts [format "mirror_study.test: Monte Carlo %.4g%%, hand %.4g%% with gm/I %.4g /V" $simulated $hand $gm]
+    set sizes [list [list $width $length]]
+    puts "mirror_study.test: making build/xschem/cco_ring.spice"
+    exec env -u SUGAR_SIZES make -s -C $root build/xschem/cco_ring.spice 2>@1
+    set netlist [file join $root build xschem cco_ring.spice]
+    set ports [dict get [ringstudy::ring_ports $netlist [ringstudy::read_text $netlist] $sizing::stages] ports]
+    set corners [dict filter [ringstudy::read_corners [file join $root signoff quantizer.limits.toml]] key tt]
+
+    # Run the ring supply and the unit, then the Monte Carlo
+    set folder [file join $run_dir real]
+    puts "mirror_study.test: ring supply and gm/I of $width/$length at tt"
+    ringstudy::run_decks [mirror::prepare_units $folder $kit $corners $sizes $netlist $ports] mirror mirror::check_log
+    set ring_volts [dict get [sizing::read_point [file join $folder supply tt]] ring_mean]
+    set unit [lindex [mirror::read_units [file join $folder gm tt] [file join $folder shift tt] $sizes] 0]
+    set folders [mirror::prepare_mc [file join $folder mc] $kit [dict get $corners tt] $width $length 100 $ring_volts]
+    puts "mirror_study.test: [llength $folders] Monte Carlo batches with the outputs at $ring_volts V"
+    ringstudy::run_decks $folders mirror mirror::check_log
+    set simulated [mirror::spread_pct [mirror::collect_mc [file join $folder mc] 100]]
+    set hand [mirror::hand_pct [mirror::kit_avt $kit] [dict get $unit gm_per_volt] $width $length]
+    puts [format "mirror_study.test: Monte Carlo %.4g%%, hand %.4g%% with gm/I %.4g /V, factor %.3f" \
+        $simulated $hand [dict get $unit gm_per_volt] [expr {$simulated / $hand}]]
     set factor [mirror::agree "$width/$length at tt" $simulated $hand $mirror::agreement]
     expr {$factor > 0}
 } -result 1
