@@ -365,7 +365,7 @@ test mirror-11.1 {chosen unit at tt, 100 copies, within a factor of 1.2 of the h
     set ring_volts [dict get [sizing::read_point [file join $folder supply tt]] ring_mean]
     set unit [lindex [mirror::read_units [file join $folder gm tt] [file join $folder shift tt] $sizes] 0]
     set folders [mirror::prepare_mc [file join $folder mc] $kit [dict get $corners tt] $width $length 100 $ring_volts]
-    puts "mirror_study.test: [llength $folders] Monte Carlo batches with the outputs at $ring_volts V"
+    puts [format "mirror_study.test: %d Monte Carlo batches with the outputs at %.4f V" [llength $folders] $ring_volts]
     ringstudy::run_decks $folders mirror mirror::check_log
     set simulated [mirror::spread_pct [mirror::collect_mc [file join $folder mc] 100]]
     set hand [mirror::hand_pct [mirror::kit_avt $kit] [dict get $unit gm_per_volt] $width $length]
