@@ -1,0 +1,346 @@
+Bias mirror unit sizing
+=======================
+
+The bias mirror feeds both rings from VDD. It is a pfet_01v8_lvt mirror whose n-well sits on VDD. IBIAS, 0.3 uA
+drawn out of the pin by the bias source, flows through one diode-connected reference unit R. Two outputs A and B
+of four units each feed RINGP and RINGN with 1.2 uA each, a ratio of 1:4:4. Each unit is four segments of W/L in
+series, drawn as four rows, so that a unit has an effective length of 4 L. The units lie in the pattern
+D A B B A R A B B A D, with a dummy D at each end.
+
+The frequency of a ring follows its current, so the mismatch of A and B appears almost one to one as frequency
+mismatch between the rings. The sizing script ``sizing/size_mirror.tcl`` chooses the segment W and L and writes
+them to ``design/mirror.tcl``, for the schematic and the layout of the mirror to read.
+
+.. list-table:: ``design/mirror.tcl``
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Name
+     - Value
+     - Meaning
+   * - ``mirror_w``
+     - 2.0
+     - width of one segment in um
+   * - ``mirror_l``
+     - 7.5
+     - length of one segment in um
+   * - ``mirror_series``
+     - 4
+     - segments in series in each unit
+
+Running the script
+------------------
+
+You need ``PDK_ROOT``, ngspice and xschem on the path. Run the study from the project's root with::
+
+    make mirror
+
+Make first builds the ring netlist ``build/xschem/cco_ring.spice`` when it is missing or older than its
+sources, and then runs ``tclsh sizing/size_mirror.tcl``. The script also refuses a ring netlist that is older
+than ``design/sizes.tcl`` or the ring schematic. It takes about 48 minutes on two cores and never runs more than
+two ngspice processes at a time.
+
+The script empties ``build/mirror/`` first. Each run has a folder of its own there, holding its deck, ``run.log``
+and the values that the deck printed. The folders ``check/``, ``supply/``, ``gm/`` and ``shift/`` hold one run for
+each process or corner, and each candidate has a folder with its headroom run and one folder of Monte Carlo
+batches for each corner. The tables below are written to ``build/mirror/summary.txt``.
+
+The script rewrites ``design/mirror.tcl`` only at the very end. It stops with a message and exit status 1, and
+leaves the file as it was, when a run fails, a value is missing or garbled, the kit's mismatch does not behave as
+the study assumes, a Monte Carlo figure strays from its hand figure, or no candidate qualifies. After a new
+choice, commit ``design/mirror.tcl`` together with the script.
+
+How a candidate is judged
+-------------------------
+
+The script takes the corners from ``signoff/quantizer.limits.toml``, each with its process, VDD and temperature.
+The ngspice decks load the matching section of the kit's combined library and the corner's resistor and
+capacitor files, as the ring sizing does. Every run uses ``num_threads`` of 1 and a fixed seed.
+
+1. It checks the kit's mismatch. For each process it runs 300 single segments of 2/5 um and 300 of 4/10 um in the
+   mismatch section (``tt_mm``, ``ss_mm`` or ``ff_mm``, which set ``MC_MM_SWITCH`` to 1) and reads each device's
+   threshold. No two devices of a size may have the same threshold, and the spread of each size must lie within
+   a factor of 1.2 of A_VT / sqrt(W L).
+2. It runs the nominal ring netlist at each corner with 1.2 uA from an ideal source, released from reset as in the
+   ring sizing, and takes the mean ring supply over 20 periods. The Monte Carlo holds the outputs at this
+   voltage.
+3. It runs one nominal unit of each candidate, diode-connected, at each corner. gm/I is d ln(I) / d Vsg from
+   0.3 uA / 1.02 and 0.3 uA x 1.02. A second run at 0.3 uA moves the kit's threshold parameter
+   ``sw_vth0_sky130_fd_pr__pfet_01v8_lvt_mc`` by 0.5 mV, and the script reads how far Vsg moves for each volt of
+   the threshold shift that the kit then gives each segment. This threshold weight explains the Monte Carlo
+   below, and no choice depends on it.
+4. It runs the Monte Carlo. Each copy is a whole mirror with its own ideal 0.3 uA reference and its outputs held
+   by voltage sources at the ring supply of step 2. The figure is the 1 sigma spread of (IA - IB) / ((IA + IB) / 2)
+   over 300 copies, in %, and the script also reports the mean of IA / IR.
+5. It computes the hand figure sqrt(2) x A_VT x (gm/I) / sqrt(4 x 4 x W x L). A_VT is read from the kit's
+   ``sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt`` (10.89 mV um), and the script first checks that the kit's
+   pfet_01v8_lvt shifts its threshold by this constant over sqrt(W L). The study stops when the Monte Carlo and
+   hand figures of any candidate at any corner differ by more than a factor of 1.2 either way. That bound lies
+   about halfway, in log, between agreement and a factor of sqrt(2), so a lost sqrt(2) or a factor of 2 fails it.
+6. It checks the headroom at ss_cold and VDD 1.1 V. Output A of the nominal candidate feeds the ring netlist,
+   with 0.225 uA more from an ideal source, which brings the ring to the top step of the kcco bench, 1.425 uA.
+   The headroom is 1.1 V less the mean ring supply over 20 periods, and it must be at least 0.3 V. In the same
+   run, output B is held 0.6 V below VDD, and the ratio of A's current to B's shows how saturated A is.
+7. It chooses the candidate of least gate area whose spread is at most 0.6 % at every corner and whose headroom
+   holds. Of two equal areas, it takes the one with the smaller worst spread.
+
+ngspice copies the 42 model bins of the kit's pfet subcircuit into every instance, and its parse time grows
+about as the square of the device count. A trial deck of 300 copies (10,800 devices) had not finished after
+20 minutes. The script therefore splits the 300 copies of a Monte Carlo into 12 decks of 25 copies, which take
+about 10 s each. Deck k, counted from 1, runs with seed k, so every candidate and corner sees the same random
+numbers, and differences between candidates come from their sizes and not from the draw.
+
+Results
+-------
+
+All figures in this section come from ``make mirror`` at commit 75fb294 (``build/mirror/summary.txt``).
+
+The kit's mismatch behaves as the study assumes. Every device had a threshold of its own. The 2/5 um segments
+spread 3.40 mV against 3.44 mV from A_VT / sqrt(W L), and the 4/10 um segments 1.68 mV against 1.72 mV, the same
+in all three mismatch sections.
+
+The outputs were held at these ring supplies, from the nominal MIM ring at 1.2 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - VDD (V)
+     - Ring supply (V)
+     - Across each output (V)
+   * - tt
+     - 1.2
+     - 0.5907
+     - 0.6093
+   * - ss_cold
+     - 1.1
+     - 0.7322
+     - 0.3678
+   * - ss_hot
+     - 1.1
+     - 0.5573
+     - 0.5427
+   * - ff_cold
+     - 1.3
+     - 0.6054
+     - 0.6946
+   * - ff_hot
+     - 1.3
+     - 0.4598
+     - 0.8402
+
+The table gives every candidate's spread as the Monte Carlo figure over the hand figure, in % at 1 sigma. The
+area is that of one unit, 4 W L. The headroom is at ss_cold with the ring at 1.425 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 9 13 13 13 13 13 9
+
+   * - Segment W/L (um)
+     - Unit area (um²)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Headroom (V)
+   * - 2.0/5.0
+     - 40
+     - 0.609 / 0.677
+     - 0.762 / 0.824
+     - 0.534 / 0.584
+     - 0.672 / 0.767
+     - 0.488 / 0.556
+     - 0.3577
+   * - **2.0/7.5**
+     - **60**
+     - **0.426 / 0.479**
+     - **0.534 / 0.579**
+     - **0.365 / 0.408**
+     - **0.475 / 0.548**
+     - **0.336 / 0.392**
+     - **0.3578**
+   * - 2.0/10.0
+     - 80
+     - 0.325 / 0.373
+     - 0.398 / 0.447
+     - 0.272 / 0.316
+     - 0.362 / 0.428
+     - 0.255 / 0.306
+     - 0.3582
+   * - 3.0/5.0
+     - 60
+     - 0.591 / 0.644
+     - 0.743 / 0.790
+     - 0.522 / 0.559
+     - 0.654 / 0.726
+     - 0.476 / 0.527
+     - 0.3576
+   * - 3.0/7.5
+     - 90
+     - 0.418 / 0.458
+     - 0.529 / 0.559
+     - 0.364 / 0.393
+     - 0.466 / 0.520
+     - 0.331 / 0.372
+     - 0.3576
+   * - 3.0/10.0
+     - 120
+     - 0.321 / 0.357
+     - 0.405 / 0.433
+     - 0.277 / 0.305
+     - 0.357 / 0.407
+     - 0.253 / 0.291
+     - 0.3577
+   * - 4.0/5.0
+     - 80
+     - 0.573 / 0.620
+     - 0.725 / 0.768
+     - 0.507 / 0.539
+     - 0.637 / 0.700
+     - 0.462 / 0.505
+     - 0.3576
+   * - 4.0/7.5
+     - 120
+     - 0.403 / 0.440
+     - 0.515 / 0.545
+     - 0.353 / 0.379
+     - 0.449 / 0.499
+     - 0.320 / 0.356
+     - 0.3575
+   * - 4.0/10.0
+     - 160
+     - 0.310 / 0.344
+     - 0.396 / 0.424
+     - 0.271 / 0.295
+     - 0.344 / 0.391
+     - 0.244 / 0.278
+     - 0.3575
+
+Every candidate is worst at ss_cold, where gm/I is highest. The three units of 5 um segments miss the 0.6 %
+limit there, with 0.725 % to 0.762 %, and the other six meet it. Every candidate leaves 0.3575 V to 0.3582 V of
+headroom, since the ring sets its own supply as long as the mirror delivers the current. The mirror output there
+carries 0.984 to 0.996 of the current that it carries with 0.6 V across it.
+
+The quick estimate for a 3/30 um stack, gm/I of 5.7 /V at tt and 6.9 /V at ss_cold and a hand spread of 0.46 %
+and 0.56 %, matches the 3.0/7.5 candidate, with 5.637 /V and 6.886 /V and 0.458 % and 0.559 %. The design review
+(Design review of the quantizer plan, Review of the charge-bucket load, finding 13) gave 0.64 % at tt and 0.82 %
+at ss_cold for units of 4/16 um. That agrees with the 4.0/5.0 candidate here, whose units of 4/20 um spread
+0.573 % and 0.725 %, once the smaller area is taken into account.
+
+The chosen unit
+---------------
+
+The script chose segments of 2.0 um by 7.5 um, four in series, the least gate area that meets the limit. Its unit
+covers 60 um², and the eleven units of the mirror, dummies included, cover 660 um² of gate. The 3.0/5.0 unit has
+the same area but spreads 0.743 % at ss_cold.
+
+.. list-table:: The chosen unit at every corner
+   :header-rows: 1
+   :widths: 12 13 12 12 13 13 12 13
+
+   * - Corner
+     - Monte Carlo (%)
+     - Hand (%)
+     - Monte Carlo over hand
+     - Threshold weight
+     - gm/I (/V)
+     - Vsg (V)
+     - Mean IA/IR
+   * - tt
+     - 0.426
+     - 0.479
+     - 0.890
+     - 0.723
+     - 4.817
+     - 0.909
+     - 3.991
+   * - ss_cold
+     - 0.534
+     - 0.579
+     - 0.922
+     - 0.777
+     - 5.823
+     - 1.043
+     - 3.956
+   * - ss_hot
+     - 0.365
+     - 0.408
+     - 0.896
+     - 0.739
+     - 4.099
+     - 0.886
+     - 3.979
+   * - ff_cold
+     - 0.475
+     - 0.548
+     - 0.866
+     - 0.700
+     - 5.509
+     - 0.900
+     - 3.995
+   * - ff_hot
+     - 0.336
+     - 0.392
+     - 0.857
+     - 0.684
+     - 3.939
+     - 0.743
+     - 4.003
+
+At ss_cold with the ring at 1.425 uA, the chosen mirror's output A carries 1.1850 uA into a ring supply of
+0.7422 V, which leaves 0.3578 V of headroom. With 0.6 V across it, the same output carries 1.1967 uA, so the
+output runs at 0.990 of that current. The test ``mirror-11.1`` in ``tests/mirror_study.test`` runs 100 copies of
+the chosen unit at tt. ``tclsh tests/mirror_study.test`` at commit 75fb294, with the ``design/mirror.tcl`` that
+the run above wrote, gave 0.4415 % against the hand figure of 0.4789 %, a factor of 0.922.
+
+Monte Carlo against the hand figure
+-----------------------------------
+
+The Monte Carlo runs 5 % to 17 % below the hand figure. Over all candidates and corners, its figure lies between
+0.834 and 0.947 of the hand figure. It is lowest for long, narrow units and at the fast and hot corners, where a
+unit runs furthest into strong inversion. Two effects pull in opposite directions.
+
+The hand figure treats the kit's random threshold shift as a shift of the gate. In the kit's pfet_01v8_lvt model
+it is not. With the current held at 0.3 uA, a shift of every segment's threshold parameter moves Vsg by only
+0.658 to 0.815 of that shift, and the current follows the same fraction of what gm/I predicts. This threshold
+weight alone would put the Monte Carlo 18 % to 34 % below the hand figure.
+
+The hand figure also counts a unit as one device of area 4 W L, whose four segments weigh equally. In a stack, the
+segment at the drain end, where the channel is thinnest, sets more of the current than the segment at VDD. Four
+unequal weights with the same sum give a larger spread than four equal ones. The ratio of the Monte Carlo over
+hand figure to the threshold weight lies between 1.16 and 1.27, which is the size of this effect together with the
+sampling error of 300 copies, about 4 % at 1 sigma. The study does not measure the weights of the segments.
+
+The closest case to the bound is the 2.0/10.0 unit at ff_hot, at 0.834 against the bound of 0.833. A unit longer
+or narrower than the candidates here would likely stop the study at ff_hot, and the bound or the hand figure would
+then need the threshold weight.
+
+The first run, ``make mirror`` at commit cafe97d, held every output 0.36 V below VDD at every corner, which is the
+ring supply at ss_cold. At the hot corners the outputs then left saturation. The mean IA/IR of the 2.0/10.0 unit
+fell to 3.52 at ff_hot, the Monte Carlo of the 2.0/7.5 unit there gave 0.248 % against 0.392 % by hand, and the
+study stopped at the 2.0/5.0 unit at ss_hot with a factor of 0.824. A mirror output in triode is less sensitive to
+its threshold, so that hold understated the spread. Each corner's own ring supply keeps the mean IA/IR between
+3.934 and 4.014.
+
+What this study leaves out
+--------------------------
+
+The chosen unit needs a Vsg of 1.043 V at ss_cold, and the reference leaves the bias source that draws IBIAS only
+57 mV below VDD at 1.1 V. The choice judges area, spread and headroom only. A wider unit lowers Vsg, to 0.941 V
+for the 4.0/7.5 unit at twice the area and to 0.889 V for the 4.0/5.0 unit, which misses the spread. The bias
+source must be checked against this before the mirror is drawn.
+
+The limit of 0.6 % is the figure of this study. The mismatch budget of the plan (Time-based quantizer
+architecture, Matching) gives the mirror 0.55 % at every corner. The chosen unit meets both, with 0.534 % at
+ss_cold.
+
+The ring netlist is today's MIM ring. The bucket ring of the plan (Time-based quantizer architecture, Stage
+sizing, fact 3) sits near 0.77 V at ss_cold and would leave about 0.33 V across the mirror output, so the hold of step 2 and the headroom run move with it. Run ``make mirror``
+again once the bucket ring is built.
+
+The study simulates the mirror as a schematic. It leaves out the dummies, whose gates are off, the wiring and any
+gradient across the array, which the common-centroid pattern is meant to cancel. It also leaves out the feeds of
+the bucket bias diodes, which the plan places inside the same array (Time-based quantizer architecture,
+Matching).
