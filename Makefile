@@ -19,7 +19,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SYMBOLS := $(wildcard xschem/*.sym)
 DESIGN := design/sizes.tcl design/mirror.tcl design/sweep.tcl design/benches.tcl
 
-.PHONY: all netlists layouts sizes sampler_load crossings test kit clean
+.PHONY: all netlists layouts sizes mirror sampler_load crossings test kit clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -42,6 +42,10 @@ sizes: kit
 # Take the sampler input load of the benches from the gate charge of a sampler input pair
 sampler_load: kit
 	tclsh sizing/sampler_load.tcl
+
+# Size the bias mirror unit, with the ring netlist for the headroom run
+mirror: kit build/xschem/cco_ring.spice
+	tclsh sizing/size_mirror.tcl
 
 # Measure the adjacent-tap crossings of the extracted ring
 crossings: kit
