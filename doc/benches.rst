@@ -4,7 +4,7 @@ Ring pair benches
 The benches kcco, supply and match hold the cell ``cco_pair``, which is the bias mirror and the two rings CCO_P
 and CCO_N. They judge the gain, supply and matching rows of the specification on the ring pair alone, so that
 they stay short enough for CI. This guide tells you what each bench does, where its sampler load comes from and
-what the benches gave on the schematic.
+what the benches gave on the extracted pair.
 
 How the benches drive the pair
 ------------------------------
@@ -42,6 +42,8 @@ CCO_P at 1.2 uA at tt, a run ended at the 25th crossing of CCO_N at 28.5 us, lon
 The rings have settled by the fourth crossing. At ss and -40 C with VDD at 1.1 V and 1.2 uA, three windows of
 20 periods that start at the 4th, 24th and 44th crossing of CCO_P gave 1.1284143 MHz, 1.1284306 MHz and
 1.1284313 MHz. That run left out the high MIM corner, so it shows the settling and not the ss_cold frequency.
+It and the run with CCO_N at 0.7 uA above were one-off edits of the kcco deck on the schematic, made while the
+bench was written at commit 24eab15, and are not kept as scripts.
 
 Each deck writes its steps to a file in the run folder, and a script in ``measure/`` reads it and prints the
 figures. The file holds two lines a ring and step, such as ``current_p = 1.2e-06`` and then
@@ -143,7 +145,7 @@ crossings of the ring", section Results. The script writes the tt figure, rounde
      - 0.909
      - 3.834
 
-The benches use 3.7 fF a tap at every corner.
+The table comes from ``make sampler_load`` at commit 77721fe. The benches use 3.7 fF a tap at every corner.
 
 A hand figure bounds it from above. The kit's models for these sizes give the NMOS an oxide of 4.148 nm, 8.33
 fF/um², an effective length of 0.326 um and an overlap of 0.239 fF/um on each side, which makes 1.14 fF of
@@ -157,12 +159,12 @@ The capacitor is linear and the real load is not, since most of the NMOS charge 
 It stands in until the sampler exists. Then the extracted sampler's input load replaces it, and
 ``design/benches.tcl`` holds that figure instead.
 
-Results on the schematic
-------------------------
+Results on the extracted pair
+-----------------------------
 
-These figures come from ``signoff sim signoff/quantizer.toml BENCH --schematic`` on the schematics of
-``cco_pair``, ``bias_mirror`` and ``cco_ring`` with 3.7 fF on every tap. Without mismatch the two rings are
-identical, so each row gives one figure for both rings, and ``offset_pct`` is 0 at every corner.
+These figures come from ``signoff run signoff/quantizer.toml`` at commit c4d7039, on the extracted
+``cco_pair`` with 3.7 fF on every tap and the mirror unit of ``design/mirror.tcl`` (2.0 um x 7.5 um, four in
+series). The two rings give the same figures to within 0.001 %, so each row shows CCO_P.
 
 .. list-table:: kcco bench
    :header-rows: 1
@@ -170,37 +172,38 @@ identical, so each row gives one figure for both rings, and ``offset_pct`` is 0 
 
    * - Corner
      - Frequency at 1.2 uA (MHz)
-     - Gain at 1.2 uA (GHz/A)
+     - Gain at 1.05, 1.2 and 1.35 uA (GHz/A)
      - Worst deviation (%)
-     - Row kcco_flatness
+     - offset_pct (%)
    * - tt
-     - 1.3609
-     - 991.3
-     - 2.107
-     - fails
+     - 1.2064
+     - 899.9, 881.2, 864.7
+     - 2.125
+     - 0.0007
    * - ss_cold
-     - 1.0122
-     - 770.8
-     - 1.465
-     - holds
+     - 0.9030
+     - 698.0, 687.9, 678.7
+     - 1.462
+     - 0.0004
    * - ss_hot
-     - 1.2435
-     - 883.2
-     - 2.384
-     - fails
+     - 1.1178
+     - 814.4, 795.7, 778.9
+     - 2.356
+     - 0.0002
    * - ff_cold
-     - 1.5135
-     - 1121.9
-     - 1.899
-     - holds
+     - 1.3209
+     - 1000.4, 981.8, 965.5
+     - 1.892
+     - 0.0010
    * - ff_hot
-     - 1.5247
-     - 1206.6
-     - 2.910
-     - fails
+     - 1.3504
+     - 1104.6, 1073.9, 1047.3
+     - 2.858
+     - 0.0000
 
-The gain stays above the 500 GHz/A floor at every corner. The flatness row fails at tt, ss_hot and ff_hot, as it
-does on the extracted MIM ring, and stays on the open list.
+The gain stays above the 500 GHz/A floor at every corner, with 687.9 GHz/A at ss_cold. The flatness row fails at
+tt, ss_hot and ff_hot, as it does on the ring alone, and stays on the open list. The rings run 3.5 % under
+1.25 MHz at tt, since the ring was sized without the sampler load and the mirror.
 
 .. list-table:: supply bench
    :header-rows: 1
@@ -212,84 +215,42 @@ does on the extracted MIM ring, and stays on the open list.
      - Frequency at 1.3 V (MHz)
      - fshift_pct (%)
    * - tt
-     - 1.3589
-     - 1.3609
-     - 1.3620
-     - 0.223
+     - 1.2040
+     - 1.2064
+     - 1.2075
+     - 0.295
    * - ss_cold
-     - 1.0122
-     - 1.0156
-     - 1.0170
-     - 0.477
+     - 0.9030
+     - 0.9081
+     - 0.9096
+     - 0.724
    * - ss_hot
-     - 1.2435
-     - 1.2455
-     - 1.2466
-     - 0.243
+     - 1.1178
+     - 1.1210
+     - 1.1222
+     - 0.390
    * - ff_cold
-     - 1.5103
-     - 1.5123
-     - 1.5135
-     - 0.206
+     - 1.3177
+     - 1.3198
+     - 1.3209
+     - 0.240
    * - ff_hot
-     - 1.5220
-     - 1.5236
-     - 1.5247
-     - 0.172
+     - 1.3473
+     - 1.3494
+     - 1.3504
+     - 0.230
 
-The frequency rises with VDD at every corner, and the largest shift, 0.477 % at ss_cold, is far inside the
-row's 3 %.
+The frequency rises with VDD at every corner. The largest shift, 0.724 % at ss_cold, comes mostly from the step
+from 1.1 V to 1.2 V, where the mirror output has the least voltage across it. It is far inside the row's 3 %.
 
-.. list-table:: match bench, three samples
-   :header-rows: 1
-   :widths: 20 20 20 20 20
+The match bench gave a mean of 0.008 % and a 3-sigma range of -1.793 % to +1.809 % over the 40 samples at tt,
+inside the row's 3 %.
 
-   * - Corner
-     - Sample 1 (%)
-     - Sample 2 (%)
-     - Sample 3 (%)
-     - Mean plus and minus 3 sigma (%)
-   * - tt
-     - -0.019
-     - -0.312
-     - -0.402
-     - -0.844 to +0.355
-   * - ss_cold
-     - -0.152
-     - -0.440
-     - -0.029
-     - -0.840 to +0.426
-
-Three samples say little about the spread, and only the 40 samples of ``signoff run`` judge the row.
-
-Run time
---------
-
-Each bench corner runs one ngspice process on one core.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 60
-
-   * - Run
-     - Time on one core
-   * - kcco, one corner
-     - 80 s at tt, 100 s at ss_cold, 408 s for all five
-   * - supply, one corner
-     - 35 s at tt, 42 s at ss_cold, 184 s for all five
-   * - match, one sample
-     - 12 s at tt, 15 s at ss_cold, about 480 s for the 40 samples of the row
-   * - sampler load, all five corners
-     - about 3.5 s a corner
-
-On two cores ``signoff run`` takes about 3.5 minutes for kcco, 1.5 minutes for supply and 4 minutes for match.
-Each planted fault that fails a kcco row runs kcco again, so two such faults add about 7 minutes, and the three
-benches come to about 16 minutes of the CI hour.
+Each bench corner runs one ngspice process on one core. The README gives the time of the whole CI run.
 
 What the benches leave out
 --------------------------
 
-The benches run the schematic until the layout of ``cco_pair`` exists, and then signoff runs them on the
-extracted pair. No sampler is clocked, so they leave out the kick of the samplers, which lowered a ring's
+signoff runs the benches on the extracted pair. No sampler is clocked, so they leave out the kick of the samplers, which lowered a ring's
 frequency by 7.2 % in finding 5 of the "Design review table". One run of the clocked, extracted quantizer
 measures that difference, and it waits on the open list as ``unbuilt:bench:clocked_kcco``.
