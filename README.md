@@ -45,7 +45,8 @@ n-tap ring on VDD ties the well, and a p-tap ring on VSS surrounds it. The segme
 `cco_pair` places two `cco_ring` cells as mirror images about the centre line, their reset ends facing, with
 `bias_mirror` above them and its outputs facing down. Each output drops in metal 2 to its ring's supply over the
 mirror's dummies, so that both routes are mirror images too. Without mismatch the extracted rings differ by
-less than 0.001 % in frequency.
+less than 0.001 % in frequency at every corner (`signoff run signoff/quantizer.toml` at commit c4d7039, with
+the other figures of the pair in `doc/benches.rst`).
 
 | Port | Direction | Meaning |
 | --- | --- | --- |
@@ -172,6 +173,11 @@ fails. Each patch in `tests/faults/` says in its first lines that it is a delibe
 | --- | --- | --- |
 | stage_load_widened | the MIM of ring node 7 widened in `design/sizes.tcl` until the charge law puts KCCO about 10 % under 500 GHz/A at ss_cold | spec:kcco_min |
 | mirror_missized | a fifth unit on output OUTP of the mirror, in schematic and layout alike | spec:ring_offset |
+
+In `signoff run signoff/quantizer.toml` at commit c4d7039, mirror_missized moved `offset_pct` to 18.8 % to
+20.9 %, and stage_load_widened brought KCCO at ss_cold to 406.7 GHz/A. The charge law had put it at about
+450 GHz/A. The simulated ring most likely lands lower because the wide load also spreads every stage to its
+pitch and lengthens the wire that closes the ring, which the charge law leaves out.
 
 ## Studies
 
