@@ -104,6 +104,23 @@ proc ringstudy::read_corners {path} {
     return $named
 }
 
+# Pick the corner with the largest figure, named by what in messages
+proc ringstudy::worst {figures what} {
+    if {[dict size $figures] == 0} {
+        error "no corner to judge"
+    }
+    set worst_corner ""
+    set worst_value 0
+    dict for {corner value} $figures {
+        ringstudy::number "$what at $corner" $value
+        if {$worst_corner eq "" || $value > $worst_value} {
+            set worst_corner $corner
+            set worst_value $value
+        }
+    }
+    return [list $worst_corner $worst_value]
+}
+
 # Read the "name = value" lines that a deck printed
 proc ringstudy::read_results {path names} {
     set text [ringstudy::read_text $path]

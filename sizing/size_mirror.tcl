@@ -152,23 +152,6 @@ proc mirror::agree {what simulated hand tolerance} {
     return $factor
 }
 
-# Pick the corner with the largest spread
-proc mirror::worst {spreads} {
-    if {[dict size $spreads] == 0} {
-        error "no corner to judge"
-    }
-    set worst_corner ""
-    set worst_pct 0
-    dict for {corner pct} $spreads {
-        ringstudy::number "spread at $corner" $pct
-        if {$worst_corner eq "" || $pct > $worst_pct} {
-            set worst_corner $corner
-            set worst_pct $pct
-        }
-    }
-    return [list $worst_corner $worst_pct]
-}
-
 # Choose the unit of least gate area that holds the spread and the headroom
 # Each record holds name, area, spreads (corner to percent), headroom and vdd, or a refusal.
 # Equal areas go to the smaller worst spread.
@@ -181,7 +164,7 @@ proc mirror::choose {records spread_limit headroom_limit} {
             lappend refusals "$name: [dict get $record refusal]"
             continue
         }
-        lassign [mirror::worst [dict get $record spreads]] corner pct
+        lassign [ringstudy::worst [dict get $record spreads] spread] corner pct
         if {$pct > $spread_limit} {
             lappend refusals [format "%s: spread %.4g%% at %s is over %.4g%%" $name $pct $corner $spread_limit]
             continue
@@ -777,7 +760,7 @@ proc mirror::main {arguments} {
         dict set record feed [dict get $point feed_mean]
         dict set record held [dict get $point held_mean]
         dict set record frequency [dict get $point frequency]
-        lassign [mirror::worst [dict get $record spreads]] corner pct
+        lassign [ringstudy::worst [dict get $record spreads] spread] corner pct
         puts [format "mirror: %s worst spread %.3f%% at %s (hand %.3f%%), headroom %.4g V, output at %.4g of its current at %.2g V" \
             $name $pct $corner [dict get $record hands $corner] [dict get $record headroom] \
             [expr {[dict get $record feed] / [dict get $record held]}] $held_volts]

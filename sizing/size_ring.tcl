@@ -98,23 +98,6 @@ proc sizing::check_headroom {ring_volts vdd limit} {
     return $headroom
 }
 
-# Pick the corner with the largest gain deviation
-proc sizing::worst {deviations} {
-    if {[dict size $deviations] == 0} {
-        error "no corner to judge"
-    }
-    set worst_corner ""
-    set worst_pct 0
-    dict for {corner pct} $deviations {
-        ringstudy::number "deviation at $corner" $pct
-        if {$worst_corner eq "" || $pct > $worst_pct} {
-            set worst_corner $corner
-            set worst_pct $pct
-        }
-    }
-    return [list $worst_corner $worst_pct]
-}
-
 # Choose the flattest ring that leaves the mirror its headroom
 # Each record holds name, deviations (corner to percent), ring_volts and vdd, or a refusal.
 proc sizing::choose {records limit} {
@@ -131,7 +114,7 @@ proc sizing::choose {records limit} {
             lappend refusals "$name: $message"
             continue
         }
-        set pct [lindex [sizing::worst [dict get $record deviations]] 1]
+        set pct [lindex [ringstudy::worst [dict get $record deviations] deviation] 1]
         if {$best eq "" || $pct < $best_pct} {
             set best $name
             set best_pct $pct
@@ -722,7 +705,7 @@ proc sizing::judge {kit corners records} {
         dict set record ring_peak [dict get $point ring_peak]
         dict set record vdd $vdd
         dict set record headroom [expr {$vdd - [dict get $point ring_mean]}]
-        lassign [sizing::worst $deviations] corner pct
+        lassign [ringstudy::worst $deviations deviation] corner pct
         puts [format "sizing: %s worst flatness %.3f%% at %s, ring %.4g V at %s and %.4g uA, headroom %.4g V" \
             $name $pct $corner [dict get $point ring_mean] $headroom_corner [expr {$top_current * 1e6}] \
             [dict get $record headroom]]

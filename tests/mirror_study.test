@@ -215,7 +215,7 @@ test mirror-6.5 {garbled Monte Carlo figure fails} -body {
 
 # Worst corner and choice
 test mirror-7.1 {worst corner in either order} -body {
-    list [mirror::worst {tt 0.45 ss_cold 0.56}] [mirror::worst {ss_cold 0.56 tt 0.45}]
+    list [ringstudy::worst {tt 0.45 ss_cold 0.56} spread] [ringstudy::worst {ss_cold 0.56 tt 0.45} spread]
 } -result {{ss_cold 0.56} {ss_cold 0.56}}
 
 test mirror-7.2 {least area in either order} -body {

@@ -147,19 +147,19 @@ test sizing-3.5 {missing ring supply} -body {
 
 # Worst corner and choice, both orders
 test sizing-4.1 {worst corner first} -body {
-    sizing::worst {ff_hot 2.9 ss_hot 2.5}
+    ringstudy::worst {ff_hot 2.9 ss_hot 2.5} deviation
 } -result {ff_hot 2.9}
 
 test sizing-4.2 {worst corner second} -body {
-    sizing::worst {ff_hot 2.5 ss_hot 2.9}
+    ringstudy::worst {ff_hot 2.5 ss_hot 2.9} deviation
 } -result {ss_hot 2.9}
 
 test sizing-4.3 {no corner} -body {
-    sizing::worst {}
+    ringstudy::worst {} deviation
 } -returnCodes error -result {no corner to judge}
 
 test sizing-4.4 {garbled deviation} -body {
-    sizing::worst {ff_hot 2.5 ss_hot nan}
+    ringstudy::worst {ff_hot 2.5 ss_hot nan} deviation
 } -returnCodes error -result {deviation at ss_hot "nan" is not a number}
 
 test sizing-4.5 {flatter candidate second} -body {
