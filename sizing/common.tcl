@@ -178,6 +178,17 @@ proc ringstudy::ring_lines {vdd ring_current ports user} {
     return $lines
 }
 
+# Refuse a run whose log shows an error or a failed step
+proc ringstudy::check_log {path} {
+    set number 0
+    foreach line [split [ringstudy::read_text $path] \n] {
+        incr number
+        if {[regexp {^\s*(Error|ERROR)\M|[Tt]imestep too small|singular matrix|aborted|failed} $line]} {
+            error "[ringstudy::short $path]:$number: [string trim $line]"
+        }
+    }
+}
+
 # Run decks, at most two ngspice processes at a time
 # Each folder holds deck.spice, and ngspice writes run.log and its results there. LABEL starts
 # each progress line, and CHECK_LOG is the command that refuses a failed run by its log.

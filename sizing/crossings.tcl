@@ -159,17 +159,6 @@ proc study::deck {title kit corner netlist ports} {
     return [join $lines \n]\n
 }
 
-# Refuse a run whose log shows a failure
-proc study::check_log {path} {
-    set number 0
-    foreach line [split [ringstudy::read_text $path] \n] {
-        incr number
-        if {[regexp {^\s*(Error|ERROR)\M|[Tt]imestep too small|aborted|failed} $line]} {
-            error "[ringstudy::short $path]:$number: [string trim $line]"
-        }
-    }
-}
-
 # Write the figures of one corner
 proc study::corner_report {name corner figures thresholds} {
     set vdd [dict get $corner vdd]
@@ -314,7 +303,7 @@ proc study::main {arguments} {
             $kit [dict get $corners $name] $netlist [dict get $ring ports]]
         lappend folders $folder
     }
-    ringstudy::run_decks $folders crossings study::check_log %.1f
+    ringstudy::run_decks $folders crossings ringstudy::check_log %.1f
 
     # Measure each run
     set results [dict create]

@@ -59,17 +59,6 @@ proc samplerload::deck {kit corner swing} {
         ".end"] \n]\n
 }
 
-# Refuse a run whose log holds an error
-proc samplerload::check_log {path} {
-    set number 0
-    foreach line [split [ringstudy::read_text $path] \n] {
-        incr number
-        if {[regexp {^\s*(Error|ERROR)\y} $line]} {
-            error "$path:$number: [string trim $line]"
-        }
-    }
-}
-
 # Run the pair at every corner and write the load of the chosen one
 proc samplerload::main {arguments} {
     variable root
@@ -94,7 +83,7 @@ proc samplerload::main {arguments} {
         ringstudy::write_text [file join $folder deck.spice] [samplerload::deck $kit $corner [dict get $swings $name]]
         lappend folders $folder
     }
-    ringstudy::run_decks $folders sampler_load samplerload::check_log
+    ringstudy::run_decks $folders sampler_load ringstudy::check_log
 
     # Read the charges
     set loads [dict create]

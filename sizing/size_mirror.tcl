@@ -445,17 +445,6 @@ proc mirror::read_check {folder} {
     return $thresholds
 }
 
-# Refuse a run whose log holds an error or a failed step
-proc mirror::check_log {path} {
-    set number 0
-    foreach line [split [ringstudy::read_text $path] \n] {
-        incr number
-        if {[regexp {^\s*(Error|ERROR)\M|[Tt]imestep too small|singular matrix|aborted|failed} $line]} {
-            error "[ringstudy::short $path]:$number: [string trim $line]"
-        }
-    }
-}
-
 # Write the unit file text
 proc mirror::mirror_text {width length} {
     variable series
@@ -566,7 +555,7 @@ proc mirror::check_kit {kit corners avt} {
             [mirror::check_deck "mirror threshold check at ${process}_mm" $kit $corner]
         lappend folders $folder
     }
-    ringstudy::run_decks $folders mirror mirror::check_log
+    ringstudy::run_decks $folders mirror ringstudy::check_log
     set checks {}
     dict for {process name} $processes {
         set thresholds [mirror::read_check [file join $root build mirror check $process]]
@@ -704,7 +693,7 @@ proc mirror::main {arguments} {
 
     # Run the ring supply and the nominal units
     ringstudy::run_decks [mirror::prepare_units $folder $kit $corners $candidates $netlist $ports] \
-        mirror mirror::check_log
+        mirror ringstudy::check_log
     set supplies [dict create]
     set units [dict create]
     dict for {name corner} $corners {
@@ -733,7 +722,7 @@ proc mirror::main {arguments} {
         }
     }
     puts "mirror: [llength $folders] decks"
-    ringstudy::run_decks $folders mirror mirror::check_log
+    ringstudy::run_decks $folders mirror ringstudy::check_log
 
     # Read the figures back
     set records [dict create]

@@ -328,17 +328,6 @@ proc sizing::sizes_text {sizes} {
     return $text
 }
 
-# Refuse a run whose log holds an error
-proc sizing::check_log {path} {
-    set number 0
-    foreach line [split [ringstudy::read_text $path] \n] {
-        incr number
-        if {[regexp {^\s*(Error|ERROR)\y} $line]} {
-            error "$path:$number: [string trim $line]"
-        }
-    }
-}
-
 # Read the ports and devices of the ring netlist
 proc sizing::read_netlist {path} {
     set text [ringstudy::read_text $path]
@@ -594,7 +583,7 @@ proc sizing::land {kit corners constants candidates} {
                 $kit $tt $ring [file join $folder cco_ring.spice] $current [expr {$round == 0}]]
             lappend folders $folder
         }
-        ringstudy::run_decks $folders sizing sizing::check_log
+        ringstudy::run_decks $folders sizing ringstudy::check_log
 
         # Correct the MIM from the frequency
         set still {}
@@ -685,7 +674,7 @@ proc sizing::judge {kit corners records} {
             $kit [dict get $corners $headroom_corner] $ring $netlist $top_current 0]
         lappend folders $folder
     }
-    ringstudy::run_decks $folders sizing sizing::check_log
+    ringstudy::run_decks $folders sizing ringstudy::check_log
 
     # Read the figures back
     set vdd [dict get $corners $headroom_corner vdd]
@@ -727,7 +716,7 @@ proc sizing::record_corners {kit corners record} {
             $kit [dict get $corners $corner_name] [dict get $record ring] [file join [dict get $record folder] cco_ring.spice]]
         lappend folders $folder
     }
-    ringstudy::run_decks $folders sizing sizing::check_log
+    ringstudy::run_decks $folders sizing ringstudy::check_log
     set figures [dict get $record figures]
     foreach corner_name $record_corners {
         dict set figures $corner_name [sizing::read_sweep [file join $root build sizing chosen $corner_name]]

@@ -12,19 +12,19 @@ set kit [file join $env(PDK_ROOT) sky130A]
 # Logs
 
 test study-1.1 {clean log passes} -body {
-    study::check_log [file join $cases log_clean.txt]
+    ringstudy::check_log [file join $cases log_clean.txt]
 } -result {}
 
 test study-1.2 {time step too small fails} -body {
-    study::check_log [file join $cases log_timestep.txt]
+    ringstudy::check_log [file join $cases log_timestep.txt]
 } -returnCodes error -match glob -result {*log_timestep.txt:3: doAnalyses: TRAN:  Timestep too small*}
 
 test study-1.3 {error line fails} -body {
-    study::check_log [file join $cases log_error.txt]
+    ringstudy::check_log [file join $cases log_error.txt]
 } -returnCodes error -match glob -result {*log_error.txt:2: Error: no such vector v(tap15)}
 
 test study-1.4 {missing log fails} -body {
-    study::check_log [file join $cases no_such_log.txt]
+    ringstudy::check_log [file join $cases no_such_log.txt]
 } -returnCodes error -match glob -result {*no_such_log.txt*}
 
 # Corners

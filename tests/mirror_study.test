@@ -175,19 +175,19 @@ test mirror-4.9 {gm results with a garbled line fail} -body {
 
 # Logs
 test mirror-5.1 {clean log passes} -body {
-    mirror::check_log [file join $cases log_clean.txt]
+    ringstudy::check_log [file join $cases log_clean.txt]
 } -result {}
 
 test mirror-5.2 {singular matrix fails} -body {
-    mirror::check_log [file join $cases log_singular.txt]
+    ringstudy::check_log [file join $cases log_singular.txt]
 } -returnCodes error -match glob -result {*log_singular.txt:5: Warning: singular matrix:  check node a7}
 
 test mirror-5.3 {error line fails} -body {
-    mirror::check_log [file join $cases log_error.txt]
+    ringstudy::check_log [file join $cases log_error.txt]
 } -returnCodes error -match glob -result {*log_error.txt:5: Error: measure  t_first  when(WHEN) : out of interval}
 
 test mirror-5.4 {missing log fails} -body {
-    mirror::check_log [file join $cases no_such_log.txt]
+    ringstudy::check_log [file join $cases no_such_log.txt]
 } -returnCodes error -match glob -result {can't read *no_such_log.txt*}
 
 # Monte Carlo against hand figure, within a factor of 1.2 either way
@@ -361,12 +361,12 @@ test mirror-11.1 {chosen unit at tt, 100 copies, within a factor of 1.2 of the h
     # Run the ring supply and the unit, then the Monte Carlo
     set folder [file join $run_dir real]
     puts "mirror_study.test: ring supply and gm/I of $width/$length at tt"
-    ringstudy::run_decks [mirror::prepare_units $folder $kit $corners $sizes $netlist $ports] mirror mirror::check_log
+    ringstudy::run_decks [mirror::prepare_units $folder $kit $corners $sizes $netlist $ports] mirror ringstudy::check_log
     set ring_volts [dict get [sizing::read_point [file join $folder supply tt]] ring_mean]
     set unit [lindex [mirror::read_units [file join $folder gm tt] [file join $folder shift tt] $sizes] 0]
     set folders [mirror::prepare_mc [file join $folder mc] $kit [dict get $corners tt] $width $length 100 $ring_volts]
     puts [format "mirror_study.test: %d Monte Carlo batches with the outputs at %.4f V" [llength $folders] $ring_volts]
-    ringstudy::run_decks $folders mirror mirror::check_log
+    ringstudy::run_decks $folders mirror ringstudy::check_log
     set simulated [mirror::spread_pct [mirror::collect_mc [file join $folder mc] 100]]
     set hand [mirror::hand_pct [mirror::kit_avt $kit] [dict get $unit gm_per_volt] $width $length]
     puts [format "mirror_study.test: Monte Carlo %.4g%%, hand %.4g%% with gm/I %.4g /V, factor %.3f" \

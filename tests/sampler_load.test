@@ -75,11 +75,11 @@ test sampler_load-4.4 {result given twice} -body {
 } -returnCodes error -match glob -result {*gate_charge given twice}
 
 test sampler_load-4.5 {log with an error} -body {
-    samplerload::check_log [file join $cases log_error.txt]
+    ringstudy::check_log [file join $cases log_error.txt]
 } -returnCodes error -match glob -result {*:2: Error: no such vector i(vgate)}
 
 test sampler_load-4.6 {clean log} -body {
-    samplerload::check_log [file join $cases log_clean.txt]
+    ringstudy::check_log [file join $cases log_clean.txt]
 } -result {}
 
 tcltest::cleanupTests

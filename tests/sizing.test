@@ -220,11 +220,11 @@ test sizing-5.7 {no results file} -body {
 } -returnCodes error -match glob -result {can't read *no_such_file.txt*}
 
 test sizing-5.8 {log with an error} -body {
-    sizing::check_log [file join $cases log_error.txt]
+    ringstudy::check_log [file join $cases log_error.txt]
 } -returnCodes error -match glob -result {*log_error.txt:5: Error: measure  t_first  when(WHEN) : out of interval}
 
 test sizing-5.9 {clean log} -body {
-    sizing::check_log [file join $cases log_clean.txt]
+    ringstudy::check_log [file join $cases log_clean.txt]
 } -result {}
 
 test sizing-5.10 {netlist of another cell} -body {
@@ -296,7 +296,7 @@ test sizing-7.1 {ring netlist runs in ngspice} -setup {
     ringstudy::write_text [file join $folder deck.spice] [sizing::point_deck "sizing test at tt" \
         [file join $env(PDK_ROOT) sky130A] [dict get $corners tt] $::ring $netlist 1.2e-6 1]
     puts "sizing.test: running ngspice in $folder"
-    ringstudy::run_decks [list $folder] sizing sizing::check_log
+    ringstudy::run_decks [list $folder] sizing ringstudy::check_log
     set ::point [sizing::read_point $folder]
     set ::caps [ringstudy::read_results [file join $folder caps.txt] {}]
     list [llength [dict get $::ring devices]] [llength [dict get $::ring loads]]
