@@ -202,8 +202,8 @@ each corner. The sampler's input stage is chosen from these figures, and `doc/cr
 ## CI time
 
 `.ci/run` prints the time of each stage and must end within 60 minutes on a 2-core machine. On 2026-12-22, a
-fresh clone of commit a3668de with an empty HOME took 135 s for `taskset -c 0,1 bash .ci/run`, of which the
-tcltest suites took 24 s and the rest of `make test`, mostly the kcco bench at five corners, 108 s.
+fresh clone of commit 8205a7d with an empty HOME took 1736 s for `taskset -c 0,1 bash .ci/run`. Of that the
+tcltest suites took 53 s, the benches of the specification 790 s, and the reruns of the two planted faults 881 s.
 
 ## Open items
 
