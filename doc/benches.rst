@@ -246,6 +246,10 @@ from 1.1 V to 1.2 V, where the mirror output has the least voltage across it. It
 The match bench gave a mean of 0.008 % and a 3-sigma range of -1.793 % to +1.809 % over the 40 samples at tt,
 inside the row's 3 %.
 
+The row judges only tt. Outside CI, ``signoff sim signoff/quantizer.toml match --corner ss_cold --samples 40``
+at commit 202471f gave a 3-sigma range of -1.666 % to +1.725 % at ss_cold, with a sigma of 0.565 %, also inside
+3 %.
+
 Each bench corner runs one ngspice process on one core. The README gives the time of the whole CI run.
 
 What the benches leave out
