@@ -19,7 +19,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SYMBOLS := $(wildcard xschem/*.sym)
 DESIGN := design/sizes.tcl design/mirror.tcl design/sweep.tcl design/benches.tcl
 
-.PHONY: all netlists layouts sizes mirror sampler_load crossings test kit clean
+.PHONY: all netlists layouts sizes mirror sampler_load tap_crossings test kit clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -47,9 +47,9 @@ sampler_load: kit
 mirror: kit build/xschem/cco_ring.spice
 	tclsh sizing/size_mirror.tcl
 
-# Measure the adjacent-tap crossings of the extracted ring
-crossings: kit
-	tclsh sizing/crossings.tcl
+# Measure the tap crossings of the extracted ring
+tap_crossings: kit
+	tclsh sizing/tap_crossings.tcl
 
 # Netlist cells as subcircuits
 build/xschem/%.spice: xschem/%.sch $(SYMBOLS) $(DESIGN) xschem/xschemrc | kit

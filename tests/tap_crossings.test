@@ -5,8 +5,8 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 file mkdir [file join $root build tests tmp]
 tcltest::configure -verbose {start pass body error} -tmpdir [file join $root build tests tmp] {*}$argv
-set cases [file join $root tests cases crossings]
-source [file join $root measure crossings.tcl]
+set cases [file join $root tests cases tap_crossings]
+source [file join $root sizing tap_crossings_measure.tcl]
 
 # Give one trapezoid wave, low 0 and high HIGH, rising over RISE from PHASE and falling over FALL from half a period later
 proc trapezoid {time period phase rise fall high} {

@@ -6,7 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 file mkdir [file join $root build tests tmp]
 tcltest::configure -verbose {start pass body error} -tmpdir [file join $root build tests tmp] {*}$argv
 set cases [file join $root tests cases study]
-source [file join $root sizing crossings.tcl]
+source [file join $root sizing tap_crossings.tcl]
 set kit [file join $env(PDK_ROOT) sky130A]
 
 # Logs

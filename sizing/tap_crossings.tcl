@@ -25,7 +25,7 @@ namespace eval study {
     }
 }
 source [file join $study::root sizing common.tcl]
-source [file join $study::root measure crossings.tcl]
+source [file join $study::root sizing tap_crossings_measure.tcl]
 
 # Read the corners from the specification, whose res and cap must match
 proc study::read_corners {path} {

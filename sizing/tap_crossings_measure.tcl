@@ -6,7 +6,7 @@ namespace eval crossings {
     variable edge_high 0.9
     variable decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
-source [file join [file dirname [info script]] samples.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure samples.tcl]
 
 # Check one number
 proc crossings::number {what value} {
