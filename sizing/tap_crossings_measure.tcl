@@ -1,6 +1,6 @@
-# Adjacent-tap crossings
+# Tap crossings
 
-namespace eval crossings {
+namespace eval tap_crossings {
     variable stages 15
     variable edge_low 0.1
     variable edge_high 0.9
@@ -9,7 +9,7 @@ namespace eval crossings {
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure samples.tcl]
 
 # Check one number
-proc crossings::number {what value} {
+proc tap_crossings::number {what value} {
     variable decimal
     if {![regexp $decimal $value]} {
         error "$what \"$value\" is not a number"
@@ -18,7 +18,7 @@ proc crossings::number {what value} {
 }
 
 # Check a time series of samples
-proc crossings::series {times args} {
+proc tap_crossings::series {times args} {
     set count [llength $times]
     if {$count < 2} {
         error "too few samples ($count), at least 2 are needed"
@@ -29,14 +29,14 @@ proc crossings::series {times args} {
         }
         set index 0
         foreach value $values {
-            crossings::number "$what sample $index" $value
+            tap_crossings::number "$what sample $index" $value
             incr index
         }
     }
     set previous ""
     set index 0
     foreach time $times {
-        crossings::number "time $index" $time
+        tap_crossings::number "time $index" $time
         if {$previous ne "" && $time <= $previous} {
             error "time $time at sample $index does not follow $previous"
         }
@@ -48,7 +48,7 @@ proc crossings::series {times args} {
 # Find where a signed difference changes sign
 # Samples where the difference is exactly zero belong to the change around them, and the
 # change is placed at their mean time and value.
-proc crossings::sign_changes {times differences values} {
+proc tap_crossings::sign_changes {times differences values} {
     set changes {}
     set sign 0
     set last -1
@@ -81,13 +81,13 @@ proc crossings::sign_changes {times differences values} {
     return $changes
 }
 
-# Find the crossings of two adjacent taps
+# Find where two adjacent taps cross
 # A crossing is rising when the first tap goes up through the second, falling when it goes down.
 # It returns a dict of rising and falling lists of {time volts}.
-proc crossings::pair {times first second} {
-    crossings::series $times "first tap" $first "second tap" $second
+proc tap_crossings::pair {times first second} {
+    tap_crossings::series $times "first tap" $first "second tap" $second
     set differences [lmap a $first b $second {expr {$a - $b}}]
-    set changes [crossings::sign_changes $times $differences $first]
+    set changes [tap_crossings::sign_changes $times $differences $first]
     if {[llength $changes] == 0} {
         error "the taps never cross"
     }
@@ -106,20 +106,20 @@ proc crossings::pair {times first second} {
 }
 
 # Find the times where one tap passes a level, with their direction
-proc crossings::level_passes {times values level} {
+proc tap_crossings::level_passes {times values level} {
     set differences [lmap value $values {expr {$value - $level}}]
-    return [lmap change [crossings::sign_changes $times $differences $values] {
+    return [lmap change [tap_crossings::sign_changes $times $differences $values] {
         list [lindex $change 0] [lindex $change 2]
     }]
 }
 
 # Time the complete edges of one tap between two fractions of its swing
-proc crossings::edges {times values low high} {
+proc tap_crossings::edges {times values low high} {
     variable edge_low
     variable edge_high
-    crossings::series $times "tap" $values
-    crossings::number "tap low" $low
-    crossings::number "tap high" $high
+    tap_crossings::series $times "tap" $values
+    tap_crossings::number "tap low" $low
+    tap_crossings::number "tap high" $high
     if {$high <= $low} {
         error "tap high $high V is not above tap low $low V"
     }
@@ -129,7 +129,7 @@ proc crossings::edges {times values low high} {
     # Merge the passes of both levels in time
     set events {}
     foreach {level name} [list $lower lower $upper upper] {
-        foreach pass [crossings::level_passes $times $values $level] {
+        foreach pass [tap_crossings::level_passes $times $values $level] {
             lappend events [list {*}$pass $name]
         }
     }
@@ -166,7 +166,7 @@ proc crossings::edges {times values low high} {
 }
 
 # Give mean, least, greatest and standard deviation
-proc crossings::spread {values} {
+proc tap_crossings::spread {values} {
     set count [llength $values]
     if {$count == 0} {
         error "no values to average"
@@ -181,7 +181,7 @@ proc crossings::spread {values} {
 }
 
 # Read the samples into columns, every value a number and at least two of them
-proc crossings::read_samples {path} {
+proc tap_crossings::read_samples {path} {
     variable decimal
     set read [samples::read $path]
     set names [dict get $read names]
@@ -212,7 +212,7 @@ proc crossings::read_samples {path} {
 }
 
 # Pick one column of the samples
-proc crossings::column {samples name} {
+proc tap_crossings::column {samples name} {
     if {![dict exists $samples $name]} {
         error "no column $name"
     }
@@ -220,7 +220,7 @@ proc crossings::column {samples name} {
 }
 
 # Give the samples that lie in a window
-proc crossings::window_range {times start end} {
+proc tap_crossings::window_range {times start end} {
     set first [lsearch -sorted -real -bisect $times $start]
     if {$first < 0 || [lindex $times $first] < $start} {
         incr first
@@ -233,7 +233,7 @@ proc crossings::window_range {times start end} {
 }
 
 # Average a waveform over time within its samples
-proc crossings::time_mean {times values} {
+proc tap_crossings::time_mean {times values} {
     set area 0.0
     foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
         set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
@@ -241,10 +241,10 @@ proc crossings::time_mean {times values} {
     return [expr {$area / ([lindex $times end] - [lindex $times 0])}]
 }
 
-# Measure the crossings of a whole ring over a window of periods
+# Measure the tap crossings of a whole ring over a window of periods
 # The window runs from the rising crossing of taps 0 and 1 after the settling periods
 # to the same crossing the given number of periods later.
-proc crossings::study {samples settle periods} {
+proc tap_crossings::study {samples settle periods} {
     variable stages
     foreach {what value} [list "settling periods" $settle "periods" $periods] {
         if {![string is integer -strict $value] || $value < 0} {
@@ -254,35 +254,35 @@ proc crossings::study {samples settle periods} {
     if {$periods < 2} {
         error "a window needs at least 2 periods, not $periods"
     }
-    set times [crossings::column $samples time]
-    set ring [crossings::column $samples v(ring)]
-    crossings::series $times "ring supply" $ring
+    set times [tap_crossings::column $samples time]
+    set ring [tap_crossings::column $samples v(ring)]
+    tap_crossings::series $times "ring supply" $ring
     set taps {}
     for {set tap 0} {$tap < $stages} {incr tap} {
-        lappend taps [crossings::column $samples v(tap$tap)]
+        lappend taps [tap_crossings::column $samples v(tap$tap)]
     }
 
     # Place the window on taps 0 and 1
-    set marks [lmap crossing [dict get [crossings::pair $times [lindex $taps 0] [lindex $taps 1]] rising] {
+    set marks [lmap crossing [dict get [tap_crossings::pair $times [lindex $taps 0] [lindex $taps 1]] rising] {
         lindex $crossing 0
     }]
     set needed [expr {$settle + $periods + 1}]
     if {[llength $marks] < $needed} {
-        error "[llength $marks] rising crossings of taps 0 and 1, $needed are needed for $settle settling and $periods measured periods"
+        error "taps 0 and 1 cross [llength $marks] times rising, $needed are needed for $settle settling and $periods measured periods"
     }
     set marks [lrange $marks $settle [expr {$settle + $periods}]]
     set start [lindex $marks 0]
     set end [lindex $marks end]
     set lengths [lmap t0 [lrange $marks 0 end-1] t1 [lrange $marks 1 end] {expr {$t1 - $t0}}]
     set period [expr {($end - $start) / $periods}]
-    lassign [crossings::window_range $times $start $end] first last
+    lassign [tap_crossings::window_range $times $start $end] first last
     set inside [lrange $times $first $last]
 
     # Take the ring supply and the swing of every tap
     set ring_inside [lrange $ring $first $last]
     set half [lsearch -sorted -real -bisect $times [expr {($start + $end) / 2.0}]]
-    set ring_early [crossings::time_mean [lrange $times $first $half] [lrange $ring $first $half]]
-    set ring_late [crossings::time_mean [lrange $times $half $last] [lrange $ring $half $last]]
+    set ring_early [tap_crossings::time_mean [lrange $times $first $half] [lrange $ring $first $half]]
+    set ring_late [tap_crossings::time_mean [lrange $times $half $last] [lrange $ring $half $last]]
     set lows {}
     set highs {}
     set rising_edges {}
@@ -293,7 +293,7 @@ proc crossings::study {samples settle periods} {
         set high [tcl::mathfunc::max {*}$part]
         lappend lows $low
         lappend highs $high
-        set edges [crossings::edges $inside $part $low $high]
+        set edges [tap_crossings::edges $inside $part $low $high]
         lappend rising_edges {*}[dict get $edges rising]
         lappend falling_edges {*}[dict get $edges falling]
     }
@@ -301,7 +301,7 @@ proc crossings::study {samples settle periods} {
     set tap_high [tcl::mathfunc::max {*}$highs]
     set middle [expr {($tap_low + $tap_high) / 2.0}]
 
-    # Collect the crossings of every adjacent pair inside the window
+    # Collect the tap crossings of every adjacent pair inside the window
     # Only the samples of the window and one on either side are searched, so that the release
     # of RST, where node 0 and its neighbours barely move, is not taken for a crossing.
     set before [expr {max($first - 1, 0)}]
@@ -314,7 +314,7 @@ proc crossings::study {samples settle periods} {
         set next [expr {($tap + 1) % $stages}]
         set first_tap [lrange [lindex $taps $tap] $before $after]
         set second_tap [lrange [lindex $taps $next] $before $after]
-        if {[catch {crossings::pair $around $first_tap $second_tap} found]} {
+        if {[catch {tap_crossings::pair $around $first_tap $second_tap} found]} {
             error "taps $tap and $next: $found"
         }
         set pair_rising {}
@@ -332,17 +332,17 @@ proc crossings::study {samples settle periods} {
         }
         lappend rising {*}$pair_rising
         lappend falling {*}$pair_falling
-        lappend by_pair [list $tap $next [dict get [crossings::spread $pair_rising] mean] \
-            [dict get [crossings::spread $pair_falling] mean]]
+        lappend by_pair [list $tap $next [dict get [tap_crossings::spread $pair_rising] mean] \
+            [dict get [tap_crossings::spread $pair_falling] mean]]
     }
-    set rising_spread [crossings::spread $rising]
-    set falling_spread [crossings::spread $falling]
+    set rising_spread [tap_crossings::spread $rising]
+    set falling_spread [tap_crossings::spread $falling]
 
     return [dict create \
         start $start end $end periods $periods period $period \
         period_min [tcl::mathfunc::min {*}$lengths] period_max [tcl::mathfunc::max {*}$lengths] \
         stage_delay [expr {$period / (2.0 * $stages)}] \
-        ring_mean [crossings::time_mean $inside $ring_inside] \
+        ring_mean [tap_crossings::time_mean $inside $ring_inside] \
         ring_min [tcl::mathfunc::min {*}$ring_inside] ring_max [tcl::mathfunc::max {*}$ring_inside] \
         ring_early $ring_early ring_late $ring_late \
         tap_low $tap_low tap_high $tap_high middle $middle \
@@ -350,7 +350,7 @@ proc crossings::study {samples settle periods} {
         rising $rising_spread falling $falling_spread \
         rising_offset [expr {[dict get $rising_spread mean] - $middle}] \
         falling_offset [expr {[dict get $falling_spread mean] - $middle}] \
-        rise_time [crossings::spread $rising_edges] fall_time [crossings::spread $falling_edges] \
+        rise_time [tap_crossings::spread $rising_edges] fall_time [tap_crossings::spread $falling_edges] \
         pairs $by_pair]
 }
 
@@ -358,10 +358,10 @@ proc crossings::study {samples settle periods} {
 # An NMOS pair with its sources near ground has V - Vth, a PMOS pair with its sources near
 # VDD has VDD - V - Vth. Both thresholds are the model's, positive for an enhancement device,
 # so a PMOS threshold below zero adds drive and is not taken as its magnitude.
-proc crossings::drive {type volts vdd threshold} {
-    crossings::number "crossing" $volts
-    crossings::number "VDD" $vdd
-    crossings::number "threshold" $threshold
+proc tap_crossings::drive {type volts vdd threshold} {
+    tap_crossings::number "crossing" $volts
+    tap_crossings::number "VDD" $vdd
+    tap_crossings::number "threshold" $threshold
     switch -- $type {
         nmos {return [expr {$volts - $threshold}]}
         pmos {return [expr {$vdd - $volts - $threshold}]}

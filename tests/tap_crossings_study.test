@@ -1,4 +1,4 @@
-# Crossing study script tests
+# Tap crossings study script tests
 
 package require tcltest
 namespace import tcltest::*
