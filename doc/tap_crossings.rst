@@ -1,5 +1,5 @@
-Adjacent-tap crossings of the ring
-==================================
+Tap crossings of the ring
+=========================
 
 Each sampler of the quantizer compares two adjacent taps of a ring, TAPk against TAPk+1 of ``cco_ring``. Tap k+1
 switches one stage delay after tap k and in the opposite direction, so the two taps cross twice in every period.
@@ -7,7 +7,7 @@ While tap k rises, tap k+1 is still high, and the taps meet near the top of the 
 is still low, and they meet near the bottom. The sampler must resolve a small difference at both of these input
 levels.
 
-This study measures both crossings on the extracted ring at the five corners of the specification. Its figures
+This study measures both tap crossings on the extracted ring at the five corners of the specification. Its figures
 are the input for the choice of the sampler's input stage. It is a design study and not a sign-off check.
 
 The sampler is not built yet. Its input stage must be chosen at both the rising and the falling crossing at every
@@ -17,28 +17,28 @@ sampler bench shows that it decides at both.
 Running the study
 -----------------
 
-Build and extract the ring, then run the study from the project's root. ``make crossings`` runs
-``tclsh sizing/crossings.tcl``.
+Build and extract the ring, then run the study from the project's root. ``make tap_crossings`` runs
+``tclsh sizing/tap_crossings.tcl``.
 
 .. code-block:: sh
 
    make build/gds/cco_ring.gds build/xschem/cco_ring.spice
    signoff extract signoff/quantizer.toml cco_ring
-   make crossings
+   make tap_crossings
 
 The script reads the corners from ``signoff/quantizer.limits.toml`` and runs ngspice once for each corner, two
-runs at a time, each in its own folder ``build/crossings/CORNER/extracted/``. A run takes about 10 s or less.
-Each folder holds the deck, the log, the samples, the thresholds and ``figures.txt``, and
-``build/crossings/summary_extracted.txt`` collects every corner. Name corners after the command to run only
+runs at a time, each in its own folder ``build/tap_crossings/CORNER/extracted/``. A run takes about 10 s or
+less. Each folder holds the deck, the log, the samples, the thresholds and ``figures.txt``, and
+``build/tap_crossings/summary_extracted.txt`` collects every corner. Name corners after the command to run only
 those. Add ``-schematic`` to run the schematic netlist ``build/xschem/cco_ring.spice`` instead, in
-``build/crossings/CORNER/schematic/``. The script refuses a netlist that is older than ``design/sizes.tcl`` or,
-for the extracted ring, older than the layout.
+``build/tap_crossings/CORNER/schematic/``. The script refuses a netlist that is older than ``design/sizes.tcl``
+or, for the extracted ring, older than the layout.
 
 Each run feeds RING with 1.2 uA from the corner's VDD through an ideal current source, holds RST high for 50 ns
 and then releases it. It steps at most 0.5 ns with reltol of 1e-4 and ``num_threads`` of 1. The measured window
 runs from the sixth rising crossing of TAP0 and TAP1 to the sixteenth, so the ring settles for five periods and is
-measured over ten. The arithmetic is in ``measure/crossings.tcl``, and ``tclsh tests/crossings.test`` checks it on
-synthetic waveforms.
+measured over ten. The arithmetic is in ``sizing/tap_crossings_measure.tcl``, and
+``tclsh tests/tap_crossings.test`` checks it on synthetic waveforms.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -52,7 +52,7 @@ synthetic waveforms.
      - Lowest and highest voltage of any tap. Mid-swing lies half way between them.
    * - Rising crossing
      - Voltage at which tap k passes tap k+1 while tap k goes up, interpolated between samples. The figure is the
-       mean of 150 crossings, 15 pairs (TAP14 and TAP0 included) over 10 periods, with the lowest and highest.
+       mean of 150 tap crossings, 15 pairs (TAP14 and TAP0 included) over 10 periods, with the lowest and highest.
    * - Falling crossing
      - The same while tap k goes down.
    * - Distance from mid-swing
@@ -93,11 +93,12 @@ the high or low ones. The ring holds no resistor, so only the MIM constants act 
 Results
 -------
 
-The table gives the extracted ring with 6 um / 1 um PMOS, 1 um / 0.35 um NMOS and MIM loads of 5.88 um or
-5.89 um by 5.89 um, 4.79 um by 5.89 um on TAP0, as made by ``make crossings`` at commit 033fae4. Voltages are
-in V and times in ns.
+Every figure in this document is of the MIM ring, and the study is to be run again on the bucket ring. The
+table gives the extracted ring with 6 um / 1 um PMOS, 1 um / 0.35 um NMOS and MIM loads of 5.88 um or 5.89 um
+by 5.89 um, 4.79 um by 5.89 um on TAP0, as the study made it at commit 033fae4. Voltages are in V and times in
+ns.
 
-.. list-table:: Crossings of adjacent taps, extracted ring at 1.2 uA
+.. list-table:: Tap crossings, extracted ring at 1.2 uA
    :header-rows: 1
    :widths: 10 9 13 16 16 9 9 8 10
 
@@ -156,19 +157,19 @@ in V and times in ns.
      - 23.9
      - 22.5 / 49.1
 
-The crossings lie far from mid-swing at every corner, the rising crossings 0.20 V to 0.30 V above it and the
-falling crossings 0.08 V to 0.35 V below it. At ss_cold the taps meet at 0.666 V on the way up and at 16 mV on
-the way down. The falling crossings, 16 mV to 158 mV, lie below the input range that the plan gives for the
+The tap crossings lie far from mid-swing at every corner. The rising ones lie 0.20 V to 0.30 V above it and
+the falling ones 0.08 V to 0.35 V below it. At ss_cold the taps meet at 0.666 V on the way up and at 16 mV on
+the way down. The falling tap crossings, 16 mV to 158 mV, lie below the input range that the plan gives for the
 sampler, about 0.2 V at ff_hot to 0.65 V at ss_cold, and the rising crossing at ss_cold lies just above it.
 
-The 150 rising crossings of a corner lie within 4 mV of each other, and the falling crossings within 2.2 mV.
+The 150 rising tap crossings of a corner lie within 4 mV of each other, and the falling ones within 2.2 mV.
 The pairs near TAP0, whose node carries the reset switch, a longer wire and a smaller MIM, differ most, and the
 difference dies out within a few stages. Each pair crosses at the same voltage in every period. The ring has
 settled in the window. Its ten periods agree within 0.02 ns, and the mean ring supply is the same to 0.1 mV in
 both halves of the window.
 
-The schematic netlist gives the same crossings within 3 mV, while its stage delays are 10 % to 13 % shorter. The
-table below sets ``tclsh sizing/crossings.tcl -schematic`` at commit 033fae4 beside the extracted run.
+The schematic netlist gives the same tap crossings within 3 mV, while its stage delays are 10 % to 13 %
+shorter. The table below sets the study's ``-schematic`` run at commit 033fae4 beside the extracted run.
 
 .. list-table:: Schematic / extracted ring
    :header-rows: 1
@@ -211,8 +212,8 @@ table below sets ``tclsh sizing/crossings.tcl -schematic`` at commit 033fae4 bes
      - 20.2 / 22.5
      - 43.5 / 49.1
 
-What the crossings mean for the sampler
----------------------------------------
+What the tap crossings mean for the sampler
+-------------------------------------------
 
 Each run also takes an operating point of one nfet_01v8_lvt and one pfet_01v8_lvt, 1 um wide, at L of 0.35 um
 and of 1 um. Each device has its source and body at ground, 0.4 V from gate to source and 0.5 V from drain to
@@ -220,7 +221,7 @@ source (both negative for the pfet), and the table lists the model's ``vth`` at 
 as the model gives them, positive for an enhancement device, so the short pfet at ff_hot has a threshold below
 zero. These are model thresholds, not decision times of a sampler.
 
-.. list-table:: Model thresholds, from ``make crossings`` at commit 033fae4 (V)
+.. list-table:: Model thresholds, from the study at commit 033fae4 (V)
    :header-rows: 1
    :widths: 16 12 18 18 18 18
 
@@ -267,7 +268,7 @@ voltage less its threshold. The next table gives these drives for L of 0.35 um, 
 PMOS pair, also at 1.1 V. The ring figures do not move with VDD, since the testbench feeds the ring from an ideal
 source.
 
-.. list-table:: Gate drive over the model threshold at the mean crossings, L 0.35 um (V)
+.. list-table:: Gate drive over the model threshold at the mean tap crossings, L 0.35 um (V)
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
@@ -319,14 +320,14 @@ crossing, from 2 mV below it at ff_cold to 37 mV above it at ss_hot. At the fall
 0.63 V below the threshold at every corner, and it would have to decide in deep weak inversion, with its gates at
 16 mV at ss_cold.
 
-A PMOS-input StrongARM has its pair at least 0.22 V over the model threshold at both crossings at tt, ss_hot,
-ff_cold and ff_hot, also with VDD at 1.1 V. At ss_cold its pair is 0.11 V below the threshold at the rising
-crossing, which is where the first review saw a PMOS-input StrongARM fail to decide (case 8 of
+A PMOS-input StrongARM has its pair at least 0.22 V over the model threshold at both tap crossings at tt,
+ss_hot, ff_cold and ff_hot, also with VDD at 1.1 V. At ss_cold its pair is 0.11 V below the threshold at the
+rising crossing, which is where the first review saw a PMOS-input StrongARM fail to decide (case 8 of
 ``doc/design_review.rst``).
 
-Neither pair alone is over its threshold at both crossings at every corner. An NMOS pair and a PMOS pair in
-parallel have one pair over threshold at every crossing of the table. At the falling crossings that is always the
-PMOS pair, and at the rising crossing at ss_cold it is only the NMOS pair, by 25 mV. The sampler bench must
-therefore drive the candidate input stages with ring waveforms and show a decision at both crossings at every
-corner. The rising crossing at ss_cold is the hardest point for a PMOS pair or a parallel pair, and the falling
-crossing at ss_cold is the hardest for an NMOS pair.
+Neither pair alone is over its threshold at both tap crossings at every corner. An NMOS pair and a PMOS pair
+in parallel have one pair over threshold at every crossing of the table. At the falling tap crossings that is
+always the PMOS pair, and at the rising crossing at ss_cold it is only the NMOS pair, by 25 mV. The sampler
+bench must therefore drive the candidate input stages with ring waveforms and show a decision at both
+tap crossings at every corner. The rising crossing at ss_cold is the hardest point for a PMOS pair or a
+parallel pair, and the falling crossing at ss_cold is the hardest for an NMOS pair.
