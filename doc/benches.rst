@@ -32,7 +32,7 @@ Every bench drives ``cco_pair`` in the same way.
      - not on the pair. No sampler is clocked, so the rings run without kickback.
 
 Each run times both rings in the same way. It lets each ring settle for three periods and then times 20
-periods between rising crossings of TAP0 and TAP1, at reltol of 1e-4. Two ``.meas`` lines wait for the 25th
+periods between rising tap crossings of TAP0 and TAP1, at reltol of 1e-4. Two ``.meas`` lines wait for the 25th
 crossing of each ring, and ``autostop`` ends the transient only when both have passed it. The slower ring
 therefore always gets its 20 periods, and a slow corner only makes the run longer. With CCO_N at 0.7 uA and
 CCO_P at 1.2 uA at tt, a run ended at the 25th crossing of CCO_N at 28.5 us, long after that of CCO_P at
@@ -106,14 +106,14 @@ The sampler load
 
 No sampler exists yet, so each tap carries a bench capacitor in its place. Each tap feeds two samplers, as the
 input of one and the reference of the next, and the sampler needs a complementary input stage to decide at both
-crossings of adjacent taps. The load of one tap is therefore twice the gate load of a small complementary pair,
-an nfet_01v8_lvt and a pfet_01v8_lvt of 0.42 um x 0.35 um.
+tap crossings. The load of one tap is therefore twice the gate load of a small complementary pair, an
+nfet_01v8_lvt and a pfet_01v8_lvt of 0.42 um x 0.35 um.
 
 ``make sampler_load`` runs ``sizing/sampler_load.tcl``. It ramps the joined gates of such a pair from 0 V to the
 top of the tap swing in 1 us at each corner, with the NMOS source, drain and body on ground and the PMOS
 source, drain and body on VDD, where the pair takes the most charge. The charge that the ramp delivers, times
-two and over the swing, is the load of one tap. The swings are those of the extracted ring in "Adjacent-tap
-crossings of the ring", section Results. The script writes the tt figure, rounded to 0.1 fF, to
+two and over the swing, is the load of one tap. The swings are those of the extracted ring in "Tap crossings of
+the ring", section Results. The script writes the tt figure, rounded to 0.1 fF, to
 ``design/benches.tcl``, and the bench schematics read it through ``xschem/xschemrc``.
 
 .. list-table::

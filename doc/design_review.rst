@@ -65,9 +65,9 @@ Findings of the first review
      - Not built yet: ``quantizer:spec:thermo_monotonic*``.
    * - 8
      - Sampler input range. A PMOS-input StrongARM never decided at ss_cold near the top of the ring swing.
-     - The input stage is chosen by a bench at both crossing voltages. The crossings of the extracted ring are
-       measured, and they fall outside the plan's input range of about 0.2 V to 0.65 V.
-     - ``doc/crossings.rst`` for the ring. Not built yet: ``unbuilt:cell:sampler`` and
+     - The input stage is chosen by a bench at both crossing voltages. The tap crossings of the extracted ring
+       are measured, and they fall outside the plan's input range of about 0.2 V to 0.65 V.
+     - ``doc/tap_crossings.rst`` for the ring. Not built yet: ``unbuilt:cell:sampler`` and
        ``unbuilt:study:crossings``.
    * - 9
      - CI time. Benches on the extracted quantizer would take about 140 CPU minutes.
@@ -112,8 +112,8 @@ as written.
    * - 3
      - Adjacent taps cross at two voltages, high when tap k rises and low when it falls, and an input stage that
        is chosen at one crossing can be far below threshold at the other.
-     - The sampler input stage is benched with ring waveforms at both crossings at every corner, and the
+     - The sampler input stage is benched with ring waveforms at both tap crossings at every corner, and the
        difference in effective sampling instant must stay well below one stage delay. On the extracted ring
        the taps cross at 0.666 V and 16 mV at ss_cold, and no single pair type is over its threshold at both.
-     - ``doc/crossings.rst`` shows the two crossings at every corner. Not built yet: the rule stands in
+     - ``doc/tap_crossings.rst`` shows the two tap crossings at every corner. Not built yet: the rule stands in
        ``unbuilt:cell:sampler``, and the bench waits with ``unbuilt:study:crossings``.

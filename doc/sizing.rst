@@ -75,7 +75,7 @@ little at another frequency. The steps are these.
 
 1. The script netlists the candidate with a first MIM of 6.5 um x 6.5 um and runs it at tt and 1.2 uA. The deck
    holds the ring in reset for 50 ns, lets it settle for three periods and times 20 periods between rising
-   crossings of TAP0 and TAP1, with reltol of 1e-4, as the kcco bench does.
+   tap crossings of TAP0 and TAP1, with reltol of 1e-4, as the kcco bench does.
 2. Vsw is the peak-to-peak swing of TAP0 over the same 20 periods. Each node takes a charge of CL times its
    swing from the ring supply once a period, which is the quantity that the charge law counts. The paper defines
    Vsw the same way. The swing sits 10 mV to 20 mV above the mean ring supply, because the taps overshoot it.

@@ -8,7 +8,7 @@ namespace eval samplerload {
     variable chosen_corner tt
     variable ramp_seconds 1e-6
 
-    # Top of the tap swing at each corner, from "Adjacent-tap crossings of the ring", section Results
+    # Top of the tap swing at each corner, from "Tap crossings of the ring", section Results
     variable swings {tt 0.609 ss_cold 0.743 ss_hot 0.576 ff_cold 0.623 ff_hot 0.474}
 }
 source [file join $samplerload::root sizing common.tcl]
