@@ -6,7 +6,7 @@ S {}
 E {}
 T {CCO gain bench} 60 -700 0 0 0.5 0.5 {}
 T {ISIGNALP and ISIGNALN step the signal current of both rings together around the 1.2 uA of the mirror.} 60 -660 0 0 0.3 0.3 {}
-T {Each step starts in reset, lets the rings settle and then times each ring between adjacent-tap crossings.} 60 -630 0 0 0.3 0.3 {}
+T {Each step starts in reset, lets the rings settle and then times each ring between tap crossings.} 60 -630 0 0 0.3 0.3 {}
 T {Each tap carries the input load of its two samplers, and CLK is idle.} 60 -600 0 0 0.3 0.3 {}
 C {cco_pair.sym} 600 0 0 0 {name=xpair}
 C {lab_pin.sym} 700 -290 0 1 {name=l0 lab=TAPP0}

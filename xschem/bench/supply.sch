@@ -6,7 +6,7 @@ S {}
 E {}
 T {Supply bench} 60 -700 0 0 0.5 0.5 {}
 T {V1 steps VDD through 1.1 V, 1.2 V and 1.3 V at the corner's process and temperature, with no signal current.} 60 -660 0 0 0.3 0.3 {}
-T {Each step starts in reset, lets the rings settle and then times each ring between adjacent-tap crossings.} 60 -630 0 0 0.3 0.3 {}
+T {Each step starts in reset, lets the rings settle and then times each ring between tap crossings.} 60 -630 0 0 0.3 0.3 {}
 T {Each tap carries the input load of its two samplers, and CLK is idle.} 60 -600 0 0 0.3 0.3 {}
 C {cco_pair.sym} 600 0 0 0 {name=xpair}
 C {lab_pin.sym} 700 -290 0 1 {name=l0 lab=TAPP0}
