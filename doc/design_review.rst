@@ -117,3 +117,56 @@ as written.
        the taps cross at 0.666 V and 16 mV at ss_cold, and no single pair type is over its threshold at both.
      - ``doc/tap_crossings.rst`` shows the two tap crossings at every corner. Not built yet: the rule stands in
        ``unbuilt:cell:sampler``, and the bench waits with ``unbuilt:study:crossings``.
+
+Findings of the review of the charge-bucket load
+------------------------------------------------
+
+This review followed the change of the ring load from a MIM to a charge bucket, an lvt NMOS on each node with its
+gate on a bias VB that a diode makes, one VB for each ring. It worked its cases with short ngspice runs of a
+reduced ring without extraction. Its findings carry on the numbers of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Answer in the design
+     - Covered by
+   * - 12
+     - Planted fault. The bucket holds 44 fC of a node's 67 fC at ss_cold, so a MIM eight times wider moves KCCO
+       only from 946 GHz/A to 886 GHz/A. The fault ``stage_load_widened`` as written can't fail ``kcco_min``.
+     - The patch widens the whole load of one stage, bucket and MIM together, by a factor that the charge law
+       gives from the loads in ``design/sizes.tcl`` and the KCCO at ss_cold.
+     - The fault ``stage_load_widened`` in ``signoff/quantizer.toml``, which must turn ``spec:kcco_min`` from
+       pass to fail.
+   * - 13
+     - Mismatch. The mirror spreads 0.64 % at tt and 0.82 % at ss_cold, and the two VB diodes add 0.67 % of
+       frequency. With the ring devices the 3-sigma figure reaches 2.8 % at tt and 3.3 % at ss_cold, and about
+       one run of 40 samples at tt in four reads over 3 %.
+     - Each corner has a budget of 0.55 % for the mirror, 0.4 % for VB and 0.3 % for the ring devices. The mirror
+       gets larger units or a lower gm/Id, and the VB diodes four times the area in series units, fed by at least
+       three units inside the common-centroid array.
+     - ``spec:ring_mismatch`` at tt in CI (bench ``match``), and the run of 40 samples at ss_cold outside CI in
+       ``doc/benches.rst``, section Results on the extracted pair.
+   * - 14
+     - Power. A sampler that decides at both tap crossings needs a complementary input. Its clocked gates alone
+       come to about 22 fF, 37 fJ a clock at 1.3 V, and thirty minimum slices already draw 10.6 uW at ff_hot.
+     - The sampler budget is set from a simulated complementary slice at ff_hot before layout, with stacked short
+       reset devices or a lower latch rail where the budget needs them.
+     - Not built yet: ``unbuilt:cell:sampler``, which brings the sampler energy bench at ff_hot with it.
+   * - 15
+     - Sizing law. The small-signal capacitance of the bucket falls from 142 fF near ground to 9 fF at the top of
+       the swing. Counted as a capacitor it asks for a negative MIM. Left out, it makes the script size a 70 fF to
+       90 fF MIM, and the ring runs at 0.71 MHz, 1.8 times too slow, which a factor-of-2 test lets through.
+     - The law is f = I / (N (CL Vsw + Qb)), with the bucket charge Qb from a charge sweep of the drawn bucket at
+       VB, and the prediction test holds the law to 10 %.
+     - A test in ``tests/sizing.test`` of the charge law with the bucket against a simulation of the bucket
+       ring, within 10 %. It is not written yet, and ``sizing-7.2`` there holds the law to 25 % on the MIM ring.
+   * - 16
+     - Area. The thirty buckets take about 740 um², the two diodes about 45 um² and their feeds at least 70 um²,
+       which brings the sum to 5250 um² before the bounding box, and 800 um² more with matched feeds.
+     - The area estimate counts the buckets, the diodes and their feeds. The buckets sit under metal 3, and area
+       stays a stretch row.
+     - Stretch row ``area`` in ``signoff/quantizer.limits.toml``, which signoff prints and does not judge, so no
+       open row stands for it. Its layout waits in ``unbuilt:cell:quantizer``.
