@@ -161,8 +161,8 @@ proc ringstudy::ring_ports {path text stages} {
     return [dict create ports $ports taps $taps]
 }
 
-# Write the supply, the ring current, the reset pulse and the ring
-proc ringstudy::ring_lines {vdd ring_current ports user} {
+# Write the supply, the ring current, the reset pulse, the VB diode feed and the ring
+proc ringstudy::ring_lines {vdd ring_current ports user {feed ""}} {
     set lines [list "VDD vdd 0 $vdd" "I0 vdd ring $ring_current" "VRST rst 0 PWL(0 $vdd 50n $vdd 51n 0)"]
     set nets {}
     foreach port $ports {
@@ -171,6 +171,13 @@ proc ringstudy::ring_lines {vdd ring_current ports user} {
             {^RING$} {lappend nets ring}
             {^RST$} {lappend nets rst}
             {^VSS$} {lappend nets 0}
+            {^VB$} {
+                if {$feed eq ""} {
+                    error "ring port VB needs a feed current from $user"
+                }
+                lappend lines "IFEED vdd vb $feed"
+                lappend nets vb
+            }
             default {error "ring port $port is not known to $user"}
         }
     }
@@ -248,4 +255,17 @@ proc ringstudy::drain {channel log} {
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message]
     set ringstudy::finished [list $channel $status $message]
+}
+
+# Give the VB diode feed of design/sizes.tcl, a share of the mirror's 0.3 uA reference
+proc ringstudy::feed_current {} {
+    variable root
+    set path [file join $root design sizes.tcl]
+    if {![regexp -line {^set ring_feed_units (\S+)$} [ringstudy::read_text $path] -> units]} {
+        error "$path: no ring_feed_units"
+    }
+    if {![string is integer -strict $units] || $units < 1} {
+        error "$path: ring_feed_units \"$units\" is not a count of at least 1"
+    }
+    return [format %.6g [expr {0.3e-6 / $units}]]
 }
