@@ -646,7 +646,11 @@ proc sizing::packet {table volts} {
         if {$previous_volts ne "" && $node <= $previous_volts} {
             error "charge table is not in rising node order"
         }
-        if {$previous_volts ne "" && $volts <= $node} {
+        set previous_volts $node
+    }
+    set previous_volts ""
+    foreach {node charge} $table {
+        if {$previous_volts ne "" && $volts <= $node && $volts >= $previous_volts} {
             set share [expr {($volts - $previous_volts) / ($node - $previous_volts)}]
             return [expr {$previous_charge + $share * ($charge - $previous_charge)}]
         }

@@ -359,10 +359,10 @@ test sizing-6.7 {device off the layout grid} -body {
     sizing::sizes_text [sizes nmos_w 1.002]
 } -returnCodes error -result {nmos_w 1.002 um is off the 0.005 um grid}
 
-test sizing-6.8 {bucket just under and just over the kit's lengths} -body {
-    list [catch {sizing::sizes_text [sizes bucket 0.345]} message] $message \
+test sizing-6.8 {bucket just under the kit's width and just over its length} -body {
+    list [catch {sizing::sizes_text [sizes bucket 0.415]} message] $message \
         [catch {sizing::sizes_text [sizes bucket 20.005]} message] $message
-} -result {1 {bucket 0.345 um is under 0.35 um} 1 {bucket 20.005 um is over 20.0 um}}
+} -result {1 {bucket 0.415 um is under 0.42 um} 1 {bucket 20.005 um is over 20.0 um}}
 
 test sizing-6.9 {diode series and feed units must be counts} -body {
     list [catch {sizing::sizes_text [sizes diode_series 0]} message] $message \
