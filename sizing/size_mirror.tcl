@@ -356,7 +356,7 @@ proc mirror::headroom_deck {title kit corner width length netlist ports extra} {
     lappend lines {*}[mirror::model_lines $kit $corner 0]
     lappend lines ".include $netlist" ".options reltol=1e-4 autostop"
     lappend lines {*}[mirror::bank_lines $width $length]
-    lappend lines {*}[ringstudy::ring_lines $vdd $extra $ports "the mirror study"]
+    lappend lines {*}[ringstudy::ring_lines $vdd $extra $ports "the mirror study" [ringstudy::feed_current]]
     lappend lines "IR ref 0 [format %.6g $reference]" "xmirror vdd ref feed held bias_mirror" "VFEED feed ring 0" \
         "VHELD held 0 [format %.6g [expr {$vdd - $held_volts}]]"
     lappend lines "* Stop each run one crossing after the window" ".meas tran t_stop when v(tap0)=v(tap1) rise=25"
