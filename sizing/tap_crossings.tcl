@@ -127,7 +127,7 @@ proc study::deck {title kit corner netlist ports} {
     lappend lines ".temp [dict get $corner temp]" ".include $netlist" ".options reltol=1e-4 autostop"
 
     # Feed the ring and release RST
-    lappend lines {*}[ringstudy::ring_lines $vdd $current $ports "the study"]
+    lappend lines {*}[ringstudy::ring_lines $vdd $current $ports "the study" [ringstudy::feed_current]]
 
     # Bias devices of each type for their thresholds
     lappend lines "VNGATE ngate 0 $probe_gate" "VNDRAIN ndrain 0 $probe_drain" \
