@@ -3,7 +3,7 @@
 proc sugar::mirror {args} {
     variable rules
     set command sugar::mirror
-    set defaults {type "" w "" l "" series 1 pattern "" nets "" gate "" source "" body "" x 0 y 0}
+    set defaults {type "" w "" l "" series 1 pattern "" nets "" chains "" gate "" source "" body "" x 0 y 0}
     set options [sugar::Options $command $defaults $args]
     dict with options {}
 
@@ -46,6 +46,19 @@ proc sugar::mirror {args} {
         }
         sugar::Net $command "of letter $letter in nets" $net
     }
+    if {[catch {dict size $chains}]} {
+        error "$command: chains \"$chains\" is not a list of letter and length pairs"
+    }
+    dict for {letter chain_length} $chains {
+        if {$letter eq "D"} {
+            error "$command: chains gives a chain to the dummy D, which is tied to the source"
+        }
+        sugar::Count $command "chain of letter $letter" $chain_length 2
+        set count [llength [lsearch -all -exact $inner $letter]]
+        if {$count != $chain_length} {
+            error "$command: chain of letter $letter is $chain_length units long, but the pattern holds $count units of $letter"
+        }
+    }
     foreach net {gate source body} {
         sugar::Net $command $net [set $net]
     }
@@ -75,29 +88,49 @@ proc sugar::mirror {args} {
     set track_gap 0.25
     set riser_width 0.3
 
-    # Order the tracks, a gate track of its own lowest and then the drain nets as given
-    set track_nets {}
+    # Chain the units of each chained letter from left to right, the leftmost on the source rail
+    set units [llength $pattern]
+    set ends [dict create]
+    set lifted [dict create]
+    set chain_units [dict create]
+    for {set unit 1} {$unit < $units - 1} {incr unit} {
+        dict set ends $unit [list net [dict get $nets [lindex $pattern $unit]]]
+    }
+    dict for {letter chain_length} $chains {
+        set members [lsearch -all -exact $pattern $letter]
+        dict set chain_units $letter $members
+        for {set link 1} {$link < $chain_length} {incr link} {
+            dict set ends [lindex $members $link-1] [list link $letter $link]
+            dict set lifted [lindex $members $link] [list link $letter $link]
+        }
+    }
+
+    # Order the tracks, a gate track of its own lowest, then the drain nets as given and the links
+    set track_keys {}
     if {$gate ni [dict values $nets]} {
-        lappend track_nets $gate
+        lappend track_keys [list net $gate]
     }
     dict for {letter net} $nets {
-        if {$net ni $track_nets} {
-            lappend track_nets $net
+        if {[list net $net] ni $track_keys} {
+            lappend track_keys [list net $net]
+        }
+    }
+    dict for {letter chain_length} $chains {
+        for {set link 1} {$link < $chain_length} {incr link} {
+            lappend track_keys [list link $letter $link]
         }
     }
 
     # Set the outline
-    set units [llength $pattern]
     set first_x [expr {$x + $margin}]
     set last_right [expr {$first_x + $units * $length + ($units - 1) * $spacing}]
     set base_y [expr {$y + $margin + $rail_depth + $source_depth - $rules(li.1) - $rules(li.5)}]
     set top_y [expr {$base_y + ($series - 1) * $row_pitch}]
     set track_y [expr {$top_y + $gate_height + $track_gap}]
-    set outline_top [expr {$track_y + ([llength $track_nets] - 1) * $track_pitch + $track_width + $margin}]
+    set outline_top [expr {$track_y + ([llength $track_keys] - 1) * $track_pitch + $track_width + $margin}]
     set bbox [lmap value [list $x $y [expr {$last_right + $margin}] $outline_top] {sugar::Grid $value}]
 
     # Draw the segments row by row
-    set strap_unit [expr {$units / 2}]
     set placed {}
     set centres [dict create]
     for {set row 0} {$row < $series} {incr row} {
@@ -117,16 +150,28 @@ proc sugar::mirror {args} {
 
     # Join the sources of row 0 into the source rail
     set rail_top [lindex [dict get $placed 0 0 source box] 3]
-    set rail [list $first_x [expr {$rail_top - $rail_depth}] $last_right $rail_top]
-    sugar::paint li {*}$rail
-    set rail [sugar::paint m1 {*}$rail]
+    set rail_bottom [expr {$rail_top - $rail_depth}]
+    set rail [sugar::paint m1 $first_x $rail_bottom $last_right $rail_top]
     set rail_middle [expr {([lindex $rail 1] + [lindex $rail 3]) / 2.0}]
+
+    # Break the li of the rail under each lifted unit, whose source the metal 1 rail only crosses
+    set piece_left $first_x
     dict for {unit device} [dict get $placed 0] {
+        if {[dict exists $lifted $unit]} {
+            set unit_x [expr {$first_x + $unit * ($length + $spacing)}]
+            set piece_right [expr {$unit_x - $spacing / 2}]
+            if {$piece_right > $piece_left} {
+                sugar::paint li $piece_left $rail_bottom $piece_right $rail_top
+            }
+            set piece_left [expr {$unit_x + $length + $spacing / 2}]
+            continue
+        }
         foreach column [concat [dict get $device source x] [dict get $device drain x]] {
             sugar::paint mcon [expr {$column - $cut / 2}] [expr {$rail_middle - $cut / 2}] \
                 [expr {$column + $cut / 2}] [expr {$rail_middle + $cut / 2}]
         }
     }
+    sugar::paint li $piece_left $rail_bottom $last_right $rail_top
 
     # Join each segment's drain to the source of the segment above
     for {set row 1} {$row < $series} {incr row} {
@@ -167,36 +212,62 @@ proc sugar::mirror {args} {
         lappend gate_rows [expr {($b + $d) / 2.0}]
     }
 
-    # Run one track a net above the top row
+    # Run one track a net or link above the top row
     set tracks [dict create]
+    set links [dict create]
     set track_middle [dict create]
     set low $track_y
-    foreach net $track_nets {
+    foreach key $track_keys {
         set box [sugar::paint m1 $first_x $low $last_right [expr {$low + $track_width}]]
-        dict set tracks $net [dict create layer m1 box $box]
-        dict set track_middle $net [expr {$low + $track_width / 2.0}]
+        if {[lindex $key 0] eq "net"} {
+            dict set tracks [lindex $key 1] [dict create layer m1 box $box]
+        } else {
+            dict lappend links [lindex $key 1] [dict create layer m1 box $box]
+        }
+        dict set track_middle $key [expr {$low + $track_width / 2.0}]
         set low [expr {$low + $track_pitch}]
     }
 
-    # Lift each top-row drain to its net's track
+    # Lift each top-row drain to the track of its net or link
     set top [expr {$series - 1}]
     for {set unit 1} {$unit < $units - 1} {incr unit} {
         set device [dict get $placed $top $unit]
         set drain_x [dict get $device drain x]
         lassign [dict get $device drain box] p q r s
         set from [expr {($q + $s) / 2.0}]
-        set to [dict get $track_middle [dict get $device drain net]]
+        set to [dict get $track_middle [dict get $ends $unit]]
         sugar::via -from m1 -to m2 -x $drain_x -y $from
         sugar::paint m2 [expr {$drain_x - $riser_width / 2}] $from [expr {$drain_x + $riser_width / 2}] $to
         sugar::via -from m1 -to m2 -x $drain_x -y $to
     }
 
-    # Strap the row gates at the middle unit's source column, which no jumper or riser uses
+    # Lift each lifted unit's row 0 source to its link track, up the source column over the diffusion
+    dict for {unit key} $lifted {
+        set device [dict get $placed 0 $unit]
+        set source_x [lindex [dict get $device source x] 0]
+        set from [expr {[lindex [dict get $device diffusion] 1] + $w / 2.0}]
+        set to [dict get $track_middle $key]
+        sugar::via -from li -to m2 -x $source_x -y $from
+        sugar::paint m2 [expr {$source_x - $riser_width / 2}] $from [expr {$source_x + $riser_width / 2}] $to
+        sugar::via -from m1 -to m2 -x $source_x -y $to
+    }
+
+    # Pick the active unit nearest the middle whose source column carries no riser
+    set strap_unit ""
+    for {set offset 0} {$strap_unit eq ""} {incr offset} {
+        foreach unit [list [expr {$units / 2 - $offset}] [expr {$units / 2 + $offset}]] {
+            if {$strap_unit eq "" && $unit > 0 && $unit < $units - 1 && ![dict exists $lifted $unit]} {
+                set strap_unit $unit
+            }
+        }
+    }
+
+    # Strap the row gates at that unit's source column, which no jumper or riser uses
     set strap_x [dict get $placed 0 $strap_unit source x]
     foreach middle $gate_rows {
         sugar::via -from li -to m2 -x $strap_x -y $middle
     }
-    set gate_middle [dict get $track_middle $gate]
+    set gate_middle [dict get $track_middle [list net $gate]]
     sugar::paint m2 [expr {$strap_x - $riser_width / 2}] [lindex $gate_rows 0] \
         [expr {$strap_x + $riser_width / 2}] $gate_middle
     sugar::via -from m1 -to m2 -x $strap_x -y $gate_middle
@@ -208,7 +279,7 @@ proc sugar::mirror {args} {
     }
 
     return [dict create type $type w $w l $l series $series pattern $pattern bbox $bbox \
-        tracks $tracks \
+        tracks $tracks links $links chains $chain_units \
         gate [dict create net $gate layer m1 box [dict get $tracks $gate box]] \
         source [dict create net $source layer m1 box $rail] \
         body $body well $well units $centres]

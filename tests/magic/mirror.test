@@ -115,10 +115,40 @@ proc drains_on {devices net} {
     return $count
 }
 
+# Walk a series chain from one net to another, counting the devices on the way
+proc walk {devices from to} {
+    set net $from
+    set used {}
+    while {$net ne $to} {
+        set next {}
+        foreach device $devices {
+            lassign $device name drain gate source
+            if {$name in $used} {
+                continue
+            }
+            if {$drain eq $net} {
+                lappend next $name $source
+            } elseif {$source eq $net} {
+                lappend next $name $drain
+            }
+        }
+        if {[llength $next] != 2} {
+            error "net $net meets [expr {[llength $next] / 2}] devices not yet walked"
+        }
+        lassign $next name net
+        lappend used $name
+    }
+    return [llength $used]
+}
+
 set bias {-type pfet_01v8_lvt -w 1 -l 1 -series 4 -pattern {D A B B A R A B B A D}
     -nets {R IBIAS A OUTP B OUTN} -gate IBIAS -source VDD -body VDD -x 0 -y 0}
 set small {-type nfet_01v8_lvt -w 0.42 -l 0.35 -series 1 -pattern {D A B B A D}
     -nets {A OUT1 B OUT2} -gate G -source VSS -body VSS}
+set feeds {-type pfet_01v8_lvt -w 1 -l 1 -series 2 -pattern {D A B F G B A G R F B A F G A B D}
+    -nets {R IBIAS A OUTP B OUTN F FEEDP G FEEDN} -chains {F 3 G 3} -gate IBIAS -source VDD -body VDD}
+set chain {-type nfet_01v8_lvt -w 0.42 -l 0.35 -series 1 -pattern {D C C D} -nets {C OUT} -chains {C 2}
+    -gate G -source VSS -body VSS}
 
 # Refusals just past each limit
 
@@ -214,6 +244,34 @@ test mirror-1.23 {unknown option} -body {
     refused sugar::mirror {*}$small -dummy VSS
 } -match glob -result {*unknown option "-dummy"*}
 
+test mirror-1.24 {chain of one unit} -body {
+    refused sugar::mirror {*}$small -pattern {D A B A D} -nets {A OUT1 B OUT2} -chains {B 1}
+} -match glob -result {*chain of letter B 1 is fewer than 2}
+
+test mirror-1.25 {chain length that is not a number} -body {
+    refused sugar::mirror {*}$small -chains {A two}
+} -match glob -result {*chain of letter A "two" is not a whole number}
+
+test mirror-1.26 {chain one unit longer than the letter in the pattern} -body {
+    refused sugar::mirror {*}$small -chains {A 3}
+} -match glob -result {*chain of letter A is 3 units long, but the pattern holds 2 units of A}
+
+test mirror-1.27 {chain one unit shorter than the letter in the pattern} -body {
+    refused sugar::mirror {*}$small -pattern {D A B A B A D} -chains {A 2}
+} -match glob -result {*chain of letter A is 2 units long, but the pattern holds 3 units of A}
+
+test mirror-1.28 {chain of a letter that the pattern does not use} -body {
+    refused sugar::mirror {*}$small -chains {C 2}
+} -match glob -result {*chain of letter C is 2 units long, but the pattern holds 0 units of C}
+
+test mirror-1.29 {chain on the dummy} -body {
+    refused sugar::mirror {*}$small -chains {D 2}
+} -match glob -result {*chains gives a chain to the dummy D, which is tied to the source}
+
+test mirror-1.30 {chains without a length} -body {
+    refused sugar::mirror {*}$small -chains {A 2 B}
+} -match glob -result {*chains "A 2 B" is not a list of letter and length pairs}
+
 # Drawings
 
 test mirror-2.1 {bias mirror of four rows in its n-tap ring is clean and reports its terminals} -body {
@@ -268,6 +326,22 @@ test mirror-2.6 {PMOS whose gate is driven by no letter is clean} -body {
     list [drc_errors] [dict keys [dict get $mirror tracks]]
 } -result {0 {IBIAS IREF OUTP OUTN}}
 
+test mirror-2.7 {bias mirror with two chained feeds is clean, with every output centred} -body {
+    fresh
+    set mirror [ringed {*}$feeds]
+    set units [dict get $mirror units]
+    set centres [lsort -unique [lmap letter {R A B F G} {centroid [dict get $units $letter]}]]
+    list [drc_errors] [dict keys [dict get $mirror tracks]] [dict get $mirror chains] \
+        [dict map {letter boxes} [dict get $mirror links] {llength $boxes}] $centres
+} -result {0 {IBIAS OUTP OUTN FEEDP FEEDN} {F {3 9 12} G {4 7 13}} {F 2 G 2} 16.930}
+
+test mirror-2.8 {smallest chain, of two units in one row beside the dummy, is clean} -body {
+    fresh
+    set mirror [ringed {*}$chain]
+    list [drc_errors] [dict keys [dict get $mirror tracks]] [dict get $mirror chains] \
+        [llength [dict get $mirror links C]]
+} -result {0 {G OUT} {C {1 2}} 1}
+
 # Extraction
 
 test mirror-3.1 {extracted bias mirror holds every segment, with each output on four drains} -body {
@@ -297,6 +371,37 @@ test mirror-3.1 {extracted bias mirror holds every segment, with each output on 
 } -cleanup {
     file delete -force [file join [tcltest::temporaryDirectory] mirror_extract]
 } -result {44 sky130_fd_pr__pfet_01v8_lvt 36 8 VDD 4 4 1}
+
+test mirror-3.3 {extracted feeds run from VDD through three units of two segments each} -body {
+    set cell [fresh]
+    set mirror [ringed {*}$feeds]
+    dict for {net track} [dict get $mirror tracks] {
+        sugar::pin -name $net -layer m1 -box [dict get $track box]
+    }
+    sugar::pin -name VDD -layer m1 -box [dict get $mirror source box]
+    lassign [dict get $mirror source box] a b c d
+    sugar::paint m1 $a [lindex [dict get $mirror bbox] 1] [expr {$a + 0.5}] $b
+
+    set devices [extracted $cell [file join [tcltest::temporaryDirectory] mirror_feeds]]
+    list [llength $devices] [walk $devices FEEDP VDD] [walk $devices FEEDN VDD] \
+        [drains_on $devices FEEDP] [drains_on $devices FEEDN] [drains_on $devices OUTP] \
+        [llength [lsearch -all -index 2 $devices IBIAS]]
+} -cleanup {
+    file delete -force [file join [tcltest::temporaryDirectory] mirror_feeds]
+} -result {34 6 6 1 1 4 30}
+
+test mirror-3.4 {extracted smallest chain puts its two units in series from VSS to the output} -body {
+    set cell [fresh]
+    set mirror [ringed {*}$chain]
+    dict for {net track} [dict get $mirror tracks] {
+        sugar::pin -name $net -layer m1 -box [dict get $track box]
+    }
+    sugar::pin -name VSS -layer m1 -box [dict get $mirror source box]
+    set devices [extracted $cell [file join [tcltest::temporaryDirectory] mirror_chain]]
+    list [llength $devices] [walk $devices OUT VSS] [drains_on $devices OUT]
+} -cleanup {
+    file delete -force [file join [tcltest::temporaryDirectory] mirror_chain]
+} -result {4 2 1}
 
 test mirror-3.2 {extraction of a cell without devices is an error, not a count of zero} -body {
     set cell [fresh]
