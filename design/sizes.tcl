@@ -24,3 +24,4 @@ set ring_load_w(11) 5.88
 set ring_load_w(12) 5.88
 set ring_load_w(13) 5.88
 set ring_load_w(14) 5.88
+set ring_feed_units 3

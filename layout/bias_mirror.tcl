@@ -1,9 +1,9 @@
 # Bias mirror
 
-# Draw the units in common centroid
+# Draw the units in common centroid, each feed a chain of units from left to right
 set array [sugar::mirror -type pfet_01v8_lvt -w $mirror_w -l $mirror_l -series $mirror_series \
-    -pattern {D A B B A R A B B A D} -nets {R IBIAS A OUTP B OUTN} \
-    -gate IBIAS -source VDD -body VDD]
+    -pattern {D A B F G B A G R F B A F G A B D} -nets {R IBIAS A OUTP B OUTN F FEEDP G FEEDN} \
+    -chains [list F $ring_feed_units G $ring_feed_units] -gate IBIAS -source VDD -body VDD]
 lassign [dict get $array bbox] left bottom right top
 
 # Tie the well to VDD and the substrate around it to VSS
@@ -16,7 +16,7 @@ sugar::paint m1 $left $b $a $d
 sugar::paint m1 $c $b $right $d
 
 # Label the ports
-foreach net {IBIAS OUTP OUTN} {
+foreach net {IBIAS OUTP OUTN FEEDP FEEDN} {
     sugar::pin -name $net -layer m1 -box [dict get $array tracks $net box]
 }
 sugar::pin -name VDD -layer m1 -box [dict get $array source box]
