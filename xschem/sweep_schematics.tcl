@@ -10,6 +10,8 @@ set arrays {
         nets {A P2_OUT R P2_BIAS} gate P2_BIAS supply P2_SUPPLY}
     {prefix P3 type pfet_01v8_lvt w 1.0 l 2.0 series 3 pattern {D A B B A D}
         nets {A P3_OUTA B P3_OUTB} gate P3_GATE supply P3_SUPPLY}
+    {prefix NC type nfet_01v8_lvt w 0.42 l 0.35 series 1 pattern {D C C D}
+        nets {C NC_OUT} chains {C 2} gate NC_GATE supply VSS}
 }
 
 # Common-source pairs, as layout/sweep_ccpair.tcl draws them
@@ -77,13 +79,27 @@ begin
 set ports {VSS}
 set origin 0
 foreach array $arrays {
+    set chains {}
     dict with array {}
     set column 0
     set counts [dict create]
     foreach letter $pattern {
-        set unit $letter[expr {[dict exists $counts $letter] ? [dict get $counts $letter] : 0}]
+        set index [expr {[dict exists $counts $letter] ? [dict get $counts $letter] : 0}]
+        set unit $letter$index
         dict incr counts $letter
         set x [expr {$origin + 160 * $column}]
+
+        # Start a chained unit on the unit before it and end it on the next, from left to right as the layout does
+        set start $supply
+        set end [expr {$letter eq "D" ? $supply : [dict get $nets $letter]}]
+        if {[dict exists $chains $letter]} {
+            if {$index > 0} {
+                set start ${prefix}_${unit}_0
+            }
+            if {$index < [dict get $chains $letter] - 1} {
+                set end ${prefix}_$letter[expr {$index + 1}]_0
+            }
+        }
         for {set row 0} {$row < $series} {incr row} {
 
             # Tie every terminal of a dummy segment to the supply, as the layout does row by row
@@ -93,10 +109,10 @@ foreach array $arrays {
                 continue
             }
 
-            # Chain the segments from the supply up to the unit's net
-            set below [expr {$row == 0 ? $supply : "${prefix}_${unit}_$row"}]
+            # Chain the segments from the unit's start up to its end
+            set below [expr {$row == 0 ? $start : "${prefix}_${unit}_$row"}]
             if {$row == $series - 1} {
-                set above [dict get $nets $letter]
+                set above $end
             } else {
                 set above ${prefix}_${unit}_[expr {$row + 1}]
             }
