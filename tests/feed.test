@@ -194,9 +194,19 @@ test feed-2.8 {a run that failed to write its results fails the check} -body {
     feed::judge [feed::read_results [file join $cases missing.txt]]
 } -returnCodes error -match glob -result {*no value of ifeedn}
 
+# Schematic
+
+test feed-3.1 {committed schematic is what its generator writes from today's design files} -body {
+    set fresh [file join [tcltest::temporaryDirectory] bias_mirror.sch]
+    exec tclsh [file join $root xschem bias_mirror_schematic.tcl] $fresh
+    expr {[feed::read_text $fresh] eq [feed::read_text [file join $root xschem bias_mirror.sch]]}
+} -cleanup {
+    file delete -force $fresh
+} -result 1
+
 # Simulation
 
-test feed-3.1 {schematic bias mirror at tt gives each feed a third of IBIAS} -body {
+test feed-4.1 {schematic bias mirror at tt gives each feed a third of IBIAS} -body {
     set values [feed::run [file join $cases bias_mirror_tt.spice] [file join $root build xschem bias_mirror.spice] \
         [file join $run_dir schematic]]
     foreach name {ioutp ioutn ifeedp ifeedn} {
@@ -207,7 +217,7 @@ test feed-3.1 {schematic bias mirror at tt gives each feed a third of IBIAS} -bo
     dict get $verdict worst
 } -match regexp -result {^FEED[PN]$}
 
-test feed-3.2 {a deck on a missing netlist fails} -body {
+test feed-4.2 {a deck on a missing netlist fails} -body {
     feed::run [file join $cases bias_mirror_tt.spice] [file join $run_dir no_such_netlist.spice] \
         [file join $run_dir missing]
 } -returnCodes error -match glob -result {no netlist *no_such_netlist.spice; build it with make}
