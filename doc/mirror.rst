@@ -4,8 +4,9 @@ Bias mirror unit sizing
 The bias mirror feeds both rings from VDD. It is a pfet_01v8_lvt mirror whose n-well sits on VDD. IBIAS, 0.3 uA
 drawn out of the pin by the bias source, flows through one diode-connected reference unit R. Two outputs A and B
 of four units each feed RINGP and RINGN with 1.2 uA each, a ratio of 1:4:4. Each unit is four segments of W/L in
-series, drawn as four rows, so that a unit has an effective length of 4 L. The units lie in the pattern
-D A B B A R A B B A D, with a dummy D at each end.
+series, drawn as four rows, so that a unit has an effective length of 4 L. Two feeds, FEEDP and FEEDN, each give
+the VB diode of one ring a third of IBIAS. The units lie in one row, with a dummy D at each end, as described in
+`The feeds and the pattern`_ below.
 
 The frequency of a ring follows its current, so the mismatch of A and B appears almost one to one as frequency
 mismatch between the rings. The sizing script ``sizing/size_mirror.tcl`` chooses the segment W and L and writes
@@ -27,6 +28,141 @@ them to ``design/mirror.tcl``, for the schematic and the layout of the mirror to
    * - ``mirror_series``
      - 4
      - segments in series in each unit
+
+The feeds and the pattern
+-------------------------
+
+Each feed is a chain of three units in series, so that it carries a third of a unit's current, 0.1 uA, with the
+gate area of three units. The three units share the gate IBIAS. The first unit's source is on VDD, each unit's
+drain drives the next unit's source, and the last unit's drain is the feed. The count of units in a feed is
+``ring_feed_units`` in ``design/sizes.tcl``, and both the schematic and the layout read it.
+
+.. list-table:: Ports of ``bias_mirror``
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Direction
+     - Meaning
+   * - VDD
+     - supply
+     - the supply and the n-well
+   * - IBIAS
+     - input
+     - the reference, 0.3 uA drawn out of the pin
+   * - OUTP, OUTN
+     - output
+     - 1.2 uA each, into the ring supplies of CCO_P and CCO_N
+   * - FEEDP, FEEDN
+     - output
+     - 0.1 uA each, into the VB diodes of CCO_P and CCO_N
+   * - VSS
+     - ground
+     - the substrate ring
+
+The 15 active units lie in one row, with a dummy at each end::
+
+    position  0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    letter    D A B F G B A G R F B  A  F  G  A  B  D
+
+F is FEEDP and G is FEEDN. Counted from the middle unit R at position 8, the units stand at these offsets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 25 25
+
+   * - Letter
+     - Offsets from R
+     - Sum
+     - Sum of squares
+   * - R
+     - 0
+     - 0
+     - 0
+   * - A (OUTP)
+     - -7, -2, +3, +6
+     - 0
+     - 98
+   * - B (OUTN)
+     - -6, -3, +2, +7
+     - 0
+     - 98
+   * - F (FEEDP)
+     - -5, +1, +4
+     - 0
+     - 42
+   * - G (FEEDN)
+     - -4, -1, +5
+     - 0
+     - 42
+
+The pattern was chosen for three reasons.
+
+1. Every output has its centroid exactly on R, so a linear gradient across the row moves every output by the
+   same fraction and leaves the ratios alone.
+2. B is the mirror image of A, and G the mirror image of F. Each pair therefore has equal sums of squares as well
+   as equal sums, so a gradient of second order across the row moves both outputs of a pair alike. The two
+   rings then see the same error in current and in VB.
+3. No two units of one letter stand side by side, so every output is spread over the whole row.
+
+The three units of a feed can't stand symmetrically, since the middle position belongs to R, but their offsets
+still sum to zero.
+
+The units of a feed are chained from left to right, as ``sugar::mirror`` chains every chained letter. FEEDP runs
+through positions 3, 9 and 12, and FEEDN through 4, 7 and 13. The units at the same place in the two chains
+stand at 3 and 4, at 9 and 7, and at 12 and 13, offsets of -1, +2 and -1 between the feeds. In a series stack,
+the units towards the drain set more of the current than the unit at VDD (see `Monte Carlo against the hand
+figure`_). As long as that weight grows evenly along the chain, the two weighted centroids move by the same
+amount, because the three offsets sum to zero and so does their sum weighted by 0, 1 and 2. Only a curved
+weight leaves a residue.
+
+Among all orders with R in the middle and every centroid exact, and counting orders that only swap the names
+within a pair as one, two meet the three reasons and this condition on the series order. The other,
+D A F B G B G A R B F A F A G B D, puts the units at the same place in the two chains two and four positions
+apart, so this pattern was taken.
+
+In the layout, the first unit of a chain sits on the VDD rail like any other unit. Each later unit has its
+source lifted off the rail. Its bottom row's source is taken up the unit's source column in metal 2 to a link
+track above the array, which also carries the drain of the unit before it. Each feed needs two link tracks, so
+the array has nine tracks in all. The metal 1 rail runs on under a lifted unit, and only its li is broken
+there.
+
+The cell measures 148.21 um by 21.90 um in GDS, 3245.8 um², against 97.33 um by 18.90 um and 1839.5 um² without
+the feeds. Its drawn outline, the outer edge of the p-tap ring, runs from (-1.8, -1.8) to (146.16, 19.85) um.
+The GDS adds the p-select implant around the p-tap ring.
+
+Checking the feeds
+------------------
+
+``tests/feed.test`` runs the deck ``tests/cases/feed/bias_mirror_tt.spice`` on the schematic netlist
+``build/xschem/bias_mirror.spice`` at tt and 1.2 V. IBIAS draws 0.3 uA out of the pin, OUTP and OUTN are held
+at 0.6 V and FEEDP and FEEDN at 0.65 V. The test fails when either feed is more than 3 % from a third of IBIAS,
+or when the run leaves an error in its log or a missing or garbled current. The same deck ran on the extracted
+netlist of ``signoff run signoff/quantizer.toml --only drc,lvs,pex`` at commit 256d8b2.
+
+.. list-table:: Currents at tt, commit 256d8b2
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Netlist
+     - OUTP (uA)
+     - OUTN (uA)
+     - FEEDP (nA)
+     - FEEDN (nA)
+   * - schematic
+     - 1.19721
+     - 1.19721
+     - 97.650
+     - 97.650
+   * - extracted
+     - 1.19721
+     - 1.19721
+     - 97.650
+     - 97.650
+
+Each feed runs 2.35 % under a third of IBIAS, within the 3 % of the test but not by much. The outputs run
+0.23 % under four times IBIAS. A feed's stack of twelve segments has 0.55 V across it against 0.909 V on the
+reference, and its upper units stand with their sources below the well on VDD.
 
 Running the script
 ------------------
@@ -342,5 +478,5 @@ again once the bucket ring is built.
 
 The study simulates the mirror as a schematic. It leaves out the dummies, whose gates are off, the wiring and any
 gradient across the array, which the common-centroid pattern is meant to cancel. It also leaves out the feeds of
-the bucket bias diodes, which the plan places inside the same array (Time-based quantizer architecture,
-Matching).
+the bucket bias diodes, which the drawn mirror now holds inside the same row, and the spread of VB that their
+mismatch gives (Time-based quantizer architecture, Matching).

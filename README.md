@@ -28,17 +28,26 @@ node 0 low while RST is high, and a p-tap guard ring ties the substrate to VSS. 
 
 `bias_mirror` is a pfet_01v8_lvt mirror from VDD with a ratio of 1:4:4. IBIAS, 0.3 uA drawn out of the pin,
 flows through one diode-connected reference unit, and each output of four units gives 1.2 uA. Every unit is four
-segments in series, drawn in four rows, so that a long device keeps within the kit's model range. The units
-stand in the common-centroid pattern D A B B A R A B B A D, with dummies D tied off to VDD at both ends. An
-n-tap ring on VDD ties the well, and a p-tap ring on VSS surrounds it. The segment size is read from
-`design/mirror.tcl`, which `make mirror` writes (see "Sizing the mirror" below).
+segments in series, drawn in four rows, so that a long device keeps within the kit's model range. Two feeds
+FEEDP and FEEDN give the VB diodes of the rings 0.1 uA each. A feed is three units in series, so it carries a
+third of a unit's current with the gate area of three units. The units stand in the common-centroid pattern
+D A B F G B A G R F B A F G A B D, where F and G are the feeds, with dummies D tied off to VDD at both ends.
+Every output has its centroid on the middle unit. An n-tap ring on VDD ties the well, and a p-tap ring on VSS
+surrounds it. The segment size is read from `design/mirror.tcl`, which `make mirror` writes (see "Sizing the
+mirror" below), and the count of units in a feed is `ring_feed_units` in `design/sizes.tcl`. `doc/mirror.rst`
+tells you why the pattern was chosen and what the feeds carry at tt.
 
 | Port | Direction | Meaning |
 | --- | --- | --- |
 | VDD | supply | the supply, 1.1 V to 1.3 V |
 | IBIAS | input | the reference current, 0.3 uA drawn out of the pin |
 | OUTP, OUTN | output | 1.2 uA each, into the ring supplies of CCO_P and CCO_N |
+| FEEDP, FEEDN | output | 0.1 uA each, into the VB diodes of CCO_P and CCO_N |
 | VSS | ground | ground and substrate |
+
+`xschem/bias_mirror_schematic.tcl` writes the schematic `xschem/bias_mirror.sch` from `mirror_series` and
+`ring_feed_units`. After either changes, run it with tclsh and commit the schematic with it. A test in
+`tests/feed.test` fails while the committed schematic differs from what the script writes.
 
 ## The ring pair
 
@@ -47,6 +56,7 @@ n-tap ring on VDD ties the well, and a p-tap ring on VSS surrounds it. The segme
 mirror's dummies, so that both routes are mirror images too. Without mismatch the extracted rings differ by
 less than 0.001 % in frequency at every corner (`signoff run signoff/quantizer.toml` at commit c4d7039, with
 the other figures of the pair in `doc/benches.rst`).
+The feeds FEEDP and FEEDN of the mirror stay open in the pair until the rings take their VB diodes.
 
 | Port | Direction | Meaning |
 | --- | --- | --- |
@@ -66,7 +76,7 @@ a missing net name, with a message that names the option, and then draws nothing
 | Proc | Draws |
 | --- | --- |
 | `sugar::mos` | one nfet_01v8_lvt or pfet_01v8_lvt with any number of fingers, its gates joined on one side, its sources in li on the other and its drains in metal 1 |
-| `sugar::mirror` | a current mirror of unit devices in a pattern such as D A B B A R A B B A D, each unit drawn as segments in series, one row a segment, with dummies tied off at both ends, a common gate and every drain taken to a metal 1 track of its net |
+| `sugar::mirror` | a current mirror of unit devices in a pattern such as D A B B A R A B B A D, each unit drawn as segments in series, one row a segment, with dummies tied off at both ends, a common gate and every drain taken to a metal 1 track of its net. With `-chains {F 3}` the units of letter F are put in series from left to right, each later unit's source lifted to a link track |
 | `sugar::ccpair` | two matched devices A and B with a common source, in ABBA order or as a 2 x 2 cross, each net on a metal 2 strap across the pair, under one n-well for PMOS |
 | `sugar::mimcap` | a cap_mim_m3_1 with its metal 3 bottom plate and metal 4 top plate |
 | `sugar::invchain` | an open inverter chain or a ring, with a MIM load on every stage, every node brought up to metal 3 and a reset switch on node 0 |
@@ -98,7 +108,7 @@ below.
 
 | Cell | Draws |
 | --- | --- |
-| `sweep_mirror` | an NMOS array of the smallest segment in one row with a diode-connected letter, and PMOS arrays of two and of three rows, one of them with a gate net that no letter drives, each in its guard rings |
+| `sweep_mirror` | an NMOS array of the smallest segment in one row with a diode-connected letter, PMOS arrays of two and of three rows, one of them with a gate net that no letter drives, and the smallest chain, two NMOS units of the smallest segment in series, each in its guard rings |
 | `sweep_ccpair` | NMOS pairs in ABBA order at the smallest size and as a cross with two fingers, and PMOS pairs in ABBA order with three fingers and as a cross, each in its guard rings |
 
 `xschem/sweep_schematics.tcl` writes the schematics of these two cells. After you change it, run it with tclsh
