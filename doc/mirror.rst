@@ -161,8 +161,10 @@ netlist of ``signoff run signoff/quantizer.toml --only drc,lvs,pex`` at commit 2
      - 97.650
 
 Each feed runs 2.35 % under a third of IBIAS, within the 3 % of the test but not by much. The outputs run
-0.23 % under four times IBIAS. A feed's stack of twelve segments has 0.55 V across it against 0.909 V on the
-reference, and its upper units stand with their sources below the well on VDD.
+0.23 % under four times IBIAS. The same deck with the feeds held at 0.291 V, so that they have the reference's
+0.909 V across them, gave 97.800 nA, so the drop across the feed explains only 0.15 % of the offset. The rest
+lies in the kit's model, which does not carry a stack of twelve segments at exactly a third of the current of
+a stack of four.
 
 Running the script
 ------------------
