@@ -39,8 +39,9 @@ namespace eval sizing {
     variable diode_length 20.0
 
     # Candidate buckets and biases
-    # The bucket is square. A diode of more series units, of narrower units or with a feed of fewer
-    # mirror units raises VB. Every diode keeps at least four times the gate area of one 0.42/20 um device.
+    # The bucket is square. A diode of narrower units or a feed of fewer mirror units raises VB. Every
+    # diode keeps at least four times the gate area of one 0.42/20 um device. The schematic draws two
+    # diode units, so every candidate keeps two.
     variable candidates {
         {bucket 3.5 diode_w 0.84 diode_series 2 feed_units 3}
         {bucket 3.8 diode_w 0.84 diode_series 2 feed_units 3}
@@ -49,7 +50,6 @@ namespace eval sizing {
         {bucket 4.1 diode_w 1.68 diode_series 2 feed_units 3}
         {bucket 4.4 diode_w 1.68 diode_series 2 feed_units 3}
         {bucket 4.7 diode_w 1.68 diode_series 2 feed_units 3}
-        {bucket 3.8 diode_w 0.84 diode_series 3 feed_units 3}
         {bucket 3.8 diode_w 0.84 diode_series 2 feed_units 2}
     }
 

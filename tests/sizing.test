@@ -445,7 +445,7 @@ test sizing-7.3 {the test tells a factor of 2, the published law and a bucket co
 test sizing-7.4 {candidate sizes reach the netlist} -body {
     set folder [file join $run_dir candidate]
     puts "sizing.test: netlisting a candidate in $folder"
-    set ring [sizing::prepare $folder [sizes nmos_w 1.5 pmos_w 3.5 bucket 3.8 diode_w 1.68 diode_series 3 load 2.7]]
+    set ring [sizing::prepare $folder [sizes nmos_w 1.5 pmos_w 3.5 bucket 3.8 diode_w 1.68 load 2.7]]
     set text [ringstudy::read_text [file join $folder cco_ring.spice]]
     list [lsort -unique [lmap device [dict get $ring devices] {
             if {[dict get $device gate] ne "TAP7"} continue
@@ -455,7 +455,7 @@ test sizing-7.4 {candidate sizes reach the netlist} -body {
         [lsort -unique [lmap diode [dict get $ring diodes] {list [dict get $diode width] [dict get $diode length]}]] \
         [llength [dict get $ring diodes]] \
         [lsort -unique [lmap load [dict get $ring loads] {list [dict get $load width] [dict get $load length]}]]
-} -result {{{1.5 0.35} {3.5 1.0}} {{3.8 3.8}} {{1.68 20.0}} 3 {{2.7 2.0}}}
+} -result {{{1.5 0.35} {3.5 1.0}} {{3.8 3.8}} {{1.68 20.0}} 2 {{2.7 2.0}}}
 
 # Extracted wiring
 # TAP0 carries 10 fF + 2 fF, TAP1 2 fF + 8.5 fF and TAP2 0.5 fF + 10.5 fF.
