@@ -3,8 +3,8 @@
 proc sugar::invchain {args} {
     variable rules
     set command sugar::invchain
-    set defaults {stages "" ring 1 nmos "" pmos "" loads "" load_l "" reset "" x 0 y 0
-        taps "" supply "" ground "" reset_net ""}
+    set defaults {stages "" ring 1 nmos "" pmos "" loads "" load_l "" bucket "" bucket_gate "" reset ""
+        x 0 y 0 taps "" supply "" ground "" reset_net ""}
     set options [sugar::Options $command $defaults $args]
     dict with options {}
 
@@ -32,13 +32,29 @@ proc sugar::invchain {args} {
     if {[catch {sugar::Size $command nfet_01v8_lvt {*}$reset 1} message]} {
         error "$command: reset [string range $message [string length "$command: "] end]"
     }
-    if {[llength $loads] != $stages} {
-        error "$command: loads holds [llength $loads] widths for $stages stages"
+    if {[llength $loads] == 0 && $bucket eq ""} {
+        error "$command: neither loads nor bucket is given, and every stage needs a load"
     }
-    foreach load $loads {
-        sugar::Number $command "load width" $load $rules(cap_mim_m3_1.wmin)
+    if {[llength $loads] > 0} {
+        if {[llength $loads] != $stages} {
+            error "$command: loads holds [llength $loads] widths for $stages stages"
+        }
+        foreach load $loads {
+            sugar::Number $command "load width" $load $rules(cap_mim_m3_1.wmin)
+        }
+        sugar::Number $command load_l $load_l $rules(cap_mim_m3_1.lmin)
     }
-    sugar::Number $command load_l $load_l $rules(cap_mim_m3_1.lmin)
+    if {$bucket ne ""} {
+        if {[llength $bucket] != 3} {
+            error "$command: bucket \"$bucket\" is not {w l fingers}"
+        }
+        if {[catch {sugar::Size $command nfet_01v8_lvt {*}$bucket} message]} {
+            error "$command: bucket [string range $message [string length "$command: "] end]"
+        }
+        sugar::Net $command bucket_gate $bucket_gate
+    } elseif {$bucket_gate ne ""} {
+        error "$command: bucket_gate \"$bucket_gate\" is given without a bucket"
+    }
     sugar::Number $command x $x
     sugar::Number $command y $y
     foreach net {taps supply ground reset_net} {
@@ -54,8 +70,9 @@ proc sugar::invchain {args} {
     set reset_length [expr {$lr + 2 * $extension}]
     set device_length [expr {max($nmos_length, $pmos_length)}]
     set column_edge [expr {$rules(licon.5c) + $rules(licon.1) / 2}]
-    set largest_load [tcl::mathfunc::max {*}$loads]
     set nodes [expr {$ring ? $stages : $stages + 1}]
+    set cut $rules(licon.1)
+    set half_m1 [expr {$cut / 2 + $rules(met1.5) + 0.04}]
 
     # Set the rows
     set reach [expr {$rules(licon.5a) + $rules(licon.1) + $rules(gate_bar_gap)}]
@@ -65,15 +82,52 @@ proc sugar::invchain {args} {
     set pmos_y [expr {$nmos_y + $wn + 1.6}]
     set tap_y [expr {$pmos_y + $wp + $reach}]
     set well_top [expr {$tap_y + 0.6 + 0.2}]
+    set core_top [expr {$well_top + 0.5}]
     set load_y [expr {$y + 0.5}]
-    set island_y [expr {$load_y + $load_l + $rules(capm.11)}]
+
+    # Put the buckets above the well, their source bars an li space from the well tap
+    if {$bucket ne ""} {
+        lassign $bucket wb lb fb
+        set bucket_length [expr {$fb * $lb + ($fb + 1) * $extension}]
+        set bucket_y [expr {max($tap_y + 0.6 + $rules(li.3) + $reach, $well_top + $rules(difftap.9))}]
+        set bucket_middle [expr {$bucket_y + $wb / 2.0}]
+        set bar_low [expr {$bucket_y + $wb + $rules(gate_bar_gap)}]
+        set bar_high [expr {$bar_low + $cut + 2 * $rules(licon.8a)}]
+        set core_top [expr {$bar_high + 0.5}]
+        set load_y $bucket_y
+    }
+    if {[llength $loads] > 0} {
+        set island_y [expr {$load_y + $load_l + $rules(capm.11)}]
+    } else {
+        set island_y [expr {$bucket_middle + 0.3}]
+    }
     set wrap_y [expr {$island_y + 0.5 + $rules(met3.2)}]
 
     # Set the columns
     set reset_x [expr {$x + 1.6}]
     set reset_drain [expr {$reset_x + $reset_length - $column_edge}]
     set first_column [expr {$reset_x + $reset_length + 0.3}]
-    set pitch [expr {max($largest_load + $rules(capm.2a), 0.9 + $device_length + 1.0)}]
+
+    # Keep the first bucket, which reaches left past its stage, off the left edge
+    if {$bucket ne ""} {
+        set first_column [expr {max($first_column, $x + 0.6 + $bucket_length - 0.9 - $device_length)}]
+    }
+    set pitch [expr {0.9 + $device_length + 1.0}]
+    if {[llength $loads] > 0} {
+        set pitch [expr {max($pitch, [tcl::mathfunc::max {*}$loads] + $rules(capm.2a))}]
+    }
+
+    # Keep neighbouring buckets a diffusion space apart
+    if {$bucket ne ""} {
+        set pitch [expr {max($pitch, $bucket_length + 0.3)}]
+    }
+
+    # Join the bucket gates in poly along their bars before the contacts go in
+    if {$bucket ne ""} {
+        set bucket_left [expr {$first_column + 0.9 + $device_length - $bucket_length}]
+        set bucket_right [expr {$bucket_left + ($stages - 1) * $pitch + $bucket_length}]
+        sugar::paint poly [expr {$bucket_left + $extension}] $bar_low [expr {$bucket_right - $extension}] $bar_high
+    }
 
     # Draw the reset switch on node 0
     set switch [sugar::mos -type nfet_01v8_lvt -w $wr -l $lr -x $reset_x -y $nmos_y -gate_side top \
@@ -91,6 +145,7 @@ proc sugar::invchain {args} {
     set islands {}
     set strap_x {}
     set loads_drawn {}
+    set buckets_drawn {}
     set previous_drain $reset_drain
     for {set stage 0} {$stage < $stages} {incr stage} {
         set left [expr {$first_column + $stage * $pitch}]
@@ -119,11 +174,33 @@ proc sugar::invchain {args} {
         sugar::paint m1 [expr {$drain - 0.115}] $b [expr {$drain + 0.115}] $h
         sugar::via -from m1 -to m2 -x $drain -y $middle
         set previous_drain $drain
+        set node ${taps}[expr {($stage + 1) % $nodes}]
+
+        # Put a bucket on the output, its drain column under the stage's drain
+        if {$bucket ne ""} {
+            set load [sugar::mos -type nfet_01v8_lvt -w $wb -l $lb -fingers $fb \
+                -x [expr {$right_edge - $bucket_length}] -y $bucket_y -gate_side top \
+                -gate $bucket_gate -source $node -drain $node -body $ground]
+            lappend buckets_drawn $load
+
+            # Join the sources to the drain bar and take it up to the riser
+            foreach column [dict get $load source x] {
+                sugar::paint mcon [expr {$column - $cut / 2}] [expr {$bucket_middle - $cut / 2}] \
+                    [expr {$column + $cut / 2}] [expr {$bucket_middle + $cut / 2}]
+            }
+            set columns [lsort -real [concat [dict get $load source x] [dict get $load drain x]]]
+            sugar::paint m1 [expr {[lindex $columns 0] - $cut / 2 - $rules(met1.4)}] [expr {$bucket_middle - $half_m1}] \
+                [expr {[lindex $columns end] + $cut / 2 + $rules(met1.4)}] [expr {$bucket_middle + $half_m1}]
+            sugar::via -from m1 -to m2 -x $drain -y $bucket_middle
+        }
+        if {[llength $loads] == 0} {
+            continue
+        }
 
         # Load the output
         set load_w [lindex $loads $stage]
         set load [sugar::mimcap -w $load_w -l $load_l -x [expr {$left + 0.2}] -y $load_y \
-            -top ${taps}[expr {($stage + 1) % $nodes}] -bottom $ground]
+            -top $node -bottom $ground]
         lappend loads_drawn $load
         lassign [dict get $load capacitor] a b c d
 
@@ -159,25 +236,42 @@ proc sugar::invchain {args} {
     set ground_pin [sugar::pin -name $ground -layer m1 -box [list $x $y $right $rail_top]]
     sugar::paint li $x $y $right $rail_top
 
-    # Tie the bottom plates to ground through the left strap
-    set sheet_right [expr {[lindex [dict get [lindex $loads_drawn end] bottom box] 2]}]
-    sugar::paint m3 [expr {$x + 0.2}] [expr {$load_y - $rules(capm.3)}] $sheet_right \
-        [expr {$load_y + $load_l + $rules(capm.3)}]
-    sugar::via -from m1 -to m2 -x [expr {$x + 0.5}] -y [expr {$y + 0.3}]
-    sugar::via -from m2 -to m3 -x [expr {$x + 0.5}] -y [expr {$load_y + 0.1}]
-    sugar::paint m2 [expr {$x + 0.3}] [expr {$y + 0.3}] [expr {$x + 0.7}] [expr {$load_y + 0.1}]
+    # Tie the bottom plates to ground through a metal 3 strap on the left.
+    # The strap stays in metal 3 so that a parent can run metal 2 across the left end, as cco_pair does for RST.
+    set sheet_right $right
+    if {[llength $loads] > 0} {
+        set sheet_right [expr {[lindex [dict get [lindex $loads_drawn end] bottom box] 2]}]
+        sugar::paint m3 [expr {$x + 0.2}] [expr {$load_y - $rules(capm.3)}] $sheet_right \
+            [expr {$load_y + $load_l + $rules(capm.3)}]
+        sugar::via -from m1 -to m3 -x [expr {$x + 0.5}] -y [expr {$y + 0.3}]
+        sugar::paint m3 [expr {$x + 0.25}] [expr {$y + 0.3}] [expr {$x + 0.75}] $load_y
+    }
+
+    # Join the bucket gate pads on a metal 1 bus over the poly
+    set bucket_pin ""
+    if {$bucket ne ""} {
+        foreach load $buckets_drawn {
+            lassign [dict get $load gate box] a b c d
+            sugar::via -from li -to m1 -x [expr {($a + $c) / 2.0}] -y [expr {($b + $d) / 2.0}]
+        }
+        set bus [list [expr {$bucket_left + $extension}] $bar_low [expr {$bucket_right - $extension}] $bar_high]
+        set bucket_pin [sugar::pin -name $bucket_gate -layer m1 -box $bus]
+    }
 
     # Bring every node up to an island above the loads
     set tap_pins {}
     set island_high [expr {$island_y + 0.5}]
     for {set stage 0} {$stage < $stages} {incr stage} {
         set drain [lindex $drains $stage]
-        set strap [lindex $strap_x $stage]
         sugar::paint m2 [expr {$drain - 0.2}] $middle [expr {$drain + 0.2}] [expr {$island_y + 0.25}]
         sugar::via -from m2 -to m3 -x $drain -y [expr {$island_y + 0.25}]
-        sugar::via -from m3 -to m4 -x $strap -y [expr {$island_y + 0.25}]
-        lassign [dict get [lindex $loads_drawn $stage] top box] a b c d
-        sugar::paint m4 [expr {$strap - 0.25}] [expr {$d - 0.3}] [expr {$strap + 0.25}] $island_high
+        set strap $drain
+        if {[llength $loads] > 0} {
+            set strap [lindex $strap_x $stage]
+            sugar::via -from m3 -to m4 -x $strap -y [expr {$island_y + 0.25}]
+            lassign [dict get [lindex $loads_drawn $stage] top box] a b c d
+            sugar::paint m4 [expr {$strap - 0.25}] [expr {$d - 0.3}] [expr {$strap + 0.25}] $island_high
+        }
         set island [list [expr {min($drain, $strap) - 0.25}] $island_y [expr {max($drain, $strap) + 0.25}] $island_high]
         set node [expr {($stage + 1) % $nodes}]
         if {$node == 0} {
@@ -194,7 +288,7 @@ proc sugar::invchain {args} {
     dict set tap_pins 0 [sugar::pin -name ${taps}0 -layer m3 -box $first_island]
     if {$ring} {
         set last_drain [lindex $drains end]
-        set last_strap [lindex $strap_x end]
+        set last_strap [expr {[llength $loads] > 0 ? [lindex $strap_x end] : $last_drain}]
         set last_right_island [expr {max($last_drain, $last_strap) + 0.25}]
         sugar::paint m3 [expr {$reset_drain - 0.25}] $island_y [expr {$reset_drain + 0.25}] [expr {$wrap_y + 0.5}]
         sugar::paint m3 [expr {min($last_drain, $last_strap) - 0.25}] $island_y $last_right_island [expr {$wrap_y + 0.5}]
@@ -203,9 +297,9 @@ proc sugar::invchain {args} {
 
     set reset_pin_box [dict get $reset_pin m1]
     set reset_pin [sugar::pin -name $reset_net -layer m1 -box $reset_pin_box]
-    set core [list $x $rail_top $right [expr {$well_top + 0.5}]]
-    set bbox [sugar::span [list $x $y $right [expr {$wrap_y + 0.5}]] [list $x $y $sheet_right $island_high]]
+    set core [list $x $rail_top $right $core_top]
+    set bbox [sugar::span [list $x $y $right [expr {$wrap_y + 0.5}]] [list $x $y $sheet_right $island_high] $core]
     return [dict create stages $stages ring $ring pitch $pitch core $core bbox $bbox \
-        taps $tap_pins supply $supply_pin ground $ground_pin reset $reset_pin \
-        loads $loads_drawn drains $drains]
+        taps $tap_pins supply $supply_pin ground $ground_pin reset $reset_pin bucket_gate $bucket_pin \
+        loads $loads_drawn buckets $buckets_drawn drains $drains]
 }

@@ -665,6 +665,278 @@ N 220 130 220 160 {lab=VSS}
 C {lab_pin.sym} 220 160 0 1 {name=l123 lab=VSS}
 N 220 100 250 100 {lab=VSS}
 C {lab_pin.sym} 250 100 0 1 {name=l124 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=MB0
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+L="tcleval($ring_bucket_l)"
+nf="tcleval($ring_bucket_fingers)"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 220 270 220 240 {lab=TAP0}
+C {lab_pin.sym} 220 240 0 1 {name=l125 lab=TAP0}
+N 180 300 140 300 {lab=VB}
+C {lab_pin.sym} 140 300 0 0 {name=l126 lab=VB}
+N 220 330 220 360 {lab=TAP0}
+C {lab_pin.sym} 220 360 0 1 {name=l127 lab=TAP0}
+N 220 300 250 300 {lab=VSS}
+C {lab_pin.sym} 250 300 0 1 {name=l128 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MB1
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+L="tcleval($ring_bucket_l)"
+nf="tcleval($ring_bucket_fingers)"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 420 270 420 240 {lab=TAP1}
+C {lab_pin.sym} 420 240 0 1 {name=l129 lab=TAP1}
+N 380 300 340 300 {lab=VB}
+C {lab_pin.sym} 340 300 0 0 {name=l130 lab=VB}
+N 420 330 420 360 {lab=TAP1}
+C {lab_pin.sym} 420 360 0 1 {name=l131 lab=TAP1}
+N 420 300 450 300 {lab=VSS}
+C {lab_pin.sym} 450 300 0 1 {name=l132 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=MB2
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+L="tcleval($ring_bucket_l)"
+nf="tcleval($ring_bucket_fingers)"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 620 270 620 240 {lab=TAP2}
+C {lab_pin.sym} 620 240 0 1 {name=l133 lab=TAP2}
+N 580 300 540 300 {lab=VB}
+C {lab_pin.sym} 540 300 0 0 {name=l134 lab=VB}
+N 620 330 620 360 {lab=TAP2}
+C {lab_pin.sym} 620 360 0 1 {name=l135 lab=TAP2}
+N 620 300 650 300 {lab=VSS}
+C {lab_pin.sym} 650 300 0 1 {name=l136 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=MB3
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+L="tcleval($ring_bucket_l)"
+nf="tcleval($ring_bucket_fingers)"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 820 270 820 240 {lab=TAP3}
+C {lab_pin.sym} 820 240 0 1 {name=l137 lab=TAP3}
+N 780 300 740 300 {lab=VB}
+C {lab_pin.sym} 740 300 0 0 {name=l138 lab=VB}
+N 820 330 820 360 {lab=TAP3}
+C {lab_pin.sym} 820 360 0 1 {name=l139 lab=TAP3}
+N 820 300 850 300 {lab=VSS}
+C {lab_pin.sym} 850 300 0 1 {name=l140 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MB4
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+L="tcleval($ring_bucket_l)"
+nf="tcleval($ring_bucket_fingers)"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1020 270 1020 240 {lab=TAP4}
+C {lab_pin.sym} 1020 240 0 1 {name=l141 lab=TAP4}
+N 980 300 940 300 {lab=VB}
+C {lab_pin.sym} 940 300 0 0 {name=l142 lab=VB}
+N 1020 330 1020 360 {lab=TAP4}
+C {lab_pin.sym} 1020 360 0 1 {name=l143 lab=TAP4}
+N 1020 300 1050 300 {lab=VSS}
+C {lab_pin.sym} 1050 300 0 1 {name=l144 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MB5
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+L="tcleval($ring_bucket_l)"
+nf="tcleval($ring_bucket_fingers)"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1220 270 1220 240 {lab=TAP5}
+C {lab_pin.sym} 1220 240 0 1 {name=l145 lab=TAP5}
+N 1180 300 1140 300 {lab=VB}
+C {lab_pin.sym} 1140 300 0 0 {name=l146 lab=VB}
+N 1220 330 1220 360 {lab=TAP5}
+C {lab_pin.sym} 1220 360 0 1 {name=l147 lab=TAP5}
+N 1220 300 1250 300 {lab=VSS}
+C {lab_pin.sym} 1250 300 0 1 {name=l148 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 300 0 0 {name=MB6
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+L="tcleval($ring_bucket_l)"
+nf="tcleval($ring_bucket_fingers)"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1420 270 1420 240 {lab=TAP6}
+C {lab_pin.sym} 1420 240 0 1 {name=l149 lab=TAP6}
+N 1380 300 1340 300 {lab=VB}
+C {lab_pin.sym} 1340 300 0 0 {name=l150 lab=VB}
+N 1420 330 1420 360 {lab=TAP6}
+C {lab_pin.sym} 1420 360 0 1 {name=l151 lab=TAP6}
+N 1420 300 1450 300 {lab=VSS}
+C {lab_pin.sym} 1450 300 0 1 {name=l152 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=MB7
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+L="tcleval($ring_bucket_l)"
+nf="tcleval($ring_bucket_fingers)"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1620 270 1620 240 {lab=TAP7}
+C {lab_pin.sym} 1620 240 0 1 {name=l153 lab=TAP7}
+N 1580 300 1540 300 {lab=VB}
+C {lab_pin.sym} 1540 300 0 0 {name=l154 lab=VB}
+N 1620 330 1620 360 {lab=TAP7}
+C {lab_pin.sym} 1620 360 0 1 {name=l155 lab=TAP7}
+N 1620 300 1650 300 {lab=VSS}
+C {lab_pin.sym} 1650 300 0 1 {name=l156 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 300 0 0 {name=MB8
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+L="tcleval($ring_bucket_l)"
+nf="tcleval($ring_bucket_fingers)"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1820 270 1820 240 {lab=TAP8}
+C {lab_pin.sym} 1820 240 0 1 {name=l157 lab=TAP8}
+N 1780 300 1740 300 {lab=VB}
+C {lab_pin.sym} 1740 300 0 0 {name=l158 lab=VB}
+N 1820 330 1820 360 {lab=TAP8}
+C {lab_pin.sym} 1820 360 0 1 {name=l159 lab=TAP8}
+N 1820 300 1850 300 {lab=VSS}
+C {lab_pin.sym} 1850 300 0 1 {name=l160 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=MB9
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+L="tcleval($ring_bucket_l)"
+nf="tcleval($ring_bucket_fingers)"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 2020 270 2020 240 {lab=TAP9}
+C {lab_pin.sym} 2020 240 0 1 {name=l161 lab=TAP9}
+N 1980 300 1940 300 {lab=VB}
+C {lab_pin.sym} 1940 300 0 0 {name=l162 lab=VB}
+N 2020 330 2020 360 {lab=TAP9}
+C {lab_pin.sym} 2020 360 0 1 {name=l163 lab=TAP9}
+N 2020 300 2050 300 {lab=VSS}
+C {lab_pin.sym} 2050 300 0 1 {name=l164 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 300 0 0 {name=MB10
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+L="tcleval($ring_bucket_l)"
+nf="tcleval($ring_bucket_fingers)"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 2220 270 2220 240 {lab=TAP10}
+C {lab_pin.sym} 2220 240 0 1 {name=l165 lab=TAP10}
+N 2180 300 2140 300 {lab=VB}
+C {lab_pin.sym} 2140 300 0 0 {name=l166 lab=VB}
+N 2220 330 2220 360 {lab=TAP10}
+C {lab_pin.sym} 2220 360 0 1 {name=l167 lab=TAP10}
+N 2220 300 2250 300 {lab=VSS}
+C {lab_pin.sym} 2250 300 0 1 {name=l168 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 300 0 0 {name=MB11
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+L="tcleval($ring_bucket_l)"
+nf="tcleval($ring_bucket_fingers)"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 2420 270 2420 240 {lab=TAP11}
+C {lab_pin.sym} 2420 240 0 1 {name=l169 lab=TAP11}
+N 2380 300 2340 300 {lab=VB}
+C {lab_pin.sym} 2340 300 0 0 {name=l170 lab=VB}
+N 2420 330 2420 360 {lab=TAP11}
+C {lab_pin.sym} 2420 360 0 1 {name=l171 lab=TAP11}
+N 2420 300 2450 300 {lab=VSS}
+C {lab_pin.sym} 2450 300 0 1 {name=l172 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 300 0 0 {name=MB12
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+L="tcleval($ring_bucket_l)"
+nf="tcleval($ring_bucket_fingers)"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 2620 270 2620 240 {lab=TAP12}
+C {lab_pin.sym} 2620 240 0 1 {name=l173 lab=TAP12}
+N 2580 300 2540 300 {lab=VB}
+C {lab_pin.sym} 2540 300 0 0 {name=l174 lab=VB}
+N 2620 330 2620 360 {lab=TAP12}
+C {lab_pin.sym} 2620 360 0 1 {name=l175 lab=TAP12}
+N 2620 300 2650 300 {lab=VSS}
+C {lab_pin.sym} 2650 300 0 1 {name=l176 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 300 0 0 {name=MB13
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+L="tcleval($ring_bucket_l)"
+nf="tcleval($ring_bucket_fingers)"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 2820 270 2820 240 {lab=TAP13}
+C {lab_pin.sym} 2820 240 0 1 {name=l177 lab=TAP13}
+N 2780 300 2740 300 {lab=VB}
+C {lab_pin.sym} 2740 300 0 0 {name=l178 lab=VB}
+N 2820 330 2820 360 {lab=TAP13}
+C {lab_pin.sym} 2820 360 0 1 {name=l179 lab=TAP13}
+N 2820 300 2850 300 {lab=VSS}
+C {lab_pin.sym} 2850 300 0 1 {name=l180 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 300 0 0 {name=MB14
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+L="tcleval($ring_bucket_l)"
+nf="tcleval($ring_bucket_fingers)"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 3020 270 3020 240 {lab=TAP14}
+C {lab_pin.sym} 3020 240 0 1 {name=l181 lab=TAP14}
+N 2980 300 2940 300 {lab=VB}
+C {lab_pin.sym} 2940 300 0 0 {name=l182 lab=VB}
+N 3020 330 3020 360 {lab=TAP14}
+C {lab_pin.sym} 3020 360 0 1 {name=l183 lab=TAP14}
+N 3020 300 3050 300 {lab=VSS}
+C {lab_pin.sym} 3050 300 0 1 {name=l184 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 100 0 0 {name=MD1
+W="tcleval($ring_diode_w)"
+L="tcleval($ring_diode_l)"
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 3420 70 3420 40 {lab=VB}
+C {lab_pin.sym} 3420 40 0 1 {name=l185 lab=VB}
+N 3380 100 3340 100 {lab=VB}
+C {lab_pin.sym} 3340 100 0 0 {name=l186 lab=VB}
+N 3420 130 3420 160 {lab=VB_1}
+C {lab_pin.sym} 3420 160 0 1 {name=l187 lab=VB_1}
+N 3420 100 3450 100 {lab=VSS}
+C {lab_pin.sym} 3450 100 0 1 {name=l188 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 250 0 0 {name=MD0
+W="tcleval($ring_diode_w)"
+L="tcleval($ring_diode_l)"
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 3420 220 3420 190 {lab=VB_1}
+C {lab_pin.sym} 3420 190 0 1 {name=l189 lab=VB_1}
+N 3380 250 3340 250 {lab=VB}
+C {lab_pin.sym} 3340 250 0 0 {name=l190 lab=VB}
+N 3420 280 3420 310 {lab=VSS}
+C {lab_pin.sym} 3420 310 0 1 {name=l191 lab=VSS}
+N 3420 250 3450 250 {lab=VSS}
+C {lab_pin.sym} 3450 250 0 1 {name=l192 lab=VSS}
 C {iopin.sym} -100 -470 0 0 {name=p1 lab=TAP0}
 C {iopin.sym} -100 -440 0 0 {name=p2 lab=TAP1}
 C {iopin.sym} -100 -410 0 0 {name=p3 lab=TAP2}
@@ -683,3 +955,4 @@ C {iopin.sym} -100 -50 0 0 {name=p15 lab=TAP14}
 C {iopin.sym} -100 -20 0 0 {name=p16 lab=RING}
 C {ipin.sym} -100 10 0 0 {name=p17 lab=RST}
 C {iopin.sym} -100 40 0 0 {name=p18 lab=VSS}
+C {iopin.sym} -100 70 0 0 {name=p19 lab=VB}

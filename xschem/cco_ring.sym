@@ -65,5 +65,8 @@ T {RST} -75 -4 0 0 0.2 0.2 {}
 L 7 -100 80 -80 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=VSS dir=inout}
 T {VSS} -75 76 0 0 0.2 0.2 {}
+L 7 -100 -140 -80 -140 {}
+B 5 -102.5 -142.5 -97.5 -137.5 {name=VB dir=inout}
+T {VB} -75 -144 0 0 0.2 0.2 {}
 T {@symname} -40 -195 0 0 0.3 0.3 {}
 T {@name} -40 175 0 0 0.3 0.3 {}
