@@ -65,14 +65,14 @@ proc sugar::invchain {args} {
     lassign $pmos wp lp fp
     lassign $reset wr lr
     set extension $rules(sd_extension)
+    set cut $rules(licon.1)
+    set half_m1 [expr {$cut / 2 + $rules(met1.5) + 0.04}]
     set nmos_length [expr {$fn * $ln + ($fn + 1) * $extension}]
     set pmos_length [expr {$fp * $lp + ($fp + 1) * $extension}]
     set reset_length [expr {$lr + 2 * $extension}]
     set device_length [expr {max($nmos_length, $pmos_length)}]
     set column_edge [expr {$rules(licon.5c) + $rules(licon.1) / 2}]
     set nodes [expr {$ring ? $stages : $stages + 1}]
-    set cut $rules(licon.1)
-    set half_m1 [expr {$cut / 2 + $rules(met1.5) + 0.04}]
 
     # Set the rows
     set reach [expr {$rules(licon.5a) + $rules(licon.1) + $rules(gate_bar_gap)}]
@@ -96,12 +96,23 @@ proc sugar::invchain {args} {
         set core_top [expr {$bar_high + 0.5}]
         set load_y $bucket_y
     }
-    if {[llength $loads] > 0} {
-        set island_y [expr {$load_y + $load_l + $rules(capm.11)}]
-    } else {
-        set island_y [expr {$bucket_middle + 0.3}]
+
+    # Set the node tracks in metal 3, under the loads over the buckets or above the loads without them. An open
+    # chain runs every node rightward on one track. A ring runs them on the middle one of three and its nodes
+    # leftward on the outer two in turn, so that every node has about the same neighbours.
+    # The tracks stand 1 um wider apart than the metal 3 rule, and over buckets the top one stands 1.3 um under
+    # the well tap. Both even out the extracted wiring of the nodes, by about 0.5 fF each in cco_ring.
+    set track_width 0.5
+    set track_pitch [expr {$track_width + $rules(met3.2) + 1.0}]
+    set tracks {}
+    foreach offset [expr {$ring ? {1 0 2} : {0}}] {
+        if {$bucket ne ""} {
+            set track_top [expr {min($bucket_y - $rules(capm.11), $tap_y - 1.3)}]
+            lappend tracks [expr {$track_top - $track_width / 2 - $offset * $track_pitch}]
+        } else {
+            lappend tracks [expr {$load_y + $load_l + $rules(capm.11) + $track_width / 2 + $offset * $track_pitch}]
+        }
     }
-    set wrap_y [expr {$island_y + 0.5 + $rules(met3.2)}]
 
     # Set the columns
     set reset_x [expr {$x + 1.6}]
@@ -138,43 +149,48 @@ proc sugar::invchain {args} {
     set reset_pin [sugar::via -from li -to m1 -x $reset_pin_x -y [expr {($gate_low + $gate_high) / 2.0}]]
     lassign [dict get $switch drain box] p q r s
     sugar::paint m1 $p $q $r [expr {$middle + 0.165}]
-    sugar::via -from m1 -to m2 -x $reset_drain -y $middle
 
-    # Draw the stages
+    # Draw the stages, a ring's first half rightward on every other column and the rest leftward between them
     set drains {}
-    set islands {}
-    set strap_x {}
+    set inputs {}
     set loads_drawn {}
     set buckets_drawn {}
-    set previous_drain $reset_drain
     for {set stage 0} {$stage < $stages} {incr stage} {
-        set left [expr {$first_column + $stage * $pitch}]
+        set column $stage
+        if {$ring} {
+            set column [expr {$stage <= ($stages - 1) / 2 ? 2 * $stage : 2 * ($stages - 1 - $stage) + 1}]
+        }
+        set left [expr {$first_column + $column * $pitch}]
         set right_edge [expr {$left + 0.9 + $device_length}]
+        set node ${taps}[expr {($stage + 1) % $nodes}]
         set n [sugar::mos -type nfet_01v8_lvt -w $wn -l $ln -fingers $fn \
             -x [expr {$right_edge - $nmos_length}] -y $nmos_y -gate_side top \
-            -gate ${taps}$stage -source $ground -drain ${taps}[expr {($stage + 1) % $nodes}] -body $ground]
+            -gate ${taps}$stage -source $ground -drain $node -body $ground]
         set p [sugar::mos -type pfet_01v8_lvt -w $wp -l $lp -fingers $fp \
             -x [expr {$right_edge - $pmos_length}] -y $pmos_y -gate_side bottom \
-            -gate ${taps}$stage -source $supply -drain ${taps}[expr {($stage + 1) % $nodes}] -body $supply]
+            -gate ${taps}$stage -source $supply -drain $node -body $supply]
         set drain [expr {$right_edge - $column_edge}]
-        lappend drains $drain
-
-        # Join the gates and take the node in from the stage before
         set input_x [expr {$left + 0.5}]
+        lappend drains $drain
+        lappend inputs $input_x
+
+        # Join the gates
         lassign [dict get $n gate box] a b c d
         lassign [dict get $p gate box] e f g h
         sugar::paint li [expr {$input_x - 0.165}] $b [expr {max($c, $g)}] $h
         sugar::via -from li -to m1 -x $input_x -y $middle
-        sugar::paint m1 [expr {$previous_drain - 0.165}] [expr {$middle - 0.165}] \
-            [expr {$input_x + 0.165}] [expr {$middle + 0.165}]
+
+        # Take node 0 in from the reset switch
+        if {$stage == 0} {
+            sugar::paint m1 [expr {$reset_drain - 0.165}] [expr {$middle - 0.165}] \
+                [expr {$input_x + 0.165}] [expr {$middle + 0.165}]
+        }
 
         # Join the drains and lift the output
         lassign [dict get $n drain box] a b c d
         lassign [dict get $p drain box] e f g h
         sugar::paint m1 [expr {$drain - 0.115}] $b [expr {$drain + 0.115}] $h
         sugar::via -from m1 -to m2 -x $drain -y $middle
-        set previous_drain $drain
-        set node ${taps}[expr {($stage + 1) % $nodes}]
 
         # Put a bucket on the output, its drain column under the stage's drain
         if {$bucket ne ""} {
@@ -184,38 +200,21 @@ proc sugar::invchain {args} {
             lappend buckets_drawn $load
 
             # Join the sources to the drain bar and take it up to the riser
-            foreach column [dict get $load source x] {
-                sugar::paint mcon [expr {$column - $cut / 2}] [expr {$bucket_middle - $cut / 2}] \
-                    [expr {$column + $cut / 2}] [expr {$bucket_middle + $cut / 2}]
+            foreach source_x [dict get $load source x] {
+                sugar::paint mcon [expr {$source_x - $cut / 2}] [expr {$bucket_middle - $cut / 2}] \
+                    [expr {$source_x + $cut / 2}] [expr {$bucket_middle + $cut / 2}]
             }
             set columns [lsort -real [concat [dict get $load source x] [dict get $load drain x]]]
             sugar::paint m1 [expr {[lindex $columns 0] - $cut / 2 - $rules(met1.4)}] [expr {$bucket_middle - $half_m1}] \
                 [expr {[lindex $columns end] + $cut / 2 + $rules(met1.4)}] [expr {$bucket_middle + $half_m1}]
             sugar::via -from m1 -to m2 -x $drain -y $bucket_middle
         }
-        if {[llength $loads] == 0} {
-            continue
-        }
 
         # Load the output
-        set load_w [lindex $loads $stage]
-        set load [sugar::mimcap -w $load_w -l $load_l -x [expr {$left + 0.2}] -y $load_y \
-            -top $node -bottom $ground]
-        lappend loads_drawn $load
-        lassign [dict get $load capacitor] a b c d
-
-        # Keep the strap on the plate and its via clear of the riser's
-        set strap ""
-        foreach offset {-0.8 0.8} {
-            set candidate [expr {min(max($drain + $offset, $a + 0.25), $c - 0.25)}]
-            if {$strap eq "" && abs($candidate - $drain) >= 0.55} {
-                set strap $candidate
-            }
+        if {[llength $loads] > 0} {
+            lappend loads_drawn [sugar::mimcap -w [lindex $loads $stage] -l $load_l -x [expr {$left + 0.2}] \
+                -y $load_y -top $node -bottom $ground]
         }
-        if {$strap eq ""} {
-            error "$command: load width $load_w leaves no room for its strap beside the drain riser"
-        }
-        lappend strap_x $strap
     }
     set last_right [expr {$first_column + ($stages - 1) * $pitch + 0.9 + $device_length}]
 
@@ -240,7 +239,7 @@ proc sugar::invchain {args} {
     # The strap stays in metal 3 so that a parent can run metal 2 across the left end, as cco_pair does for RST.
     set sheet_right $right
     if {[llength $loads] > 0} {
-        set sheet_right [expr {[lindex [dict get [lindex $loads_drawn end] bottom box] 2]}]
+        set sheet_right [tcl::mathfunc::max {*}[lmap load $loads_drawn {lindex [dict get $load bottom box] 2}]]
         sugar::paint m3 [expr {$x + 0.2}] [expr {$load_y - $rules(capm.3)}] $sheet_right \
             [expr {$load_y + $load_l + $rules(capm.3)}]
         sugar::via -from m1 -to m3 -x [expr {$x + 0.5}] -y [expr {$y + 0.3}]
@@ -258,48 +257,89 @@ proc sugar::invchain {args} {
         set bucket_pin [sugar::pin -name $bucket_gate -layer m1 -box $bus]
     }
 
-    # Bring every node up to an island above the loads
+    # Run every node on its track from its driver's drain to its receiver's input
     set tap_pins {}
-    set island_high [expr {$island_y + 0.5}]
-    for {set stage 0} {$stage < $stages} {incr stage} {
-        set drain [lindex $drains $stage]
-        sugar::paint m2 [expr {$drain - 0.2}] $middle [expr {$drain + 0.2}] [expr {$island_y + 0.25}]
-        sugar::via -from m2 -to m3 -x $drain -y [expr {$island_y + 0.25}]
-        set strap $drain
+    set taken {}
+    set half_track [expr {$track_width / 2}]
+    set leftward_first [expr {($stages + 1) / 2}]
+    for {set node 0} {$node < $nodes} {incr node} {
+
+        # Bring the input of an open chain up beside the reset switch
+        if {!$ring && $node == 0} {
+            set track [lindex $tracks 0]
+            sugar::via -from m1 -to m2 -x $reset_drain -y $middle
+            sugar::paint m2 [expr {$reset_drain - 0.2}] [expr {min($middle, $track)}] \
+                [expr {$reset_drain + 0.2}] [expr {max($middle, $track)}]
+            sugar::via -from m2 -to m3 -x $reset_drain -y $track
+            set box [list [expr {$reset_drain - $half_track}] [expr {$track - $half_track}] \
+                [expr {$reset_drain + $half_track}] [expr {$track + $half_track}]]
+            dict set tap_pins 0 [sugar::pin -name ${taps}0 -layer m3 -box $box]
+            dict lappend taken 0 $box
+            continue
+        }
+        set driver [expr {($node + $stages - 1) % $stages}]
+        set drain [lindex $drains $driver]
+        set ends [list $drain]
+        set track_index 0
+        if {$node < $stages} {
+            set input_x [lindex $inputs $node]
+            lappend ends $input_x
+            if {$input_x < $drain} {
+                set track_index [expr {1 + (($node == 0 ? $stages : $node) - $leftward_first) % 2}]
+            }
+        }
+        set track [lindex $tracks $track_index]
+
+        # Lift the drain past its track and its bucket
+        set top [expr {max($middle, $track)}]
+        if {$bucket ne ""} {
+            set top [expr {max($top, $bucket_middle)}]
+        }
+        sugar::paint m2 [expr {$drain - 0.2}] [expr {min($middle, $track)}] [expr {$drain + 0.2}] $top
+
+        # Drop to the receiver's input
+        if {[llength $ends] > 1} {
+            sugar::via -from m1 -to m2 -x $input_x -y $middle
+            sugar::paint m2 [expr {$input_x - 0.2}] [expr {min($middle, $track)}] \
+                [expr {$input_x + 0.2}] [expr {max($middle, $track)}]
+            sugar::via -from m2 -to m3 -x $input_x -y $track
+        }
+
+        # Strap the load's top plate from over the drain
         if {[llength $loads] > 0} {
-            set strap [lindex $strap_x $stage]
-            sugar::via -from m3 -to m4 -x $strap -y [expr {$island_y + 0.25}]
-            lassign [dict get [lindex $loads_drawn $stage] top box] a b c d
-            sugar::paint m4 [expr {$strap - 0.25}] [expr {$d - 0.3}] [expr {$strap + 0.25}] $island_high
-        }
-        set island [list [expr {min($drain, $strap) - 0.25}] $island_y [expr {max($drain, $strap) + 0.25}] $island_high]
-        set node [expr {($stage + 1) % $nodes}]
-        if {$node == 0} {
-            sugar::paint m3 {*}$island
+            sugar::via -from m2 -to m4 -x $drain -y $track
+            set plate [dict get [lindex $loads_drawn $driver] top box]
+            lassign $plate a b c d
+            set plate_y [expr {($b + $d) / 2.0}]
+            sugar::paint m4 [expr {$drain - 0.25}] [expr {min($track, $plate_y)}] \
+                [expr {$drain + 0.25}] [expr {max($track, $plate_y)}]
+            sugar::paint m4 [expr {($a + $c) / 2.0}] [expr {$plate_y - 0.25}] $drain [expr {$plate_y + 0.25}]
         } else {
-            dict set tap_pins $node [sugar::pin -name ${taps}$node -layer m3 -box $island]
+            sugar::via -from m2 -to m3 -x $drain -y $track
         }
+        set box [list [expr {[tcl::mathfunc::min {*}$ends] - $half_track}] [expr {$track - $half_track}] \
+            [expr {[tcl::mathfunc::max {*}$ends] + $half_track}] [expr {$track + $half_track}]]
+        dict set tap_pins $node [sugar::pin -name ${taps}$node -layer m3 -box $box]
+        dict lappend taken $track_index $box
     }
 
-    # Bring node 0 up beside the reset switch, and close the ring over the islands
-    sugar::paint m2 [expr {$reset_drain - 0.2}] $middle [expr {$reset_drain + 0.2}] [expr {$island_y + 0.25}]
-    sugar::via -from m2 -to m3 -x $reset_drain -y [expr {$island_y + 0.25}]
-    set first_island [list [expr {$reset_drain - 0.25}] $island_y [expr {$reset_drain + 0.25}] $island_high]
-    dict set tap_pins 0 [sugar::pin -name ${taps}0 -layer m3 -box $first_island]
-    if {$ring} {
-        set last_drain [lindex $drains end]
-        set last_strap [expr {[llength $loads] > 0 ? [lindex $strap_x end] : $last_drain}]
-        set last_right_island [expr {max($last_drain, $last_strap) + 0.25}]
-        sugar::paint m3 [expr {$reset_drain - 0.25}] $island_y [expr {$reset_drain + 0.25}] [expr {$wrap_y + 0.5}]
-        sugar::paint m3 [expr {min($last_drain, $last_strap) - 0.25}] $island_y $last_right_island [expr {$wrap_y + 0.5}]
-        sugar::paint m3 [expr {$reset_drain - 0.25}] $wrap_y $last_right_island [expr {$wrap_y + 0.5}]
+    # Refuse tracks whose nodes come too close, which a change of the column plan could cause
+    dict for {track_index boxes} $taken {
+        set boxes [lsort -real -index 0 $boxes]
+        for {set index 1} {$index < [llength $boxes]} {incr index} {
+            if {[lindex $boxes $index 0] - [lindex $boxes $index-1 2] < $rules(met3.2) - 1e-9} {
+                error "$command: nodes on track $track_index come closer than the metal 3 space"
+            }
+        }
     }
 
     set reset_pin_box [dict get $reset_pin m1]
     set reset_pin [sugar::pin -name $reset_net -layer m1 -box $reset_pin_box]
     set core [list $x $rail_top $right $core_top]
-    set bbox [sugar::span [list $x $y $right [expr {$wrap_y + 0.5}]] [list $x $y $sheet_right $island_high] $core]
+    set track_low [expr {[tcl::mathfunc::min {*}$tracks] - $half_track}]
+    set track_high [expr {[tcl::mathfunc::max {*}$tracks] + $half_track}]
+    set bbox [sugar::span [list $x $y $right $core_top] [list $x $track_low $sheet_right $track_high]]
     return [dict create stages $stages ring $ring pitch $pitch core $core bbox $bbox \
         taps $tap_pins supply $supply_pin ground $ground_pin reset $reset_pin bucket_gate $bucket_pin \
-        loads $loads_drawn buckets $buckets_drawn drains $drains]
+        loads $loads_drawn buckets $buckets_drawn drains $drains tracks $tracks]
 }
