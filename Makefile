@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/$(PDK).magicrc
 # Pass one --tcl only, since xschem keeps the last one given.
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-CELLS := cco_ring bias_mirror cco_pair sweep_mos sweep_mimcap sweep_invchain sweep_guardring sweep_mirror sweep_ccpair
+CELLS := cco_ring bias_mirror cco_pair sweep_mos sweep_mimcap sweep_invchain sweep_guardring sweep_mirror sweep_ccpair sweep_diode
 BENCHES := $(basename $(notdir $(wildcard xschem/bench/*.sch)))
 
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -73,7 +73,7 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl $(wildcard lib/*.tcl) $(DESIGN) | 
 build/gds/cco_pair.gds: build/gds/cco_ring.gds build/gds/bias_mirror.gds
 
 # Draw the sweep cells with their shared parts
-build/gds/sweep_mos.gds build/gds/sweep_guardring.gds: layout/sweep_parts.tcl
+build/gds/sweep_mos.gds build/gds/sweep_guardring.gds build/gds/sweep_diode.gds: layout/sweep_parts.tcl
 
 # Run the suites, print the open list, then sign off with the verdict last
 test: all

@@ -15,3 +15,6 @@ set sweep_mim_typical_l 4.0
 # Guard ring widths, the smallest that holds a contact and the width around cco_ring
 set sweep_ring_min_width 0.41
 set sweep_ring_typical_width 0.6
+
+# Diode-connected devices, the typical one as units in series
+set sweep_diode_series 3

@@ -1,6 +1,7 @@
 # Sweep cell schematics
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root design sweep.tcl]
 
 # Mirror arrays, as layout/sweep_mirror.tcl draws them
 set arrays {
@@ -33,10 +34,10 @@ proc label {x y dx dy net} {
     lappend lines "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l$label_count lab=$net}"
 }
 
-# Add one transistor of one finger with its four terminals labelled
-proc transistor {name type w l x y drain gate source body} {
+# Add one transistor with its four terminals labelled
+proc transistor {name type w l x y drain gate source body {fingers 1}} {
     global lines
-    lappend lines "C {sky130_fd_pr/$type.sym} $x $y 0 0 {name=$name" "W=$w" "L=$l" "nf=1" "mult=1" \
+    lappend lines "C {sky130_fd_pr/$type.sym} $x $y 0 0 {name=$name" "W=$w" "L=$l" "nf=$fingers" "mult=1" \
         "model=$type" "spiceprefix=X" "}"
 
     # Put the drain at the top of an NMOS and at the bottom of a PMOS, as the kit's symbols do
@@ -46,6 +47,15 @@ proc transistor {name type w l x y drain gate source body} {
     label [expr {$x + 20}] [expr {$y + 30}] 0 10 $bottom
     label [expr {$x - 20}] $y -20 0 $gate
     label [expr {$x + 20}] $y 30 0 $body
+}
+
+# Add one MIM capacitor with both plates labelled
+proc capacitor {name w l x y top bottom} {
+    global lines
+    lappend lines "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name" "model=cap_mim_m3_1" "W=$w" "L=$l" \
+        "MF=1" "spiceprefix=X" "}"
+    label $x [expr {$y - 30}] 0 -10 $top
+    label $x [expr {$y + 30}] 0 10 $bottom
 }
 
 # Start a schematic
@@ -134,3 +144,69 @@ foreach pair $pairs {
     }
 }
 finish xschem/sweep_ccpair.sch $ports
+
+# Sizes as the schematics read them from design/sweep.tcl
+set min_w {"tcleval($sweep_mos_min_w)"}
+set min_l {"tcleval($sweep_mos_min_l)"}
+set typical_w {"tcleval($sweep_mos_typical_w)"}
+set typical_l {"tcleval($sweep_mos_typical_l)"}
+set mim_w {"tcleval($sweep_mim_min_w)"}
+set mim_l {"tcleval($sweep_mim_min_l)"}
+
+# Chains, as layout/sweep_invchain.tcl draws them, each bucket given as width, length and fingers
+set chains [list \
+    [list taps CHAIN stages 2 ring 0 mim 1 bucket {}] \
+    [list taps LOOP stages 3 ring 1 mim 1 bucket {}] \
+    [list taps BLOOP stages 3 ring 1 mim 0 bucket [list $min_w $min_l 1]] \
+    [list taps BCHAIN stages 2 ring 0 mim 1 bucket [list {"tcleval([expr 2 * $sweep_mos_typical_w])"} $typical_l 2]]]
+
+# Write the chain sweep, one column a stage with the reset switch after the last
+begin
+set ports {}
+set origin 0
+foreach chain $chains {
+    dict with chain {}
+    set nodes [expr {$ring ? $stages : $stages + 1}]
+    for {set stage 0} {$stage < $stages} {incr stage} {
+        set x [expr {$origin + 160 * $stage}]
+        set output $taps[expr {($stage + 1) % $nodes}]
+        transistor M${taps}_P$stage pfet_01v8_lvt $min_w $min_l $x 0 $output $taps$stage V$taps V$taps
+        transistor M${taps}_N$stage nfet_01v8_lvt $min_w $min_l $x 100 $output $taps$stage VSS VSS
+        if {$mim} {
+            capacitor C${taps}_$stage $mim_w $mim_l $x 200 $output VSS
+        }
+        if {$bucket ne ""} {
+            lassign $bucket w l fingers
+            transistor M${taps}_B$stage nfet_01v8_lvt $w $l $x 300 $output G$taps $output VSS $fingers
+        }
+    }
+    transistor M${taps}_R nfet_01v8_lvt $min_w $min_l [expr {$origin + 160 * $stages}] 100 ${taps}0 R$taps VSS VSS
+    set origin [expr {$origin + 160 * ($stages + 1) + 200}]
+    for {set node 0} {$node < $nodes} {incr node} {
+        lappend ports $taps$node
+    }
+    lappend ports V$taps R$taps
+    if {$bucket ne ""} {
+        lappend ports G$taps
+    }
+}
+lappend ports VSS
+finish xschem/sweep_invchain.sch $ports
+
+# Write the diode sweep, one column a diode and one row a unit, the lowest unit on the source
+begin
+set ports {VSS VDD}
+set origin 0
+foreach {prefix type body} {N nfet_01v8_lvt VSS P pfet_01v8_lvt VDD} {
+    foreach {index w l series} [list 1 $min_w $min_l 1 2 $typical_w $typical_l $sweep_diode_series] {
+        set name $prefix$index
+        for {set unit 0} {$unit < $series} {incr unit} {
+            set below [expr {$unit == 0 ? "${name}_S" : "${name}_U$unit"}]
+            set above [expr {$unit == $series - 1 ? "${name}_D" : "${name}_U[expr {$unit + 1}]"}]
+            transistor M${name}_$unit $type $w $l $origin [expr {100 * $unit}] $above ${name}_D $below $body
+        }
+        set origin [expr {$origin + 200}]
+        lappend ports ${name}_D ${name}_S
+    }
+}
+finish xschem/sweep_diode.sch $ports
