@@ -51,6 +51,7 @@ proc drc_errors {} {
 set nmos {-type nfet_01v8_lvt -w 1 -l 0.35 -gate G -source S -drain D -body B}
 set ring_options {-stages 3 -ring 1 -nmos {0.42 0.35 1} -pmos {0.84 1 1} -loads {2 2 2} -load_l 2
     -reset {0.42 0.35} -taps TAP -supply RING -ground VSS -reset_net RST}
+set bucket_options [concat $ring_options {-loads {} -bucket {0.42 0.35 1} -bucket_gate VB}]
 
 # Transistor refusals just past each limit
 
@@ -284,6 +285,42 @@ test invchain-1.12 {NMOS given as two numbers} -body {
     refused sugar::invchain {*}$ring_options -nmos {0.42 0.35}
 } -match glob -result {*nmos "0.42 0.35" is not {w l fingers}}
 
+test invchain-1.13 {bucket width just under the smallest model} -body {
+    refused sugar::invchain {*}$bucket_options -bucket {0.415 0.35 1}
+} -match glob -result {*bucket w 0.415 um is under the smallest 0.42 um}
+
+test invchain-1.14 {bucket length just under the smallest model} -body {
+    refused sugar::invchain {*}$bucket_options -bucket {0.42 0.345 1}
+} -match glob -result {*bucket l 0.345 um is under the smallest 0.35 um}
+
+test invchain-1.15 {bucket length just over the largest model} -body {
+    refused sugar::invchain {*}$bucket_options -bucket {0.42 20.005 1}
+} -match glob -result {*bucket l 20.005 um is over the largest 20 um}
+
+test invchain-1.16 {bucket without a finger} -body {
+    refused sugar::invchain {*}$bucket_options -bucket {0.42 0.35 0}
+} -match glob -result {*bucket fingers 0 is fewer than 1}
+
+test invchain-1.17 {bucket width that is not a number} -body {
+    refused sugar::invchain {*}$bucket_options -bucket {wide 0.35 1}
+} -match glob -result {*bucket w "wide" is not a number}
+
+test invchain-1.18 {bucket given as two numbers} -body {
+    refused sugar::invchain {*}$bucket_options -bucket {0.42 0.35}
+} -match glob -result {*bucket "0.42 0.35" is not {w l fingers}}
+
+test invchain-1.19 {bucket without a gate net} -body {
+    refused sugar::invchain {*}$bucket_options -bucket_gate ""
+} -match glob -result {*net name bucket_gate is missing}
+
+test invchain-1.20 {neither a MIM nor a bucket} -body {
+    refused sugar::invchain {*}$ring_options -loads {}
+} -match glob -result {*neither loads nor bucket is given, and every stage needs a load}
+
+test invchain-1.21 {bucket gate net without a bucket} -body {
+    refused sugar::invchain {*}$ring_options -bucket_gate VB
+} -match glob -result {*bucket_gate "VB" is given without a bucket}
+
 # Inverter chain drawings
 
 test invchain-2.1 {three-stage ring in its guard ring is clean and brings every node out} -body {
@@ -300,6 +337,42 @@ test invchain-2.2 {open chain of two stages has three nodes} -body {
     sugar::guardring -box [dict get $chain core] -width 0.6 -net VSS
     list [drc_errors] [lsort [dict keys [dict get $chain taps]]]
 } -result {0 {0 1 2}}
+
+test invchain-2.3 {three-stage ring with the smallest buckets and no MIM is clean} -body {
+    fresh
+    set chain [sugar::invchain {*}$bucket_options]
+    sugar::guardring -box [dict get $chain core] -width 0.6 -net VSS
+    list [drc_errors] [lsort [dict keys [dict get $chain taps]]] [dict get $chain bucket_gate name] \
+        [llength [dict get $chain buckets]] [llength [dict get $chain loads]] \
+        [lsort -unique [lmap load [dict get $chain buckets] {dict get $load gate net}]]
+} -result {0 {0 1 2} VB 3 0 VB}
+
+test invchain-2.4 {ring with buckets under its MIMs is clean} -body {
+    fresh
+    set chain [sugar::invchain {*}$ring_options -bucket {4.1 4.1 1} -bucket_gate VB]
+    sugar::guardring -box [dict get $chain core] -width 0.6 -net VSS
+    list [drc_errors] [llength [dict get $chain buckets]] [llength [dict get $chain loads]]
+} -result {0 3 3}
+
+test invchain-2.5 {open chain with two-finger buckets puts each bucket's source and drain on its node} -body {
+    fresh
+    set chain [sugar::invchain {*}$ring_options -ring 0 -stages 2 -loads {2 2} -bucket {2 1 2} -bucket_gate VB]
+    sugar::guardring -box [dict get $chain core] -width 0.6 -net VSS
+    list [drc_errors] [lmap load [dict get $chain buckets] {list [dict get $load source net] [dict get $load drain net]}]
+} -result {0 {{TAP1 TAP1} {TAP2 TAP2}}}
+
+test invchain-2.6 {ring of five stands its stages on alternate columns and comes back between them} -body {
+    fresh
+    set chain [sugar::invchain {*}$ring_options -stages 5 -loads {2 2 2 2 2}]
+    sugar::guardring -box [dict get $chain core] -width 0.6 -net VSS
+    list [drc_errors] [lsort -real -indices [dict get $chain drains]] [llength [dict get $chain tracks]]
+} -result {0 {0 4 1 3 2} 3}
+
+test invchain-2.7 {open chain keeps its stages in order on one track} -body {
+    fresh
+    set chain [sugar::invchain {*}$ring_options -ring 0 -stages 3]
+    list [lsort -real -indices [dict get $chain drains]] [llength [dict get $chain tracks]]
+} -result {{0 1 2} 1}
 
 cleanupTests
 quit -noprompt
