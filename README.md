@@ -6,16 +6,27 @@ pfet_01v8_lvt, and every cell is drawn from the library's procs.
 
 The quantizer holds two 15-stage current-controlled rings fed by one PMOS mirror. Samplers read adjacent taps of
 each ring at every clock edge, and XOR gates turn the two codes into the thermometer code TH[14:0], with a lead/lag
-bit MSB. The cells built so far are `cco_ring`, one ring with its MIM loads, reset switch, n-well tie and guard
-ring, `bias_mirror`, the PMOS mirror that feeds both rings, and `cco_pair`, the mirror with both rings.
+bit MSB. The cells built so far are `cco_ring`, one ring with its bucket loads, MIM trims, VB diode, reset switch,
+n-well tie and guard ring, `bias_mirror`, the PMOS mirror that feeds both rings, and `cco_pair`, the mirror with
+both rings.
 
 ## The ring cell
 
-`cco_ring` is one 15-stage ring. Each stage is a pfet_01v8_lvt over an nfet_01v8_lvt, and each stage output
-carries a MIM capacitor to VSS, drawn over the devices. The PMOS sources and their n-well sit on the ring supply
-RING, which the bias mirror feeds with a current, so the frequency follows that current. An NMOS switch holds
-node 0 low while RST is high, and a p-tap guard ring ties the substrate to VSS. The stage sizes are read from
+`cco_ring` is one 15-stage ring. Each stage is a pfet_01v8_lvt over an nfet_01v8_lvt. The PMOS sources and their
+n-well sit on the ring supply RING, which the bias mirror feeds with a current, so the frequency follows that
+current. Each stage output carries a charge bucket, an nfet_01v8_lvt with its source and drain on the node and
+its gate on VB, and a small MIM trim to VSS drawn over the bucket. A diode-connected nfet_01v8_lvt, drawn as
+units in series, makes VB inside the cell from the feed current that you push into VB. An NMOS switch holds node
+0 low while RST is high, and a p-tap guard ring ties the substrate to VSS. The sizes are read from
 `design/sizes.tcl` by both the schematic and the layout.
+
+The first eight stages stand on every other column going right, and the last seven come back between them, so
+that the ring closes at the left end without a wire across the cell. Every node runs on a metal 3 track over
+the devices from its driver to the next stage, two columns for most nodes and one column for nodes 0 and 8.
+The buckets sit in a row above the n-well, under the MIM trims, and the VB diode lies above them on the
+buckets' gate bus. The cell is 77.2 um by 15.7 um (1214 um²).
+
+The netlisted subcircuit has its ports in the order TAP0 to TAP14, RING, RST, VSS, VB.
 
 | Port | Direction | Meaning |
 | --- | --- | --- |
@@ -23,6 +34,7 @@ node 0 low while RST is high, and a p-tap guard ring ties the substrate to VSS. 
 | RING | supply | the ring supply, fed with the ring current |
 | RST | input | high holds TAP0 at VSS, and the ring starts when it falls |
 | VSS | ground | ground and substrate |
+| VB | bias | the bucket gates and the top of the VB diode, into which the bias mirror pushes the diode's feed |
 
 ## The bias mirror
 
@@ -69,7 +81,8 @@ a missing net name, with a message that names the option, and then draws nothing
 | `sugar::mirror` | a current mirror of unit devices in a pattern such as D A B B A R A B B A D, each unit drawn as segments in series, one row a segment, with dummies tied off at both ends, a common gate and every drain taken to a metal 1 track of its net |
 | `sugar::ccpair` | two matched devices A and B with a common source, in ABBA order or as a 2 x 2 cross, each net on a metal 2 strap across the pair, under one n-well for PMOS |
 | `sugar::mimcap` | a cap_mim_m3_1 with its metal 3 bottom plate and metal 4 top plate |
-| `sugar::invchain` | an open inverter chain or a ring, with a MIM load on every stage, every node brought up to metal 3 and a reset switch on node 0 |
+| `sugar::invchain` | an open inverter chain or a ring, with a MIM load, a charge bucket or both on every stage, every node on a metal 3 track and a reset switch on node 0 |
+| `sugar::diode` | a diode-connected nfet_01v8_lvt or pfet_01v8_lvt of units in series, the lowest on the source, every gate and the top drain on one net |
 | `sugar::guardring` | a p-tap or n-tap ring up to metal 1 around a box, an n-tap ring in a well at least as wide as the smallest well |
 | `sugar::via`, `sugar::pin` | a contact stack between two layers, and a labelled port on a metal |
 | `sugar::place`, `sugar::extent` | an instance of a drawn cell, flipped as asked, with its ports where they land, and the size of a drawn cell |
@@ -89,7 +102,8 @@ schematics and the layout scripts read. The devices' gates, drains and sources a
 | --- | --- |
 | `sweep_mos` | six nfet_01v8_lvt in a p-tap ring on VSS and six pfet_01v8_lvt in an n-tap ring on VDD, each type at the smallest and at a typical size with one, two and three fingers, the gate side alternating so that each size and each finger count has its gate on both sides, and every gate, drain and source a port |
 | `sweep_mimcap` | a cap_mim_m3_1 at the kit's smallest size and one at a typical size, each plate a port |
-| `sweep_invchain` | an open chain of two stages and a three-stage ring with the smallest devices and loads, each in its own p-tap ring, every tap, supply and reset a port |
+| `sweep_invchain` | an open chain of two stages and a three-stage ring with the smallest devices and loads, a three-stage ring with the smallest buckets and no MIM, and an open chain with typical two-finger buckets under the smallest loads, each in its own p-tap ring, every tap, supply, reset and bucket gate a port |
+| `sweep_diode` | an nfet_01v8_lvt diode of one smallest unit and one of three typical units in a p-tap ring on VSS, and the same in pfet_01v8_lvt, each in an n-tap ring on VDD, every diode's gate and drain net and its source a port |
 | `sweep_guardring` | p-tap rings on VSS and n-tap rings on VDD at the smallest and at a typical width, each around a smallest device that it ties |
 
 The PMOS of `sweep_mos` stand close enough that their wells overlap. In both `sweep_mos` and `sweep_guardring` the
@@ -101,8 +115,8 @@ below.
 | `sweep_mirror` | an NMOS array of the smallest segment in one row with a diode-connected letter, and PMOS arrays of two and of three rows, one of them with a gate net that no letter drives, each in its guard rings |
 | `sweep_ccpair` | NMOS pairs in ABBA order at the smallest size and as a cross with two fingers, and PMOS pairs in ABBA order with three fingers and as a cross, each in its guard rings |
 
-`xschem/sweep_schematics.tcl` writes the schematics of these two cells. After you change it, run it with tclsh
-and commit the schematics with it.
+`xschem/sweep_schematics.tcl` writes the schematics of these two cells and of `sweep_invchain` and `sweep_diode`.
+After you change it or `design/sweep.tcl`, run it with tclsh and commit the schematics with it.
 
 ## What you need
 
