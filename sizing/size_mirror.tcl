@@ -59,17 +59,21 @@ proc mirror::unit_area {width length} {
     return [expr {$series * $width * $length}]
 }
 
-# Read the kit's threshold mismatch constant of pfet_01v8_lvt in V um
+# Read the kit's threshold mismatch constant of pfet_01v8_lvt or nfet_01v8_lvt in V um
 # The kit shifts each device's threshold by the constant times AGAUSS(0,1,1) over sqrt(W L) in um.
-proc mirror::kit_avt {kit} {
+proc mirror::kit_avt {kit {type pfet}} {
+    if {$type ni {pfet nfet}} {
+        error "device type \"$type\" is not pfet or nfet"
+    }
     set folder [file join $kit libs.tech combined continuous]
-    set name sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt
+    set device ${type}_01v8_lvt
+    set name sw_mm_vth0_sky130_fd_pr__$device
     set model [ringstudy::read_text [file join $folder models_fet.spice]]
-    set start [string first ".subckt  sky130_fd_pr__pfet_01v8_lvt " $model]
-    set end [string first ".ends sky130_fd_pr__pfet_01v8_lvt" $model $start]
+    set start [string first ".subckt  sky130_fd_pr__$device " $model]
+    set end [string first ".ends sky130_fd_pr__$device" $model $start]
     set form "$name*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
     if {$start < 0 || $end < 0 || [string first $form [string range $model $start $end]] < 0} {
-        error "the pfet_01v8_lvt of $folder/models_fet.spice does not shift its threshold by $name over sqrt(W L)"
+        error "the $device of $folder/models_fet.spice does not shift its threshold by $name over sqrt(W L)"
     }
     set path [file join $folder models_global.spice]
     if {![regexp -line "^\\+\\s*$name\\s*=\\s*(\\S+)" [ringstudy::read_text $path] -> value]} {
@@ -141,13 +145,13 @@ proc mirror::mean_ratio {pairs reference} {
 }
 
 # Refuse a Monte Carlo figure that the hand figure does not bear out
-proc mirror::agree {what simulated hand tolerance} {
+proc mirror::agree {what simulated hand tolerance {unit %}} {
     sizing::positive "Monte Carlo spread of $what" $simulated
     sizing::positive "hand spread of $what" $hand
     set factor [expr {$simulated / $hand}]
     if {$factor > $tolerance || $factor < 1.0 / $tolerance} {
-        error [format "%s: Monte Carlo spread %.4g%% and hand figure %.4g%% differ by a factor of %.3f, beyond %.3g" \
-            $what $simulated $hand $factor $tolerance]
+        error [format "%s: Monte Carlo spread %.4g%s and hand figure %.4g%s differ by a factor of %.3f, beyond %.3g" \
+            $what $simulated $unit $hand $unit $factor $tolerance]
     }
     return $factor
 }
