@@ -19,7 +19,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SYMBOLS := $(wildcard xschem/*.sym)
 DESIGN := design/sizes.tcl design/mirror.tcl design/sweep.tcl design/benches.tcl
 
-.PHONY: all netlists layouts sizes mirror sampler_load tap_crossings test kit clean
+.PHONY: all netlists layouts sizes mirror sampler_load tap_crossings bucket_bias test kit clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -50,6 +50,10 @@ mirror: kit build/xschem/cco_ring.spice
 # Measure the tap crossings of the extracted ring
 tap_crossings: kit
 	tclsh sizing/tap_crossings.tcl
+
+# Study VB of both rings on the schematic netlists, with JOBS ngspice processes at a time (2 unless given)
+bucket_bias: kit build/xschem/cco_ring.spice build/xschem/cco_pair.spice
+	tclsh sizing/bucket_bias.tcl $(if $(JOBS),-jobs $(JOBS))
 
 # Netlist cells as subcircuits
 build/xschem/%.spice: xschem/%.sch $(SYMBOLS) $(DESIGN) xschem/xschemrc | kit
