@@ -1,0 +1,18 @@
+# Two rows
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[spec]]
+name = "vdd_shift"
+figure = "supply.fshift_pct"
+max = "three"
+unit = "%"
+
+[[spec]]
+name = "ring_mismatch"
+min = -3
+max = 2.5
