@@ -1,8 +1,11 @@
 # Current-controlled ring
 
 set loads {}
+set bucket_fingers {}
 for {set stage 0} {$stage < $ring_stages} {incr stage} {
-    lappend loads $ring_load_w([expr {($stage + 1) % $ring_stages}])
+    set node [expr {($stage + 1) % $ring_stages}]
+    lappend loads $ring_load_w($node)
+    lappend bucket_fingers $ring_bucket_fingers($node)
 }
 
 # Draw the ring with a bucket and a MIM trim on every node
@@ -10,7 +13,7 @@ set ring [sugar::invchain -stages $ring_stages -ring 1 \
     -nmos [list $ring_nmos_w $ring_nmos_l $ring_nmos_fingers] \
     -pmos [list $ring_pmos_w $ring_pmos_l $ring_pmos_fingers] \
     -loads $loads -load_l $ring_load_l \
-    -bucket [list $ring_bucket_w $ring_bucket_l $ring_bucket_fingers] -bucket_gate VB \
+    -bucket [list $ring_bucket_w $ring_bucket_l $bucket_fingers] -bucket_gate VB \
     -reset [list $ring_reset_w $ring_reset_l] \
     -taps TAP -supply RING -ground VSS -reset_net RST]
 

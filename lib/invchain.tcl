@@ -48,8 +48,14 @@ proc sugar::invchain {args} {
         if {[llength $bucket] != 3} {
             error "$command: bucket \"$bucket\" is not {w l fingers}"
         }
-        if {[catch {sugar::Size $command nfet_01v8_lvt {*}$bucket} message]} {
-            error "$command: bucket [string range $message [string length "$command: "] end]"
+        lassign $bucket wb lb fb
+        if {[llength $fb] != 1 && [llength $fb] != $stages} {
+            error "$command: bucket fingers \"$fb\" is neither one count nor one for each of $stages stages"
+        }
+        foreach count $fb {
+            if {[catch {sugar::Size $command nfet_01v8_lvt $wb $lb $count} message]} {
+                error "$command: bucket [string range $message [string length "$command: "] end]"
+            }
         }
         sugar::Net $command bucket_gate $bucket_gate
     } elseif {$bucket_gate ne ""} {
@@ -88,7 +94,11 @@ proc sugar::invchain {args} {
     # Put the buckets above the well, their source bars an li space from the well tap
     if {$bucket ne ""} {
         lassign $bucket wb lb fb
-        set bucket_length [expr {$fb * $lb + ($fb + 1) * $extension}]
+        if {[llength $fb] == 1} {
+            set fb [lrepeat $stages $fb]
+        }
+        set bucket_lengths [lmap count $fb {expr {$count * $lb + ($count + 1) * $extension}}]
+        set bucket_length [tcl::mathfunc::max {*}$bucket_lengths]
         set bucket_y [expr {max($tap_y + 0.6 + $rules(li.3) + $reach, $well_top + $rules(difftap.9))}]
         set bucket_middle [expr {$bucket_y + $wb / 2.0}]
         set bar_low [expr {$bucket_y + $wb + $rules(gate_bar_gap)}]
@@ -136,7 +146,7 @@ proc sugar::invchain {args} {
     # Join the bucket gates in poly along their bars before the contacts go in
     if {$bucket ne ""} {
         set bucket_left [expr {$first_column + 0.9 + $device_length - $bucket_length}]
-        set bucket_right [expr {$bucket_left + ($stages - 1) * $pitch + $bucket_length}]
+        set bucket_right [expr {$first_column + ($stages - 1) * $pitch + 0.9 + $device_length}]
         sugar::paint poly [expr {$bucket_left + $extension}] $bar_low [expr {$bucket_right - $extension}] $bar_high
     }
 
@@ -194,8 +204,8 @@ proc sugar::invchain {args} {
 
         # Put a bucket on the output, its drain column under the stage's drain
         if {$bucket ne ""} {
-            set load [sugar::mos -type nfet_01v8_lvt -w $wb -l $lb -fingers $fb \
-                -x [expr {$right_edge - $bucket_length}] -y $bucket_y -gate_side top \
+            set load [sugar::mos -type nfet_01v8_lvt -w $wb -l $lb -fingers [lindex $fb $stage] \
+                -x [expr {$right_edge - [lindex $bucket_lengths $stage]}] -y $bucket_y -gate_side top \
                 -gate $bucket_gate -source $node -drain $node -body $ground]
             lappend buckets_drawn $load
 

@@ -44,13 +44,13 @@ namespace eval sizing {
     # diode units, so every candidate keeps two.
     variable candidates {
         {bucket 3.5 diode_w 0.84 diode_series 2 feed_units 3}
+        {bucket 3.7 diode_w 0.84 diode_series 2 feed_units 3}
         {bucket 3.8 diode_w 0.84 diode_series 2 feed_units 3}
-        {bucket 4.1 diode_w 0.84 diode_series 2 feed_units 3}
-        {bucket 4.4 diode_w 0.84 diode_series 2 feed_units 3}
+        {bucket 3.9 diode_w 0.84 diode_series 2 feed_units 3}
+        {bucket 4.0 diode_w 0.84 diode_series 2 feed_units 3}
         {bucket 4.1 diode_w 1.68 diode_series 2 feed_units 3}
         {bucket 4.4 diode_w 1.68 diode_series 2 feed_units 3}
-        {bucket 4.7 diode_w 1.68 diode_series 2 feed_units 3}
-        {bucket 3.8 diode_w 0.84 diode_series 2 feed_units 2}
+        {bucket 3.6 diode_w 0.84 diode_series 2 feed_units 2}
     }
 
     # Charge sweep of one bucket, node ramped from 0 V to 1 V
@@ -365,7 +365,9 @@ proc sizing::sizes_text {sizes} {
     append text "set ring_reset_l [sizing::decimal $reset_length]\n"
     append text "set ring_bucket_w [sizing::decimal [dict get $sizes bucket]]\n"
     append text "set ring_bucket_l [sizing::decimal [dict get $sizes bucket]]\n"
-    append text "set ring_bucket_fingers 1\n"
+    for {set stage 0} {$stage < $stages} {incr stage} {
+        append text "set ring_bucket_fingers($stage) 1\n"
+    }
     append text "set ring_load_l [sizing::decimal $load_length]\n"
     for {set stage 0} {$stage < $stages} {incr stage} {
         append text "set ring_load_w($stage) [sizing::decimal [lindex $widths $stage]]\n"
@@ -703,7 +705,8 @@ proc sizing::netlist {folder} {
             dict set expected $name $value
         }
     }
-    set found [dict create ring_diode_series [llength [dict get $ring diodes]]]
+    set found [dict create ring_diode_series [llength [dict get $ring diodes]] \
+        ring_diode_w [dict get [lindex [dict get $ring diodes] 0] width]]
     foreach device [dict get $ring devices] {
         if {[dict get $device gate] eq "TAP0"} {
             set type [expr {[string match *pfet* [dict get $device model]] ? "pmos" : "nmos"}]

@@ -333,11 +333,11 @@ test sizing-6.2 {sizes read back} -body {
     $reader eval [sizing::sizes_text [sizes]]
     set values [$reader eval {list $ring_stages $ring_nmos_w $ring_nmos_l $ring_nmos_fingers $ring_pmos_w \
         $ring_pmos_l $ring_pmos_fingers $ring_reset_w $ring_reset_l $ring_bucket_w $ring_bucket_l \
-        $ring_bucket_fingers $ring_load_l $ring_load_w(0) $ring_load_w(14) [array size ring_load_w] \
+        $ring_bucket_fingers(0) $ring_bucket_fingers(14) $ring_load_l $ring_load_w(0) $ring_load_w(14) [array size ring_load_w] \
         $ring_diode_w $ring_diode_l $ring_diode_series $ring_feed_units}]
     interp delete $reader
     set values
-} -result {15 1.0 0.35 1 3.0 1.0 1 0.42 0.35 4.1 4.1 1 2.0 2.5 2.5 15 0.84 20.0 2 3}
+} -result {15 1.0 0.35 1 3.0 1.0 1 0.42 0.35 4.1 4.1 1 1 2.0 2.5 2.5 15 0.84 20.0 2 3}
 
 test sizing-6.3 {width under 0.42 um} -body {
     sizing::sizes_text [sizes nmos_w 0.41]

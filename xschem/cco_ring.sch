@@ -666,9 +666,9 @@ C {lab_pin.sym} 220 160 0 1 {name=l123 lab=VSS}
 N 220 100 250 100 {lab=VSS}
 C {lab_pin.sym} 250 100 0 1 {name=l124 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=MB0
-W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers(0)])"
 L="tcleval($ring_bucket_l)"
-nf="tcleval($ring_bucket_fingers)"
+nf="tcleval($ring_bucket_fingers(0))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -682,9 +682,9 @@ C {lab_pin.sym} 220 360 0 1 {name=l127 lab=TAP0}
 N 220 300 250 300 {lab=VSS}
 C {lab_pin.sym} 250 300 0 1 {name=l128 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MB1
-W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers(1)])"
 L="tcleval($ring_bucket_l)"
-nf="tcleval($ring_bucket_fingers)"
+nf="tcleval($ring_bucket_fingers(1))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -698,9 +698,9 @@ C {lab_pin.sym} 420 360 0 1 {name=l131 lab=TAP1}
 N 420 300 450 300 {lab=VSS}
 C {lab_pin.sym} 450 300 0 1 {name=l132 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=MB2
-W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers(2)])"
 L="tcleval($ring_bucket_l)"
-nf="tcleval($ring_bucket_fingers)"
+nf="tcleval($ring_bucket_fingers(2))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -714,9 +714,9 @@ C {lab_pin.sym} 620 360 0 1 {name=l135 lab=TAP2}
 N 620 300 650 300 {lab=VSS}
 C {lab_pin.sym} 650 300 0 1 {name=l136 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=MB3
-W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers(3)])"
 L="tcleval($ring_bucket_l)"
-nf="tcleval($ring_bucket_fingers)"
+nf="tcleval($ring_bucket_fingers(3))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -730,9 +730,9 @@ C {lab_pin.sym} 820 360 0 1 {name=l139 lab=TAP3}
 N 820 300 850 300 {lab=VSS}
 C {lab_pin.sym} 850 300 0 1 {name=l140 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MB4
-W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers(4)])"
 L="tcleval($ring_bucket_l)"
-nf="tcleval($ring_bucket_fingers)"
+nf="tcleval($ring_bucket_fingers(4))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -746,9 +746,9 @@ C {lab_pin.sym} 1020 360 0 1 {name=l143 lab=TAP4}
 N 1020 300 1050 300 {lab=VSS}
 C {lab_pin.sym} 1050 300 0 1 {name=l144 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MB5
-W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers(5)])"
 L="tcleval($ring_bucket_l)"
-nf="tcleval($ring_bucket_fingers)"
+nf="tcleval($ring_bucket_fingers(5))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -762,9 +762,9 @@ C {lab_pin.sym} 1220 360 0 1 {name=l147 lab=TAP5}
 N 1220 300 1250 300 {lab=VSS}
 C {lab_pin.sym} 1250 300 0 1 {name=l148 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 300 0 0 {name=MB6
-W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers(6)])"
 L="tcleval($ring_bucket_l)"
-nf="tcleval($ring_bucket_fingers)"
+nf="tcleval($ring_bucket_fingers(6))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -778,9 +778,9 @@ C {lab_pin.sym} 1420 360 0 1 {name=l151 lab=TAP6}
 N 1420 300 1450 300 {lab=VSS}
 C {lab_pin.sym} 1450 300 0 1 {name=l152 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=MB7
-W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers(7)])"
 L="tcleval($ring_bucket_l)"
-nf="tcleval($ring_bucket_fingers)"
+nf="tcleval($ring_bucket_fingers(7))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -794,9 +794,9 @@ C {lab_pin.sym} 1620 360 0 1 {name=l155 lab=TAP7}
 N 1620 300 1650 300 {lab=VSS}
 C {lab_pin.sym} 1650 300 0 1 {name=l156 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 300 0 0 {name=MB8
-W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers(8)])"
 L="tcleval($ring_bucket_l)"
-nf="tcleval($ring_bucket_fingers)"
+nf="tcleval($ring_bucket_fingers(8))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -810,9 +810,9 @@ C {lab_pin.sym} 1820 360 0 1 {name=l159 lab=TAP8}
 N 1820 300 1850 300 {lab=VSS}
 C {lab_pin.sym} 1850 300 0 1 {name=l160 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=MB9
-W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers(9)])"
 L="tcleval($ring_bucket_l)"
-nf="tcleval($ring_bucket_fingers)"
+nf="tcleval($ring_bucket_fingers(9))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -826,9 +826,9 @@ C {lab_pin.sym} 2020 360 0 1 {name=l163 lab=TAP9}
 N 2020 300 2050 300 {lab=VSS}
 C {lab_pin.sym} 2050 300 0 1 {name=l164 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 300 0 0 {name=MB10
-W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers(10)])"
 L="tcleval($ring_bucket_l)"
-nf="tcleval($ring_bucket_fingers)"
+nf="tcleval($ring_bucket_fingers(10))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -842,9 +842,9 @@ C {lab_pin.sym} 2220 360 0 1 {name=l167 lab=TAP10}
 N 2220 300 2250 300 {lab=VSS}
 C {lab_pin.sym} 2250 300 0 1 {name=l168 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 300 0 0 {name=MB11
-W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers(11)])"
 L="tcleval($ring_bucket_l)"
-nf="tcleval($ring_bucket_fingers)"
+nf="tcleval($ring_bucket_fingers(11))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -858,9 +858,9 @@ C {lab_pin.sym} 2420 360 0 1 {name=l171 lab=TAP11}
 N 2420 300 2450 300 {lab=VSS}
 C {lab_pin.sym} 2450 300 0 1 {name=l172 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 300 0 0 {name=MB12
-W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers(12)])"
 L="tcleval($ring_bucket_l)"
-nf="tcleval($ring_bucket_fingers)"
+nf="tcleval($ring_bucket_fingers(12))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -874,9 +874,9 @@ C {lab_pin.sym} 2620 360 0 1 {name=l175 lab=TAP12}
 N 2620 300 2650 300 {lab=VSS}
 C {lab_pin.sym} 2650 300 0 1 {name=l176 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 300 0 0 {name=MB13
-W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers(13)])"
 L="tcleval($ring_bucket_l)"
-nf="tcleval($ring_bucket_fingers)"
+nf="tcleval($ring_bucket_fingers(13))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -890,9 +890,9 @@ C {lab_pin.sym} 2820 360 0 1 {name=l179 lab=TAP13}
 N 2820 300 2850 300 {lab=VSS}
 C {lab_pin.sym} 2850 300 0 1 {name=l180 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 300 0 0 {name=MB14
-W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers])"
+W="tcleval([expr $ring_bucket_w * $ring_bucket_fingers(14)])"
 L="tcleval($ring_bucket_l)"
-nf="tcleval($ring_bucket_fingers)"
+nf="tcleval($ring_bucket_fingers(14))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X

@@ -323,6 +323,14 @@ test invchain-1.21 {bucket gate net without a bucket} -body {
 
 # Inverter chain drawings
 
+test invchain-1.22 {bucket fingers for two of three stages} -body {
+    refused sugar::invchain {*}$bucket_options -bucket {0.42 0.35 {1 2}}
+} -match glob -result {*bucket fingers "1 2" is neither one count nor one for each of 3 stages}
+
+test invchain-1.23 {bucket without a finger on one stage} -body {
+    refused sugar::invchain {*}$bucket_options -bucket {0.42 0.35 {1 0 1}}
+} -match glob -result {*bucket fingers 0 is fewer than 1}
+
 test invchain-2.1 {three-stage ring in its guard ring is clean and brings every node out} -body {
     fresh
     set chain [sugar::invchain {*}$ring_options]
@@ -373,6 +381,16 @@ test invchain-2.7 {open chain keeps its stages in order on one track} -body {
     set chain [sugar::invchain {*}$ring_options -ring 0 -stages 3]
     list [lsort -real -indices [dict get $chain drains]] [llength [dict get $chain tracks]]
 } -result {{0 1 2} 1}
+
+test invchain-2.8 {one stage's bucket of three fingers widens every column and stays clean} -body {
+    fresh
+    set even [sugar::invchain {*}$ring_options -bucket {1 1 1} -bucket_gate VB]
+    fresh
+    set chain [sugar::invchain {*}$ring_options -bucket {1 1 {1 3 1}} -bucket_gate VB]
+    sugar::guardring -box [dict get $chain core] -width 0.6 -net VSS
+    list [drc_errors] [lmap load [dict get $chain buckets] {dict get $load fingers}] \
+        [expr {[dict get $chain pitch] > [dict get $even pitch]}]
+} -result {0 {1 3 1} 1}
 
 cleanupTests
 quit -noprompt

@@ -1,0 +1,3 @@
+set ring_stages 15
+set ring_load_l 2.0
+set ring_load_w(7) 2.85
