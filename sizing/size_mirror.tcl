@@ -525,7 +525,7 @@ proc mirror::prepare_units {folder kit corners sizes netlist ports} {
             switch $kind {
                 supply {
                     set deck [sizing::point_deck "mirror ring supply at $name" $kit $corner $ring $netlist \
-                        [expr {$ratio * $reference}] 0]
+                        [expr {$ratio * $reference}] [ringstudy::feed_current] 0]
                 }
                 gm {set deck [mirror::unit_deck "mirror units at $name" $kit $corner $sizes 0]}
                 shift {set deck [mirror::unit_deck "mirror units at $name, threshold shifted" $kit $corner $sizes 1]}
