@@ -3,6 +3,7 @@
 set ring_gap 4.0
 set mirror_gap 2.0
 set drop_inset 1.5
+set feed_inset 7.0
 
 # Place the rings as mirror images about x = 0, their reset ends facing
 lassign [sugar::extent -cell cco_ring] ring_width ring_height
@@ -27,6 +28,26 @@ foreach {output ring side} [list OUTP $ring_p -1 OUTN $ring_n 1] {
 }
 sugar::pin -name IINP -layer m2 -box $drop(OUTP)
 sugar::pin -name IINN -layer m2 -box $drop(OUTN)
+
+# Drop each feed to its ring's VB bus over the outer dummy
+# Both strips reach up to the higher feed track, so that they are mirror images and each crosses the other
+# feed's track once. Every unit of the mirror runs its drain up on its right in metal 2, so only the dummies
+# are clear on both sides, and the inset keeps each drop over its dummy.
+set feed_top -Inf
+foreach feed {FEEDP FEEDN} {
+    lassign [dict get $mirror ports $feed box] a b c d
+    set feed_top [expr {max($feed_top, ($b + $d) / 2.0)}]
+}
+foreach {feed ring side} [list FEEDP $ring_p -1 FEEDN $ring_n 1] {
+    lassign [dict get $mirror ports $feed box] a b c d
+    set x [expr {$side < 0 ? $a + $feed_inset : $c - $feed_inset}]
+    set track_y [expr {($b + $d) / 2.0}]
+    lassign [dict get $ring ports VB box] p q r s
+    set bias_y [expr {($q + $s) / 2.0}]
+    sugar::via -from m1 -to m2 -x $x -y $track_y
+    sugar::via -from m1 -to m2 -x $x -y $bias_y
+    sugar::paint m2 [expr {$x - 0.2}] [expr {$bias_y - 0.2}] [expr {$x + 0.2}] [expr {$feed_top + 0.2}]
+}
 
 # Join the substrate ties of the mirror and the rings
 foreach {output side} {OUTP 1 OUTN -1} {

@@ -6,6 +6,7 @@ S {}
 E {}
 T {Matched ring pair} 0 -520 0 0 0.5 0.5 {}
 T {The mirror feeds each ring supply with 1.2 uA, and IINP and IINN add the signal currents at the same nodes.} 0 -480 0 0 0.3 0.3 {}
+T {Each feed of the mirror drives the VB diode of its own ring, so VBP and VBN are never joined.} 0 -450 0 0 0.3 0.3 {}
 C {bias_mirror.sym} 600 0 0 0 {name=xmirror}
 N 500 -20 470 -20 {lab=VDD}
 C {lab_pin.sym} 470 -20 0 0 {name=l1 lab=VDD}
@@ -17,6 +18,10 @@ N 700 -10 730 -10 {lab=IINP}
 C {lab_pin.sym} 730 -10 0 1 {name=l4 lab=IINP}
 N 700 10 730 10 {lab=IINN}
 C {lab_pin.sym} 730 10 0 1 {name=l5 lab=IINN}
+N 700 30 730 30 {lab=VBP}
+C {lab_pin.sym} 730 30 0 1 {name=l42 lab=VBP}
+N 700 50 730 50 {lab=VBN}
+C {lab_pin.sym} 730 50 0 1 {name=l43 lab=VBN}
 C {cco_ring.sym} 200 0 0 0 {name=xp}
 N 300 -140 330 -140 {lab=TAPP0}
 C {lab_pin.sym} 330 -140 0 1 {name=l6 lab=TAPP0}
@@ -50,6 +55,8 @@ N 300 140 330 140 {lab=TAPP14}
 C {lab_pin.sym} 330 140 0 1 {name=l20 lab=TAPP14}
 N 100 -80 70 -80 {lab=IINP}
 C {lab_pin.sym} 70 -80 0 0 {name=l21 lab=IINP}
+N 100 -140 70 -140 {lab=VBP}
+C {lab_pin.sym} 70 -140 0 0 {name=l44 lab=VBP}
 N 100 0 70 0 {lab=RST}
 C {lab_pin.sym} 70 0 0 0 {name=l22 lab=RST}
 N 100 80 70 80 {lab=VSS}
@@ -87,6 +94,8 @@ N 1100 140 1130 140 {lab=TAPN14}
 C {lab_pin.sym} 1130 140 0 1 {name=l38 lab=TAPN14}
 N 900 -80 870 -80 {lab=IINN}
 C {lab_pin.sym} 870 -80 0 0 {name=l39 lab=IINN}
+N 900 -140 870 -140 {lab=VBN}
+C {lab_pin.sym} 870 -140 0 0 {name=l45 lab=VBN}
 N 900 0 870 0 {lab=RST}
 C {lab_pin.sym} 870 0 0 0 {name=l40 lab=RST}
 N 900 80 870 80 {lab=VSS}
