@@ -86,6 +86,39 @@ proc startup::check {samples ring} {
         start [lindex $rows 0 0] end [lindex $rows end 0]]
 }
 
+# Put a corner's model lines and supply in place of the bench's own
+# The bench must give one model line, one vdd and no temperature, so that nothing of tt is left over.
+proc startup::corner_deck {text model_lines vdd} {
+    startup::number "vdd" $vdd
+    if {[llength $model_lines] == 0} {
+        error "no model lines for the corner"
+    }
+    set lines [split $text \n]
+    set models [lsearch -all -regexp $lines {(?i)^\s*\.lib\s}]
+    if {[llength $models] != 1} {
+        error "the bench has [llength $models] model lines, not one"
+    }
+    set supplies [lsearch -all -regexp $lines {(?i)^\s*\.param\s+vdd\s*=}]
+    if {[llength $supplies] != 1} {
+        error "the bench has [llength $supplies] lines that set vdd, not one"
+    }
+    if {[llength [lsearch -all -regexp $lines {(?i)^\s*\.temp\M}]] > 0} {
+        error "the bench sets .temp itself"
+    }
+
+    # Replace the later line first, so that the earlier index still holds
+    set model [lindex $models 0]
+    set supply [lindex $supplies 0]
+    foreach index [lsort -integer -decreasing [list $model $supply]] {
+        if {$index == $model} {
+            set lines [lreplace $lines $index $index {*}$model_lines]
+        } else {
+            set lines [lreplace $lines $index $index ".param vdd=$vdd"]
+        }
+    }
+    return [join $lines \n]
+}
+
 # Report each ring of a samples file
 proc startup::main {arguments} {
     variable file_name

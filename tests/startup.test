@@ -6,8 +6,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 file mkdir [file join $root build tests tmp]
 tcltest::configure -verbose {start pass body error} -tmpdir [file join $root build tests tmp] {*}$argv
 source [file join $root measure startup.tcl]
+source [file join $root sizing size_ring.tcl]
 set netlist [file join $root build bench startup.spice]
 set run_dir [file join $root build tests startup]
+set cold_dir [file join $root build tests startup_ss_cold]
 
 # Make taps with the transition points after the given taps (0.6 V supply)
 proc taps_with {args} {
@@ -131,47 +133,115 @@ test startup-2.7 {unreadable file} -body {
     startup::read_samples [file join $run_dir no_such_file.txt]
 } -returnCodes error -match glob -result {can't read *}
 
-# Simulate both start-ups on the schematic at tt
-test startup-3.1 {bench runs in ngspice} -setup {
-    file delete -force $run_dir
-} -body {
-    if {![file exists $netlist]} {
-        error "no netlist $netlist (make build/bench/startup.spice)"
+# Run a deck in its run folder, where it writes its samples
+proc simulate {deck folder} {
+    if {![file exists $deck]} {
+        error "no deck $deck (make build/bench/startup.spice)"
     }
     if {[auto_execok ngspice] eq ""} {
         error "no ngspice on the path"
     }
-    file mkdir $run_dir
-    puts "startup.test: running ngspice on $netlist in $run_dir"
+    puts "startup.test: running ngspice on $deck in $folder"
     set started [clock milliseconds]
-
-    # Run in the run folder, where the deck writes its samples
     set here [pwd]
-    cd $run_dir
-    set status [catch {exec ngspice -b $netlist >& run.log} message]
+    cd $folder
+    set status [catch {exec ngspice -b $deck >& run.log} message]
     cd $here
     puts "startup.test: ngspice took [expr {([clock milliseconds] - $started) / 1000.0}] s"
     if {$status} {
-        error "ngspice failed: $message (see [file join $run_dir run.log])"
+        error "ngspice failed: $message (see [file join $folder run.log])"
     }
-    file exists [file join $run_dir startup_samples.txt]
-} -result 1
+    file exists [file join $folder startup_samples.txt]
+}
 
-# Check one ring of the simulation
-proc simulated {ring} {
-    set samples [startup::read_samples [file join $::run_dir startup_samples.txt]]
+# Check one ring of a simulation
+proc simulated {folder ring} {
+    set samples [startup::read_samples [file join $folder startup_samples.txt]]
     set result [startup::check $samples $ring]
-    puts "startup.test: $ring, [dict get $result samples] samples, counts [dict get $result counts]"
+    puts "startup.test: [file tail $folder], $ring, [dict get $result samples] samples, counts [dict get $result counts]"
     list [expr {[dict get $result samples] >= 500}] \
         [expr {[dict get $result single] == [dict get $result samples]}] [dict get $result first_miss]
 }
 
+# Simulate both start-ups on the schematic at tt
+test startup-3.1 {bench runs in ngspice} -setup {
+    file delete -force $run_dir
+    file mkdir $run_dir
+} -body {
+    simulate $netlist $run_dir
+} -result 1
+
 test startup-3.2 {one transition point after a power-up ramp with RST low} -body {
-    simulated powerup
+    simulated $run_dir powerup
 } -result {1 1 {}}
 
 test startup-3.3 {one transition point after RST falls} -body {
-    simulated reset
+    simulated $run_dir reset
+} -result {1 1 {}}
+
+# Swap the bench's corner
+set bench_text "* bench\n .lib kit.lib tt\n\n.param vdd=1.2\n.options reltol=1e-4\n.end"
+
+test startup-4.1 {model line and vdd replaced in place} -body {
+    startup::corner_deck $bench_text {{.lib kit.lib ss} {.include cap_high.spice} {.temp -40}} 1.1
+} -result "* bench\n.lib kit.lib ss\n.include cap_high.spice\n.temp -40\n\n.param vdd=1.1\n.options reltol=1e-4\n.end"
+
+test startup-4.2 {vdd line before the model line} -body {
+    startup::corner_deck "* bench\n.param vdd=1.2\n.lib kit.lib tt" {{.lib kit.lib ss} {.temp -40}} 1.1
+} -result "* bench\n.param vdd=1.1\n.lib kit.lib ss\n.temp -40"
+
+test startup-4.3 {bench without a model line} -body {
+    startup::corner_deck "* bench\n.param vdd=1.2" {{.lib kit.lib ss}} 1.1
+} -returnCodes error -result {the bench has 0 model lines, not one}
+
+test startup-4.4 {bench with two model lines} -body {
+    startup::corner_deck "$bench_text\n.LIB kit.lib ff" {{.lib kit.lib ss}} 1.1
+} -returnCodes error -result {the bench has 2 model lines, not one}
+
+test startup-4.5 {bench without vdd} -body {
+    startup::corner_deck "* bench\n.lib kit.lib tt\n.param vss=0" {{.lib kit.lib ss}} 1.1
+} -returnCodes error -result {the bench has 0 lines that set vdd, not one}
+
+test startup-4.6 {bench that sets vdd twice} -body {
+    startup::corner_deck "$bench_text\n.param vdd = 1.3" {{.lib kit.lib ss}} 1.1
+} -returnCodes error -result {the bench has 2 lines that set vdd, not one}
+
+test startup-4.7 {bench with a temperature of its own} -body {
+    startup::corner_deck "$bench_text\n.temp 27" {{.lib kit.lib ss}} 1.1
+} -returnCodes error -result {the bench sets .temp itself}
+
+test startup-4.8 {garbled vdd} -body {
+    startup::corner_deck $bench_text {{.lib kit.lib ss}} 1.1V
+} -returnCodes error -result {vdd "1.1V" is not a number}
+
+test startup-4.9 {no model lines for the corner} -body {
+    startup::corner_deck $bench_text {} 1.1
+} -returnCodes error -result {no model lines for the corner}
+
+# Simulate the same netlist at ss_cold in a run folder of its own
+test startup-5.1 {bench runs in ngspice at ss_cold} -setup {
+    file delete -force $cold_dir
+    file mkdir $cold_dir
+} -body {
+    set kit [ringstudy::kit ngspice]
+    set corner [dict get [ringstudy::read_corners [file join $root signoff quantizer.limits.toml]] ss_cold]
+    if {![file exists $netlist]} {
+        error "no deck $netlist (make build/bench/startup.spice)"
+    }
+    set deck [startup::corner_deck [ringstudy::read_text $netlist] [sizing::corner_lines $kit $corner] \
+        [dict get $corner vdd]]
+    set path [file join $cold_dir deck.spice]
+    ringstudy::write_text $path $deck
+    puts "startup.test: ss_cold deck with [join [lsearch -all -inline -regexp [split $deck \n] {^\.(lib|include|temp|param)}] {; }]"
+    simulate $path $cold_dir
+} -result 1
+
+test startup-5.2 {one transition point after a power-up ramp with RST low at ss_cold} -body {
+    simulated $cold_dir powerup
+} -result {1 1 {}}
+
+test startup-5.3 {one transition point after RST falls at ss_cold} -body {
+    simulated $cold_dir reset
 } -result {1 1 {}}
 
 tcltest::cleanupTests

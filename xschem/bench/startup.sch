@@ -6,6 +6,7 @@ S {}
 E {}
 T {Ring start-up bench} 60 -330 0 0 0.5 0.5 {}
 T {xpowerup starts from a ramp of its supply current with RST low. xreset runs from a fixed current and starts when RST falls.} 60 -290 0 0 0.3 0.3 {}
+T {Each ring's VB diode takes the feed current of the bias mirror, which ramps with the supply current of xpowerup.} 60 -230 0 0 0.3 0.3 {}
 T {Both rings are sampled at every output step from the start time of the transient, after both have settled.} 60 -260 0 0 0.3 0.3 {}
 C {cco_ring.sym} 600 0 0 0 {name=xpowerup}
 C {lab_pin.sym} 700 -140 0 1 {name=l0 lab=POWERUP_TAP0}
@@ -24,6 +25,7 @@ C {lab_pin.sym} 700 100 0 1 {name=l12 lab=POWERUP_TAP12}
 C {lab_pin.sym} 700 120 0 1 {name=l13 lab=POWERUP_TAP13}
 C {lab_pin.sym} 700 140 0 1 {name=l14 lab=POWERUP_TAP14}
 C {lab_pin.sym} 500 -80 0 0 {name=l15 lab=POWERUP_RING}
+C {lab_pin.sym} 500 -140 0 0 {name=l44 lab=POWERUP_VB}
 N 500 0 500 30 {lab=GND}
 C {gnd.sym} 500 30 0 0 {name=l16 lab=GND}
 N 500 80 500 110 {lab=GND}
@@ -45,6 +47,7 @@ C {lab_pin.sym} 1200 100 0 1 {name=l30 lab=RESET_TAP12}
 C {lab_pin.sym} 1200 120 0 1 {name=l31 lab=RESET_TAP13}
 C {lab_pin.sym} 1200 140 0 1 {name=l32 lab=RESET_TAP14}
 C {lab_pin.sym} 1000 -80 0 0 {name=l33 lab=RESET_RING}
+C {lab_pin.sym} 1000 -140 0 0 {name=l45 lab=RESET_VB}
 C {lab_pin.sym} 1000 0 0 0 {name=l34 lab=RST}
 N 1000 80 1000 110 {lab=GND}
 C {gnd.sym} 1000 110 0 0 {name=l35 lab=GND}
@@ -57,6 +60,12 @@ C {lab_pin.sym} 250 -70 0 0 {name=l39 lab=POWERUP_RING}
 C {isource.sym} 400 -100 0 0 {name=IRESET value=1.2u}
 C {lab_pin.sym} 400 -130 0 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 400 -70 0 0 {name=l41 lab=RESET_RING}
+C {isource.sym} 100 150 0 0 {name=IPOWERUPFEED value="tcleval(PWL(0 0 10u [expr 0.3e-6 / $ring_feed_units]))"}
+C {lab_pin.sym} 100 120 0 0 {name=l46 lab=VDD}
+C {lab_pin.sym} 100 180 0 0 {name=l47 lab=POWERUP_VB}
+C {isource.sym} 400 150 0 0 {name=IRESETFEED value="tcleval([expr 0.3e-6 / $ring_feed_units])"}
+C {lab_pin.sym} 400 120 0 0 {name=l48 lab=VDD}
+C {lab_pin.sym} 400 180 0 0 {name=l49 lab=RESET_VB}
 C {vsource.sym} 250 150 0 0 {name=VRST value="PWL(0 \{vdd\} 20u \{vdd\} 20.001u 0)" savecurrent=false}
 C {lab_pin.sym} 250 120 0 0 {name=l42 lab=RST}
 C {gnd.sym} 250 180 0 0 {name=l43 lab=GND}
