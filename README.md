@@ -65,10 +65,20 @@ tells you why the pattern was chosen and what the feeds carry at tt.
 
 `cco_pair` places two `cco_ring` cells as mirror images about the centre line, their reset ends facing, with
 `bias_mirror` above them and its outputs facing down. Each output drops in metal 2 to its ring's supply over the
-mirror's dummies, so that both routes are mirror images too. Without mismatch the extracted rings differ by
-less than 0.001 % in frequency at every corner (`signoff run signoff/quantizer.toml` at commit c4d7039, with
-the other figures of the pair in `doc/benches.rst`).
-The feeds FEEDP and FEEDN of the mirror stay open in the pair until the rings take their VB diodes.
+mirror's dummies, so that both routes are mirror images too.
+
+Each feed of the mirror drops in the same way, further in over the dummy, to the VB bus of its own ring. FEEDP
+drives VBP, the bucket bias of CCO_P, and FEEDN drives VBN, that of CCO_N, and the two are never joined. The feed
+drops are mirror images of equal length in metal 2, and each reaches up to the higher of the two feed tracks.
+They stand more than 5 um from the supply drops and end on the VB bus, well above the tap tracks and the ring
+supply.
+
+The extraction of commit bfa3869 (`signoff extract signoff/quantizer.toml cco_pair`) gives every tap of CCO_P the
+same wiring as the same tap of CCO_N, and 78.69 fF on VBP against 78.49 fF on VBN. The drops add about 1.4 fF to
+each. The rest of the difference comes from the mirror's tracks. FEEDP runs beside OUTN and couples 15.2 fF to
+IINN, FEEDN runs beside a link track of the FEEDP chain and couples 15.3 fF to it, and the two feed tracks
+couple 15.3 fF to each other. Without mismatch the extracted rings differ by 0.037 % in frequency at tt
+(`signoff sim signoff/quantizer.toml kcco --corner tt` at the same commit).
 
 | Port | Direction | Meaning |
 | --- | --- | --- |
@@ -187,6 +197,14 @@ writes it to `design/benches.tcl`. `doc/benches.rst` tells you how each bench dr
 | kcco | seven ring currents from 0.975 uA to 1.425 uA at every corner | `kcco_ghz_per_a` and `kcco_dev_pct` of each ring, `offset_pct` | kcco_min, kcco_flatness, ring_offset |
 | supply | VDD at 1.1 V, 1.2 V and 1.3 V at every corner's process and temperature | `fshift_pct` of each ring | vdd_shift |
 | match | both rings at 1.2 uA, 40 mismatch samples at tt | `mismatch_pct` | ring_mismatch |
+
+The start-up bench `xschem/bench/startup.sch` holds two `cco_ring` cells and runs in the test suite, not in
+`signoff`. One ring starts with RST low from a ramp of its supply current, 0 to 1.2 uA over 10 us, and its VB feed
+ramps with it. The other runs from a steady current and feed and starts when RST falls at 20 us. Each feed is
+0.3 uA over `ring_feed_units`, which is what the mirror gives. `tests/startup.test` runs the netlist at tt, and
+again at ss_cold with the corner's model lines and supply from the specification in place of the bench's own,
+each in a run folder of its own. It passes when every sample from 25 us to 40 us shows one transition point in
+each ring.
 
 ## Planted faults
 
