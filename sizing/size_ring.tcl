@@ -607,7 +607,8 @@ proc sizing::charge_deck {title kit corner ring feed} {
 }
 
 # Read a charge sweep into a table of node volts and charge given, with the bucket's operating point
-proc sizing::read_charge {folder} {
+# The oxide constants come from the model listing that showmod wrote into the run's log.
+proc sizing::read_charge {folder {log run.log}} {
     variable sweep_top
     variable sweep_step
     set steps [expr {int(round($sweep_top / $sweep_step))}]
@@ -630,10 +631,10 @@ proc sizing::read_charge {folder} {
         }
         dict set found $key [dict get $point $match]
     }
-    set log [ringstudy::read_text [file join $folder run.log]]
+    set listing [ringstudy::read_text [file join $folder $log]]
     foreach key {toxe epsrox} {
-        if {![regexp -line "^\\s*$key\\s+(\\S+)\\s*$" $log -> value]} {
-            error "[ringstudy::short $folder]/run.log: no model value $key"
+        if {![regexp -line "^\\s*$key\\s+(\\S+)\\s*$" $listing -> value]} {
+            error "[ringstudy::short $folder]/$log: no model value $key"
         }
         dict set found $key [ringstudy::number $key $value]
     }

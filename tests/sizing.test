@@ -305,19 +305,19 @@ test sizing-5.15 {ring without a VB diode fails} -body {
 
 # The good sweep gives 200 fF up to 0.2 V and 10 fF throughout, so 45 fC at 0.5 V
 test sizing-5.16 {charge sweep read back} -body {
-    set charge [sizing::read_charge [file join $cases charge_good]]
+    set charge [sizing::read_charge [file join $cases charge_good] model.txt]
     lassign [sizing::bucket_farads [dict get $charge table] 0.5] low high
     list [near [sizing::packet [dict get $charge table] 0.5] 45e-15 1e-6] [near $low 210e-15 1e-6] \
         [near $high 10e-15 1e-6] [dict get $charge vb] [dict get $charge toxe] [dict get $charge epsrox]
 } -result {1 1 1 6.4400000000e-01 4.148e-09 3.9}
 
 test sizing-5.17 {garbled charge value} -body {
-    sizing::read_charge [file join $cases charge_garbled]
+    sizing::read_charge [file join $cases charge_garbled] model.txt
 } -returnCodes error -match glob -result {*charge.txt:10: q_10 "-4.5e-14x" is not a number}
 
 test sizing-5.18 {charge sweep without the oxide thickness} -body {
-    sizing::read_charge [file join $cases charge_no_toxe]
-} -returnCodes error -match glob -result {*run.log: no model value toxe}
+    sizing::read_charge [file join $cases charge_no_toxe] model.txt
+} -returnCodes error -match glob -result {*model.txt: no model value toxe}
 
 test sizing-5.19 {ring port VB without a feed} -body {
     ringstudy::ring_lines 1.2 1.2e-6 {RING VSS RST VB TAP0} "the test"
