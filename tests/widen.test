@@ -33,31 +33,36 @@ test widen-1.4 {KCCO just under the floor over the margin fails} -body {
     widen::factor 15 384.6 500 1.3
 } -returnCodes error -result {KCCO 384.6 GHz/A already lies under 500 GHz/A / 1.3}
 
-test widen-2.1 {lowest KCCO read from the report} -body {
-    widen::read_kcco [file join $cases report_good.json]
+test widen-2.1 {lower ring at ss_cold, second row lower} -body {
+    widen::read_kcco [file join $cases values_second_lower.csv]
 } -result 900.0
 
-test widen-2.2 {garbled KCCO fails} -body {
-    widen::read_kcco [file join $cases report_garbled.json]
-} -returnCodes error -match glob -result {spec.kcco_min in *report_garbled.json "9x0.0" is not a number}
+test widen-2.2 {lower ring at ss_cold, first row lower} -body {
+    widen::read_kcco [file join $cases values_first_lower.csv]
+} -result 900.0
 
-test widen-2.3 {report without the figure fails} -body {
-    widen::read_kcco [file join $cases report_missing.json]
-} -returnCodes error -match glob -result {*report_missing.json: no figure spec.kcco_min}
+test widen-2.3 {garbled KCCO fails} -body {
+    widen::read_kcco [file join $cases values_garbled.csv]
+} -returnCodes error -match glob -result {*values_garbled.csv:2: KCCO "9x0.0" is not a number}
 
-test widen-2.4 {missing report fails} -body {
-    widen::read_kcco [file join $cases no_report.json]
-} -returnCodes error -match glob -result {can't read *no_report.json*}
+test widen-2.4 {table without ss_cold fails} -body {
+    widen::read_kcco [file join $cases values_missing.csv]
+} -returnCodes error -match glob -result {*values_missing.csv: no KCCO at ss_cold}
+
+test widen-2.6 {missing table fails} -body {
+    widen::read_kcco [file join $cases no_values.csv]
+} -returnCodes error -match glob -result {can't read *no_values.csv*}
 
 test widen-2.5 {floor read from the specification} -body {
     widen::read_floor [file join $root signoff quantizer.limits.toml]
 } -result 500
 
-# 21.1 x (2.85 + 0.15) - 0.15 = 63.15 um, and 21.1 fingers round up to 22
+# With the margin of 1.5 the factor is 1 + 15 x (1.5 x 900 / 500 - 1) = 26.5, so the MIM becomes
+# 26.5 x (2.85 + 0.15) - 0.15 = 79.35 um wide, and 26.5 fingers round up to 27
 test widen-3.1 {patch widens the bucket and the MIM of node 7 alike} -body {
     set text [widen::patch [file join $cases sizes_good.tcl] 900 500 $constants]
     list [string match "Deliberate test bug*" $text] \
-        [regexp -line {^\+set ring_bucket_fingers\(7\) 22$} $text] [regexp -line {^\+set ring_load_w\(7\) 63.15$} $text] \
+        [regexp -line {^\+set ring_bucket_fingers\(7\) 27$} $text] [regexp -line {^\+set ring_load_w\(7\) 79.35$} $text] \
         [regexp -line {^@@ -2 \+2 @@$} $text] [regexp -line {^@@ -4 \+4 @@$} $text]
 } -result {1 1 1 1 1}
 

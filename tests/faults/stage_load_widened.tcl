@@ -3,7 +3,7 @@
 namespace eval widen {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable node 7
-    variable margin 1.3
+    variable margin 1.5
 }
 source [file join $widen::root sizing size_ring.tcl]
 
@@ -18,14 +18,25 @@ proc widen::read_sizes {path} {
     return $sizes
 }
 
-# Read the lowest KCCO that signoff measured
+# Read the lower of the two rings' KCCO at ss_cold from signoff's table of values
 proc widen::read_kcco {path} {
-    set text [ringstudy::read_text $path]
-    if {![regexp {"spec\.kcco_min":\s*([^,\s]+)} $text -> value]} {
-        error "$path: no figure spec.kcco_min"
+    set lowest ""
+    set number 0
+    foreach line [split [ringstudy::read_text $path] \n] {
+        incr number
+        set fields [split $line ,]
+        if {[lindex $fields 0] ne "kcco_min" || [lindex $fields 1] ne "ss_cold"} {
+            continue
+        }
+        set value [sizing::positive "$path:$number: KCCO" [lindex $fields 2]]
+        if {$lowest eq "" || $value < $lowest} {
+            set lowest $value
+        }
     }
-    set value [string trimright $value "\}"]
-    return [sizing::positive "spec.kcco_min in $path" $value]
+    if {$lowest eq ""} {
+        error "$path: no KCCO at ss_cold"
+    }
+    return $lowest
 }
 
 # Read the floor of the kcco_min row
@@ -89,10 +100,11 @@ proc widen::patch {sizes_path kcco floor constants} {
         $node $factor $fingers $new_fingers]
     append text [format "and the MIM trim from %s um to %s um wide. The charge law makes KCCO inversely proportional to the\n" \
         $width $new_width]
-    append text "summed node charge, and the lowest KCCO of the extracted pair was $kcco GHz/A, so the sum must grow by\n"
-    append text [format "%.3g x %.4g / %.4g. The bucket and MIM carry most but not all of a node's charge, which the margin\n" \
+    append text "summed node charge, and the slower ring of the extracted pair gave $kcco GHz/A at ss_cold, so the sum must grow by\n"
+    append text [format "%.3g x %.4g / %.4g. The bucket and MIM carry only part of a node's charge, and the devices, wiring\n" \
         $margin $kcco $floor]
-    append text "of 1.3 covers. signoff applies it to a copy of the project and expects spec:kcco_min to fail.\n\n"
+    append text [format "and sampler load the rest, which the margin of %.3g covers. signoff applies the patch to a copy of the\n" $margin]
+    append text "project and expects spec:kcco_min to fail.\n\n"
     append text "--- a/design/sizes.tcl\n+++ b/design/sizes.tcl\n"
     foreach hunk $hunks {
         lassign $hunk number old new
@@ -105,7 +117,7 @@ proc widen::patch {sizes_path kcco floor constants} {
 proc widen::read_committed_kcco {} {
     variable root
     set path [file join $root tests faults stage_load_widened.patch]
-    if {![regexp {lowest KCCO of the extracted pair was (\S+) GHz/A} [ringstudy::read_text $path] -> value]} {
+    if {![regexp {slower ring of the extracted pair gave (\S+) GHz/A} [ringstudy::read_text $path] -> value]} {
         error "$path: no KCCO"
     }
     return [sizing::positive "KCCO in $path" $value]
@@ -115,9 +127,9 @@ proc widen::read_committed_kcco {} {
 proc widen::main {arguments} {
     variable root
     if {[llength $arguments] > 1} {
-        error "usage: tclsh tests/faults/stage_load_widened.tcl ?REPORT_JSON?"
+        error "usage: tclsh tests/faults/stage_load_widened.tcl ?VALUES_CSV?"
     }
-    set report [expr {[llength $arguments] ? [lindex $arguments 0] : [file join $root build signoff quantizer report.json]}]
+    set report [expr {[llength $arguments] ? [lindex $arguments 0] : [file join $root build signoff quantizer spec values.csv]}]
     set kit [ringstudy::kit {}]
     set kcco [widen::read_kcco $report]
     set floor [widen::read_floor [file join $root signoff quantizer.limits.toml]]
