@@ -44,13 +44,13 @@ namespace eval sizing {
     # diode units, so every candidate keeps two.
     variable candidates {
         {bucket 3.5 diode_w 0.84 diode_series 2 feed_units 3}
+        {bucket 3.7 diode_w 0.84 diode_series 2 feed_units 3}
         {bucket 3.8 diode_w 0.84 diode_series 2 feed_units 3}
-        {bucket 4.1 diode_w 0.84 diode_series 2 feed_units 3}
-        {bucket 4.4 diode_w 0.84 diode_series 2 feed_units 3}
+        {bucket 3.9 diode_w 0.84 diode_series 2 feed_units 3}
+        {bucket 4.0 diode_w 0.84 diode_series 2 feed_units 3}
         {bucket 4.1 diode_w 1.68 diode_series 2 feed_units 3}
         {bucket 4.4 diode_w 1.68 diode_series 2 feed_units 3}
-        {bucket 4.7 diode_w 1.68 diode_series 2 feed_units 3}
-        {bucket 3.8 diode_w 0.84 diode_series 2 feed_units 2}
+        {bucket 3.6 diode_w 0.84 diode_series 2 feed_units 2}
     }
 
     # Charge sweep of one bucket, node ramped from 0 V to 1 V
@@ -365,7 +365,9 @@ proc sizing::sizes_text {sizes} {
     append text "set ring_reset_l [sizing::decimal $reset_length]\n"
     append text "set ring_bucket_w [sizing::decimal [dict get $sizes bucket]]\n"
     append text "set ring_bucket_l [sizing::decimal [dict get $sizes bucket]]\n"
-    append text "set ring_bucket_fingers 1\n"
+    for {set stage 0} {$stage < $stages} {incr stage} {
+        append text "set ring_bucket_fingers($stage) 1\n"
+    }
     append text "set ring_load_l [sizing::decimal $load_length]\n"
     for {set stage 0} {$stage < $stages} {incr stage} {
         append text "set ring_load_w($stage) [sizing::decimal [lindex $widths $stage]]\n"
@@ -605,7 +607,8 @@ proc sizing::charge_deck {title kit corner ring feed} {
 }
 
 # Read a charge sweep into a table of node volts and charge given, with the bucket's operating point
-proc sizing::read_charge {folder} {
+# The oxide constants come from the model listing that showmod wrote into the run's log.
+proc sizing::read_charge {folder {log run.log}} {
     variable sweep_top
     variable sweep_step
     set steps [expr {int(round($sweep_top / $sweep_step))}]
@@ -628,10 +631,10 @@ proc sizing::read_charge {folder} {
         }
         dict set found $key [dict get $point $match]
     }
-    set log [ringstudy::read_text [file join $folder run.log]]
+    set listing [ringstudy::read_text [file join $folder $log]]
     foreach key {toxe epsrox} {
-        if {![regexp -line "^\\s*$key\\s+(\\S+)\\s*$" $log -> value]} {
-            error "[ringstudy::short $folder]/run.log: no model value $key"
+        if {![regexp -line "^\\s*$key\\s+(\\S+)\\s*$" $listing -> value]} {
+            error "[ringstudy::short $folder]/$log: no model value $key"
         }
         dict set found $key [ringstudy::number $key $value]
     }
@@ -703,7 +706,8 @@ proc sizing::netlist {folder} {
             dict set expected $name $value
         }
     }
-    set found [dict create ring_diode_series [llength [dict get $ring diodes]]]
+    set found [dict create ring_diode_series [llength [dict get $ring diodes]] \
+        ring_diode_w [dict get [lindex [dict get $ring diodes] 0] width]]
     foreach device [dict get $ring devices] {
         if {[dict get $device gate] eq "TAP0"} {
             set type [expr {[string match *pfet* [dict get $device model]] ? "pmos" : "nmos"}]

@@ -305,19 +305,19 @@ test sizing-5.15 {ring without a VB diode fails} -body {
 
 # The good sweep gives 200 fF up to 0.2 V and 10 fF throughout, so 45 fC at 0.5 V
 test sizing-5.16 {charge sweep read back} -body {
-    set charge [sizing::read_charge [file join $cases charge_good]]
+    set charge [sizing::read_charge [file join $cases charge_good] model.txt]
     lassign [sizing::bucket_farads [dict get $charge table] 0.5] low high
     list [near [sizing::packet [dict get $charge table] 0.5] 45e-15 1e-6] [near $low 210e-15 1e-6] \
         [near $high 10e-15 1e-6] [dict get $charge vb] [dict get $charge toxe] [dict get $charge epsrox]
 } -result {1 1 1 6.4400000000e-01 4.148e-09 3.9}
 
 test sizing-5.17 {garbled charge value} -body {
-    sizing::read_charge [file join $cases charge_garbled]
+    sizing::read_charge [file join $cases charge_garbled] model.txt
 } -returnCodes error -match glob -result {*charge.txt:10: q_10 "-4.5e-14x" is not a number}
 
 test sizing-5.18 {charge sweep without the oxide thickness} -body {
-    sizing::read_charge [file join $cases charge_no_toxe]
-} -returnCodes error -match glob -result {*run.log: no model value toxe}
+    sizing::read_charge [file join $cases charge_no_toxe] model.txt
+} -returnCodes error -match glob -result {*model.txt: no model value toxe}
 
 test sizing-5.19 {ring port VB without a feed} -body {
     ringstudy::ring_lines 1.2 1.2e-6 {RING VSS RST VB TAP0} "the test"
@@ -333,11 +333,11 @@ test sizing-6.2 {sizes read back} -body {
     $reader eval [sizing::sizes_text [sizes]]
     set values [$reader eval {list $ring_stages $ring_nmos_w $ring_nmos_l $ring_nmos_fingers $ring_pmos_w \
         $ring_pmos_l $ring_pmos_fingers $ring_reset_w $ring_reset_l $ring_bucket_w $ring_bucket_l \
-        $ring_bucket_fingers $ring_load_l $ring_load_w(0) $ring_load_w(14) [array size ring_load_w] \
+        $ring_bucket_fingers(0) $ring_bucket_fingers(14) $ring_load_l $ring_load_w(0) $ring_load_w(14) [array size ring_load_w] \
         $ring_diode_w $ring_diode_l $ring_diode_series $ring_feed_units}]
     interp delete $reader
     set values
-} -result {15 1.0 0.35 1 3.0 1.0 1 0.42 0.35 4.1 4.1 1 2.0 2.5 2.5 15 0.84 20.0 2 3}
+} -result {15 1.0 0.35 1 3.0 1.0 1 0.42 0.35 4.1 4.1 1 1 2.0 2.5 2.5 15 0.84 20.0 2 3}
 
 test sizing-6.3 {width under 0.42 um} -body {
     sizing::sizes_text [sizes nmos_w 0.41]
