@@ -626,56 +626,62 @@ proc bucket::collect_vb {folder name} {
     return $spreads
 }
 
-# Print VB and the frequencies of the pair against VDD
+# Give one quantity of the pair runs at every supply, for one corner and ring
+proc bucket::supply_values {pair name side quantity} {
+    variable supplies
+    return [lmap supply $supplies {dict get $pair $name $supply $side $quantity}]
+}
+
+# Write a table row of a corner and ring
+proc bucket::row {label values form} {
+    set row [format "  %-10s" $label]
+    foreach value $values {
+        append row [format " $form" $value]
+    }
+    return $row
+}
+
+# Print VB, the frequencies and the ring supplies of the pair against VDD
 proc bucket::supply_tables {corners pair limit} {
     variable supplies
-    set header [format "  %-8s" corner]
-    foreach supply $supplies {
-        append header [format " %8s" "$supply V"]
+    set header [bucket::row corner [lmap supply $supplies {set supply "$supply V"}] %8s]
+    set rings {}
+    foreach name [dict keys $corners] {
+        lappend rings $name P $name N
     }
+
+    # Tabulate VB
     bucket::say ""
     bucket::say "Part 1. VB of the pair against VDD, IBIAS 0.3 uA, IINP = IINN = 0 (V, change from 1.1 V to 1.3 V in mV)"
     bucket::say "$header [format %9s change]"
-    dict for {name corner} $corners {
-        foreach side {P N} {
-            set values [lmap supply $supplies {dict get $pair $name $supply [string tolower $side] vb}]
-            set row [format "  %-8s" "$name $side"]
-            foreach value $values {
-                append row [format " %8.4f" $value]
-            }
-            bucket::say [format "%s %+9.2f" $row [expr {1e3 * ([lindex $values end] - [lindex $values 0])}]]
-        }
+    foreach {name side} $rings {
+        set values [bucket::supply_values $pair $name [string tolower $side] vb]
+        bucket::say [format "%s %+9.2f" [bucket::row "$name $side" $values %8.4f] \
+            [expr {1e3 * ([lindex $values end] - [lindex $values 0])}]]
     }
+
+    # Tabulate the frequencies against the limit
     bucket::say ""
     bucket::say "Part 1. Ring frequency against VDD (MHz) and its shift over the frequency at 1.2 V (%, vdd_shift at most $limit %)"
     bucket::say "$header [format "%9s %8s" shift verdict]"
     set over {}
-    dict for {name corner} $corners {
-        foreach side {P N} {
-            set frequencies [lmap supply $supplies {dict get $pair $name $supply [string tolower $side] frequency}]
-            set shift [dict get [supply::shift $supplies $frequencies] fshift_pct]
-            set row [format "  %-8s" "$name $side"]
-            foreach frequency $frequencies {
-                append row [format " %8.5f" [expr {$frequency / 1e6}]]
-            }
-            set verdict [expr {$shift > $limit ? "over" : "within"}]
-            if {$verdict eq "over"} {
-                lappend over "$name $side"
-            }
-            bucket::say [format "%s %9.3f %8s" $row $shift $verdict]
+    foreach {name side} $rings {
+        set frequencies [bucket::supply_values $pair $name [string tolower $side] frequency]
+        set shift [dict get [supply::shift $supplies $frequencies] fshift_pct]
+        set verdict [expr {$shift > $limit ? "over" : "within"}]
+        if {$verdict eq "over"} {
+            lappend over "$name $side"
         }
+        bucket::say [format "%s %9.3f %8s" [bucket::row "$name $side" [lmap frequency $frequencies {expr {$frequency / 1e6}}] \
+            %8.5f] $shift $verdict]
     }
+
+    # Tabulate the ring supplies
     bucket::say ""
     bucket::say "Part 1. Ring supplies of the pair (V)"
     bucket::say $header
-    dict for {name corner} $corners {
-        foreach side {P N} {
-            set row [format "  %-8s" "$name $side"]
-            foreach supply $supplies {
-                append row [format " %8.4f" [dict get $pair $name $supply [string tolower $side] supply]]
-            }
-            bucket::say $row
-        }
+    foreach {name side} $rings {
+        bucket::say [bucket::row "$name $side" [bucket::supply_values $pair $name [string tolower $side] supply] %8.4f]
     }
     return $over
 }
@@ -687,9 +693,10 @@ proc bucket::sensitivity_table {corners nominal held sensitivities} {
     bucket::say ""
     bucket::say [format "Part 2. Ring alone at 1.2 uA, VB held at the nominal VB and %.3g mV either way (V, MHz, %%/mV)" \
         [expr {$step_volts * 1e3}]]
-    bucket::say [format "  %-8s %8s %9s %9s %9s %9s %9s %9s" corner vb_fed f_fed f_low f_held f_high df/dvb "vs 0.19"]
+    bucket::say [format "  %-10s %8s %9s %9s %9s %9s %9s %9s" corner vb_fed f_fed f_low f_held f_high df/dvb \
+        "vs $plan_pct_per_mv"]
     dict for {name corner} $corners {
-        set row [format "  %-8s %8.4f %9.5f" $name [dict get $nominal $name vb] [expr {[dict get $nominal $name frequency] / 1e6}]]
+        set row [format "  %-10s %8.4f %9.5f" $name [dict get $nominal $name vb] [expr {[dict get $nominal $name frequency] / 1e6}]]
         foreach label {low middle high} {
             append row [format " %9.5f" [expr {[dict get $held $name $label] / 1e6}]]
         }
@@ -707,12 +714,12 @@ proc bucket::mismatch_tables {corners avt diode vb rings sensitivities mirror mi
     bucket::say ""
     bucket::say [format "Part 3a. VBP - VBN, 1 sigma of %d copies (mV), A_VT %.4g mV um, diode of %d units and %.4g um2" \
         $vb_copies [expr {$avt * 1e3}] [dict get $diode count] [dict get $diode area]]
-    bucket::say [format "  %-8s %9s %9s %9s %9s %9s %10s" corner hand mirror factor ideal factor feed_pct]
+    bucket::say [format "  %-10s %9s %9s %9s %9s %9s %10s" corner hand mirror factor ideal factor feed_pct]
     dict for {name corner} $corners {
         set hand [bucket::hand_mv $avt [dict get $diode area]]
         set fed [dict get $vb $name feed vb_mv]
         set ideal [dict get $vb $name diode vb_mv]
-        bucket::say [format "  %-8s %9.4f %9.4f %9.3f %9.4f %9.3f %10.4f" $name $hand $fed [expr {$fed / $hand}] \
+        bucket::say [format "  %-10s %9.4f %9.4f %9.3f %9.4f %9.3f %10.4f" $name $hand $fed [expr {$fed / $hand}] \
             $ideal [expr {$ideal / $hand}] [dict get $vb $name feed feed_pct]]
     }
     bucket::say "  mirror: both diodes fed by the feeds of one bias mirror each copy; ideal: by ideal 0.1 uA sources"
@@ -723,7 +730,7 @@ proc bucket::mismatch_tables {corners avt diode vb rings sensitivities mirror mi
     bucket::say ""
     bucket::say [format "Part 3. Mismatch budget, 1 sigma in %% of ring frequency (limits mirror %s, VB %s, ring %s)" \
         [dict get $budget mirror] [dict get $budget vb] [dict get $budget ring]]
-    bucket::say [format "  %-8s %9s %9s %9s %9s %9s %9s %9s  %s" corner mirror vb_mv pct/mv vb ring rss 3rss verdict]
+    bucket::say [format "  %-10s %9s %9s %9s %9s %9s %9s %9s  %s" corner mirror vb_mv pct/mv vb ring rss 3rss verdict]
     set misses {}
     dict for {name corner} $corners {
         set sensitivity [expr {abs([dict get $sensitivities $name])}]
@@ -736,7 +743,7 @@ proc bucket::mismatch_tables {corners avt diode vb rings sensitivities mirror mi
         if {[llength $over]} {
             lappend misses "$name ([join $over {, }])"
         }
-        bucket::say [format "  %-8s %9.4f %9.4f %9.4f %9.4f %9.4f %9.4f %9.4f  %s" $name [dict get $terms mirror] \
+        bucket::say [format "  %-10s %9.4f %9.4f %9.4f %9.4f %9.4f %9.4f %9.4f  %s" $name [dict get $terms mirror] \
             [dict get $vb $name feed vb_mv] $sensitivity [dict get $terms vb] [dict get $terms ring] \
             [dict get $judged rss] [expr {3 * [dict get $judged rss]}] $verdict]
     }
