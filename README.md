@@ -225,8 +225,10 @@ pitch and lengthens the wire that closes the ring, which the charge law leaves o
 
 `make tap_crossings` runs `sizing/tap_crossings.tcl`, which measures where adjacent taps of the extracted ring
 cross at each corner. The sampler's input stage is chosen from these figures, and `doc/tap_crossings.rst` gives
-them. `doc/design_review.rst` follows each finding of the design reviews to the file, run or open row that
-answers it.
+them. `make bucket_bias` runs `sizing/bucket_bias.tcl` on the schematic netlists of `cco_ring` and `cco_pair`. It
+measures how VB follows VDD, how the ring frequency follows VB, and the mismatch budget of mirror, VB and ring
+devices at every corner, and `doc/bucket_bias.rst` gives the figures. Neither study runs in CI.
+`doc/design_review.rst` follows each finding of the design reviews to the file, run or open row that answers it.
 
 ## Layout of the project
 
@@ -236,7 +238,7 @@ answers it.
 | layout/ | one script per cell that draws it from the library, and the parts that the sweep cells share |
 | xschem/ | schematics and symbols of the cells, and the testbenches in xschem/bench/ |
 | measure/ | the scripts that turn bench results into figures |
-| sizing/ | the stage and mirror sizing scripts, the sampler load study and the tap crossings study |
+| sizing/ | the stage and mirror sizing scripts, the sampler load study, the tap crossings study and the bucket bias study |
 | design/ | sizes.tcl and mirror.tcl, written by the sizing scripts, benches.tcl, written by the sampler load study, and the sizes of the sweep cells in sweep.tcl |
 | signoff/ | the sign-off configuration, the locked specification and the open list |
 | tests/ | tcltest suites, tests/magic/ (suites that run inside Magic), tests/cases/, tests/fixtures/ and tests/faults/ (planted faults) |
