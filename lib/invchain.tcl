@@ -129,9 +129,9 @@ proc sugar::invchain {args} {
     set reset_drain [expr {$reset_x + $reset_length - $column_edge}]
     set first_column [expr {$reset_x + $reset_length + 0.3}]
 
-    # Keep the first bucket, which reaches left past its stage, off the left edge
+    # Keep the first column's bucket, which reaches left past its stage, off the left edge
     if {$bucket ne ""} {
-        set first_column [expr {max($first_column, $x + 0.6 + $bucket_length - 0.9 - $device_length)}]
+        set first_column [expr {max($first_column, $x + 0.6 + [lindex $bucket_lengths 0] - 0.9 - $device_length)}]
     }
     set pitch [expr {0.9 + $device_length + 1.0}]
     if {[llength $loads] > 0} {
@@ -145,7 +145,7 @@ proc sugar::invchain {args} {
 
     # Join the bucket gates in poly along their bars before the contacts go in
     if {$bucket ne ""} {
-        set bucket_left [expr {$first_column + 0.9 + $device_length - $bucket_length}]
+        set bucket_left [expr {$first_column + 0.9 + $device_length - [lindex $bucket_lengths 0]}]
         set bucket_right [expr {$first_column + ($stages - 1) * $pitch + 0.9 + $device_length}]
         sugar::paint poly [expr {$bucket_left + $extension}] $bar_low [expr {$bucket_right - $extension}] $bar_high
     }
