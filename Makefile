@@ -36,8 +36,10 @@ kit:
 # Size the ring stages, with the wiring of the last extracted ring when there is one
 WIRING := $(wildcard build/extracted/cco_ring.spice)
 
+JOBS ?= 2
+
 sizes: kit
-	tclsh sizing/size_ring.tcl $(if $(WIRING),-wiring $(WIRING))
+	tclsh sizing/size_ring.tcl $(if $(WIRING),-wiring $(WIRING)) -jobs $(JOBS)
 
 # Take the sampler input load of the benches from the gate charge of a sampler input pair
 sampler_load: kit
