@@ -113,8 +113,9 @@ as written.
      - Adjacent taps cross at two voltages, high when tap k rises and low when it falls, and an input stage that
        is chosen at one crossing can be far below threshold at the other.
      - The sampler input stage is benched with ring waveforms at both tap crossings at every corner, and the
-       difference in effective sampling instant must stay well below one stage delay. On the extracted ring
-       the taps cross at 0.666 V and 16 mV at ss_cold, and no single pair type is over its threshold at both.
+       difference in effective sampling instant must stay well below one stage delay. On the extracted bucket
+       ring the taps cross at 0.675 V and 9 mV at ss_cold (``make tap_crossings`` at commit 8081fd8), and no
+       single pair type is over its threshold at both.
      - ``doc/tap_crossings.rst`` shows the two tap crossings at every corner. Not built yet: the rule stands in
        ``unbuilt:cell:sampler``, and the bench waits with ``unbuilt:study:crossings``.
 
