@@ -9,7 +9,7 @@ namespace eval samplerload {
     variable ramp_seconds 1e-6
 
     # Top of the tap swing at each corner, from "Tap crossings of the ring", section Results
-    variable swings {tt 0.609 ss_cold 0.743 ss_hot 0.576 ff_cold 0.623 ff_hot 0.474}
+    variable swings {tt 0.623 ss_cold 0.780 ss_hot 0.589 ff_cold 0.640 ff_hot 0.481}
 }
 source [file join $samplerload::root sizing common.tcl]
 
