@@ -125,33 +125,33 @@ the ring", section Results. The script writes the tt figure, rounded to 0.1 fF, 
      - Pair charge (fC)
      - Load of a tap (fF)
    * - tt
-     - 0.609
-     - 1.117
-     - 3.668
-   * - ss_cold
-     - 0.743
-     - 1.094
-     - 2.946
-   * - ss_hot
-     - 0.576
-     - 1.047
-     - 3.635
-   * - ff_cold
      - 0.623
-     - 1.159
-     - 3.721
+     - 1.145
+     - 3.676
+   * - ss_cold
+     - 0.780
+     - 1.144
+     - 2.934
+   * - ss_hot
+     - 0.589
+     - 1.072
+     - 3.639
+   * - ff_cold
+     - 0.640
+     - 1.196
+     - 3.737
    * - ff_hot
-     - 0.474
-     - 0.909
-     - 3.834
+     - 0.481
+     - 0.924
+     - 3.840
 
-The table comes from ``make sampler_load`` at commit 77721fe. The benches use 3.7 fF a tap at every corner.
+The table comes from ``make sampler_load`` at commit 29fd2aa, with the tap swings of the bucket ring. The benches use 3.7 fF a tap at every corner.
 
 A hand figure bounds it from above. The kit's models for these sizes give the NMOS an oxide of 4.148 nm, 8.33
 fF/um², an effective length of 0.326 um and an overlap of 0.239 fF/um on each side, which makes 1.14 fF of
 channel and 0.20 fF of overlap. The PMOS has 4.23 nm, 8.16 fF/um², an effective length of 0.374 um and 0.02
 fF/um, which makes 1.28 fF and 0.02 fF. With both channels formed over the whole swing the pair would take
-2.64 fF, or 5.3 fF a tap. The simulated 1.83 fF of the pair at tt is 69 % of that. The PMOS is on over the
+2.64 fF, or 5.3 fF a tap. The simulated 1.84 fF of the pair at tt is 70 % of that. The PMOS is on over the
 whole swing and gives about 1.3 fF, while the NMOS forms its channel only over the top 0.2 V or so and adds
 about 0.5 fF.
 
