@@ -3,7 +3,8 @@
 proc sugar::mirror {args} {
     variable rules
     set command sugar::mirror
-    set defaults {type "" w "" l "" series 1 pattern "" nets "" chains "" gate "" source "" body "" x 0 y 0}
+    set defaults {type "" w "" l "" series 1 pattern "" nets "" chains "" track_order "" gate "" source "" body "" \
+        x 0 y 0}
     set options [sugar::Options $command $defaults $args]
     dict with options {}
 
@@ -65,6 +66,66 @@ proc sugar::mirror {args} {
     sugar::Number $command x $x
     sugar::Number $command y $y
 
+    # List the tracks that the array needs, a gate track of its own first, then the drain nets and the links
+    set needed {}
+    if {$gate ni [dict values $nets]} {
+        lappend needed [list net $gate]
+    }
+    dict for {letter net} $nets {
+        if {[list net $net] ni $needed} {
+            lappend needed [list net $net]
+        }
+    }
+    dict for {letter chain_length} $chains {
+        for {set link 1} {$link < $chain_length} {incr link} {
+            lappend needed [list link $letter $link]
+        }
+    }
+
+    # Take the track order from the devices outward as given, where each track of the source net is a shield
+    set track_keys $needed
+    if {$track_order ne ""} {
+        if {[catch {llength $track_order}]} {
+            error "$command: track_order \"$track_order\" is not a list of nets and links"
+        }
+        set track_keys {}
+        foreach entry $track_order {
+            if {[catch {llength $entry} size] || $size < 1 || $size > 2} {
+                error "$command: track_order holds \"$entry\", which is neither a net nor a letter and a link number"
+            }
+            if {$size == 1} {
+                set key [list net $entry]
+                if {$entry eq $source} {
+                    lappend track_keys shield
+                    continue
+                }
+                if {$key ni $needed} {
+                    error "$command: track_order holds net \"$entry\", which is neither the source nor a net of the array"
+                }
+            } else {
+                lassign $entry letter link
+                if {![dict exists $chains $letter]} {
+                    error "$command: track_order holds link \"$link\" of letter $letter, which has no chain"
+                }
+                set last [expr {[dict get $chains $letter] - 1}]
+                if {![string is integer -strict $link] || $link < 1 || $link > $last} {
+                    error "$command: track_order holds link \"$link\" of letter $letter, whose chain has links 1 to $last"
+                }
+                set key [list link $letter $link]
+            }
+            if {$key in $track_keys} {
+                error "$command: track_order holds \"$entry\" twice"
+            }
+            lappend track_keys $key
+        }
+        foreach key $needed {
+            if {$key ni $track_keys} {
+                set entry [expr {[lindex $key 0] eq "net" ? [lindex $key 1] : [lrange $key 1 2]}]
+                error "$command: track_order leaves out \"$entry\""
+            }
+        }
+    }
+
     # Set the segment size
     set cut $rules(licon.1)
     set length [expr {$l + 2 * $rules(sd_extension)}]
@@ -102,22 +163,6 @@ proc sugar::mirror {args} {
         for {set link 1} {$link < $chain_length} {incr link} {
             dict set ends [lindex $members $link-1] [list link $letter $link]
             dict set lifted [lindex $members $link] [list link $letter $link]
-        }
-    }
-
-    # Order the tracks, a gate track of its own lowest, then the drain nets as given and the links
-    set track_keys {}
-    if {$gate ni [dict values $nets]} {
-        lappend track_keys [list net $gate]
-    }
-    dict for {letter net} $nets {
-        if {[list net $net] ni $track_keys} {
-            lappend track_keys [list net $net]
-        }
-    }
-    dict for {letter chain_length} $chains {
-        for {set link 1} {$link < $chain_length} {incr link} {
-            lappend track_keys [list link $letter $link]
         }
     }
 
@@ -212,20 +257,58 @@ proc sugar::mirror {args} {
         lappend gate_rows [expr {($b + $d) / 2.0}]
     }
 
-    # Run one track a net or link above the top row
+    # Run one track a net, link or shield above the top row
     set tracks [dict create]
-    set links [dict create]
+    set link_boxes [dict create]
+    set shields {}
     set track_middle [dict create]
     set low $track_y
     foreach key $track_keys {
         set box [sugar::paint m1 $first_x $low $last_right [expr {$low + $track_width}]]
-        if {[lindex $key 0] eq "net"} {
-            dict set tracks [lindex $key 1] [dict create layer m1 box $box]
-        } else {
-            dict lappend links [lindex $key 1] [dict create layer m1 box $box]
+        set middle [expr {$low + $track_width / 2.0}]
+        switch [lindex $key 0] {
+            net {
+                dict set tracks [lindex $key 1] [dict create layer m1 box $box]
+                dict set track_middle $key $middle
+            }
+            link {
+                dict set track_middle $key $middle
+                dict set link_boxes $key $box
+            }
+            shield {
+                lappend shields [dict create net $source layer m1 box $box]
+            }
         }
-        dict set track_middle $key [expr {$low + $track_width / 2.0}]
         set low [expr {$low + $track_pitch}]
+    }
+
+    # List each chain's link tracks by link number, whatever their order
+    set links [dict create]
+    dict for {letter chain_length} $chains {
+        for {set link 1} {$link < $chain_length} {incr link} {
+            dict lappend links $letter [dict create layer m1 box [dict get $link_boxes [list link $letter $link]]]
+        }
+    }
+
+    # Tie the shields to the source at the middle of each dummy's top drain
+    # A caller may route down over a dummy near its edges, as cco_pair does, so the riser keeps to the middle.
+    if {[llength $shields] > 0} {
+        set shield_middles [lmap shield $shields {
+            lassign [dict get $shield box] a b c d
+            expr {($b + $d) / 2.0}
+        }]
+        set top [expr {$series - 1}]
+        foreach unit [list 0 [expr {$units - 1}]] {
+            set shield_x [sugar::Grid [expr {$first_x + $unit * ($length + $spacing) + $length / 2.0}]]
+            lassign [dict get $placed $top $unit drain box] p q r s
+            set from [expr {($q + $s) / 2.0}]
+            sugar::via -from m1 -to m2 -x $shield_x -y $from
+            sugar::paint m2 [expr {$shield_x - $riser_width / 2}] $from \
+                [expr {$shield_x + $riser_width / 2}] [lindex $shield_middles end]
+            foreach middle $shield_middles {
+                sugar::via -from m1 -to m2 -x $shield_x -y $middle
+            }
+        }
     }
 
     # Lift each top-row drain to the track of its net or link
@@ -279,7 +362,7 @@ proc sugar::mirror {args} {
     }
 
     return [dict create type $type w $w l $l series $series pattern $pattern bbox $bbox \
-        tracks $tracks links $links chains $chain_units \
+        tracks $tracks links $links shields $shields chains $chain_units \
         gate [dict create net $gate layer m1 box [dict get $tracks $gate box]] \
         source [dict create net $source layer m1 box $rail] \
         body $body well $well units $centres]

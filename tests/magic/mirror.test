@@ -141,12 +141,59 @@ proc walk {devices from to} {
     return [llength $used]
 }
 
+# Name each track of a mirror from the devices outward, a shield by its net
+proc track_names {mirror} {
+    set rows {}
+    dict for {net track} [dict get $mirror tracks] {
+        lappend rows [list [lindex [dict get $track box] 1] $net]
+    }
+    dict for {letter boxes} [dict get $mirror links] {
+        set link 0
+        foreach track $boxes {
+            lappend rows [list [lindex [dict get $track box] 1] [list $letter [incr link]]]
+        }
+    }
+    foreach shield [dict get $mirror shields] {
+        lappend rows [list [lindex [dict get $shield box] 1] [dict get $shield net]]
+    }
+    return [lmap row [lsort -real -index 0 $rows] {lindex $row 1}]
+}
+
+# Read the node of every named port from the extraction in a folder, an alias taking the node that it joins
+proc port_nodes {cell folder} {
+    set path [file join $folder $cell.ext]
+    if {[catch {open $path} handle]} {
+        error "can't read $path: $handle"
+    }
+    set lines [split [read $handle] \n]
+    close $handle
+    set nodes [dict create]
+    foreach line $lines {
+        if {[regexp {^node "([^"]+)"} $line -> name]} {
+            dict set nodes $name $name
+        } elseif {[regexp {^equiv "([^"]+)" "([^"]+)"} $line -> name alias]} {
+            dict set nodes $alias [dict get $nodes $name]
+        }
+    }
+    set ports [dict create]
+    foreach line $lines {
+        if {[regexp {^port "([^"]+)"} $line -> name]} {
+            if {![dict exists $nodes $name]} {
+                error "$path: port $name lies on no node"
+            }
+            dict set ports $name [dict get $nodes $name]
+        }
+    }
+    return $ports
+}
+
 set bias {-type pfet_01v8_lvt -w 1 -l 1 -series 4 -pattern {D A B B A R A B B A D}
     -nets {R IBIAS A OUTP B OUTN} -gate IBIAS -source VDD -body VDD -x 0 -y 0}
 set small {-type nfet_01v8_lvt -w 0.42 -l 0.35 -series 1 -pattern {D A B B A D}
     -nets {A OUT1 B OUT2} -gate G -source VSS -body VSS}
 set feeds {-type pfet_01v8_lvt -w 1 -l 1 -series 2 -pattern {D A B F G B A G R F B A F G A B D}
     -nets {R IBIAS A OUTP B OUTN F FEEDP G FEEDN} -chains {F 3 G 3} -gate IBIAS -source VDD -body VDD}
+set shielded {VDD OUTP IBIAS OUTN VDD {G 1} {G 2} FEEDN VDD FEEDP {F 2} {F 1}}
 set chain {-type nfet_01v8_lvt -w 0.42 -l 0.35 -series 1 -pattern {D C C D} -nets {C OUT} -chains {C 2}
     -gate G -source VSS -body VSS}
 
@@ -272,6 +319,58 @@ test mirror-1.30 {chains without a length} -body {
     refused sugar::mirror {*}$small -chains {A 2 B}
 } -match glob -result {*chains "A 2 B" is not a list of letter and length pairs}
 
+test mirror-1.31 {track order with a link numbered 0} -body {
+    refused sugar::mirror {*}$feeds -track_order {IBIAS OUTP OUTN FEEDP FEEDN {F 0} {F 2} {G 1} {G 2}}
+} -match glob -result {*track_order holds link "0" of letter F, whose chain has links 1 to 2}
+
+test mirror-1.32 {track order with a link one past the last of its chain} -body {
+    refused sugar::mirror {*}$feeds -track_order {IBIAS OUTP OUTN FEEDP FEEDN {F 1} {F 2} {G 1} {G 3}}
+} -match glob -result {*track_order holds link "3" of letter G, whose chain has links 1 to 2}
+
+test mirror-1.33 {track order with a link number that is not a number} -body {
+    refused sugar::mirror {*}$feeds -track_order {IBIAS OUTP OUTN FEEDP FEEDN {F one} {F 2} {G 1} {G 2}}
+} -match glob -result {*track_order holds link "one" of letter F, whose chain has links 1 to 2}
+
+test mirror-1.34 {track order with a link of a letter without a chain} -body {
+    refused sugar::mirror {*}$feeds -track_order {IBIAS OUTP OUTN FEEDP FEEDN {A 1} {F 1} {F 2} {G 1} {G 2}}
+} -match glob -result {*track_order holds link "1" of letter A, which has no chain}
+
+test mirror-1.35 {track order with a net that the array does not carry} -body {
+    refused sugar::mirror {*}$feeds -track_order {IBIAS OUTP OUTN OUTX FEEDP FEEDN {F 1} {F 2} {G 1} {G 2}}
+} -match glob -result {*track_order holds net "OUTX", which is neither the source nor a net of the array}
+
+test mirror-1.36 {track order with a net twice} -body {
+    refused sugar::mirror {*}$feeds -track_order {IBIAS OUTP OUTN OUTP FEEDP FEEDN {F 1} {F 2} {G 1} {G 2}}
+} -match glob -result {*track_order holds "OUTP" twice}
+
+test mirror-1.37 {track order with a link twice} -body {
+    refused sugar::mirror {*}$feeds -track_order {IBIAS OUTP OUTN FEEDP FEEDN {F 1} {F 2} {G 1} {G 2} {F 2}}
+} -match glob -result {*track_order holds "F 2" twice}
+
+test mirror-1.38 {track order that leaves out a net} -body {
+    refused sugar::mirror {*}$feeds -track_order {VDD IBIAS OUTP OUTN FEEDP VDD {F 1} {F 2} {G 1} {G 2}}
+} -match glob -result {*track_order leaves out "FEEDN"}
+
+test mirror-1.39 {track order that leaves out a link} -body {
+    refused sugar::mirror {*}$feeds -track_order {IBIAS OUTP OUTN FEEDP FEEDN {F 1} {F 2} {G 1}}
+} -match glob -result {*track_order leaves out "G 2"}
+
+test mirror-1.40 {track order that leaves out a gate track of its own} -body {
+    refused sugar::mirror {*}$small -track_order {OUT1 VSS OUT2}
+} -match glob -result {*track_order leaves out "G"}
+
+test mirror-1.41 {track order with an entry of three words} -body {
+    refused sugar::mirror {*}$feeds -track_order {IBIAS OUTP OUTN FEEDP FEEDN {F 1 2} {F 2} {G 1} {G 2}}
+} -match glob -result {*track_order holds "F 1 2", which is neither a net nor a letter and a link number}
+
+test mirror-1.42 {track order with an empty entry} -body {
+    refused sugar::mirror {*}$feeds -track_order {IBIAS OUTP OUTN FEEDP FEEDN {} {F 1} {F 2} {G 1} {G 2}}
+} -match glob -result {*track_order holds "", which is neither a net nor a letter and a link number}
+
+test mirror-1.43 {garbled track order} -body {
+    refused sugar::mirror {*}$feeds -track_order "IBIAS \{OUTP"
+} -match glob -result {*track_order "IBIAS \{OUTP" is not a list of nets and links}
+
 # Drawings
 
 test mirror-2.1 {bias mirror of four rows in its n-tap ring is clean and reports its terminals} -body {
@@ -342,6 +441,20 @@ test mirror-2.8 {smallest chain, of two units in one row beside the dummy, is cl
         [llength [dict get $mirror links C]]
 } -result {0 {G OUT} {C {1 2}} 1}
 
+test mirror-2.9 {bias mirror in a track order of its own with shields is clean, its tracks in that order} -body {
+    fresh
+    set mirror [ringed {*}$feeds -track_order $shielded]
+    list [drc_errors] [expr {[track_names $mirror] eq $shielded}] [llength [dict get $mirror shields]] \
+        [lsort -unique [lmap shield [dict get $mirror shields] {dict get $shield net}]] \
+        [dict get $mirror gate net] [expr {[dict get $mirror gate box] eq [dict get $mirror tracks IBIAS box]}]
+} -result {0 1 3 VDD IBIAS 1}
+
+test mirror-2.10 {smallest chain with shields around its link is clean} -body {
+    fresh
+    set mirror [ringed {*}$chain -track_order {VSS {C 1} VSS OUT G}]
+    list [drc_errors] [track_names $mirror]
+} -result {0 {VSS {C 1} VSS OUT G}}
+
 # Extraction
 
 test mirror-3.1 {extracted bias mirror holds every segment, with each output on four drains} -body {
@@ -402,6 +515,37 @@ test mirror-3.4 {extracted smallest chain puts its two units in series from VSS 
 } -cleanup {
     file delete -force [file join [tcltest::temporaryDirectory] mirror_chain]
 } -result {4 2 1}
+
+test mirror-3.5 {extracted feeds in a track order with shields tie every shield to VDD and keep the nets apart} -body {
+    set cell [fresh]
+    set mirror [ringed {*}$feeds -track_order $shielded]
+    dict for {net track} [dict get $mirror tracks] {
+        sugar::pin -name $net -layer m1 -box [dict get $track box]
+    }
+    set count 0
+    foreach shield [dict get $mirror shields] {
+        sugar::pin -name SHIELD[incr count] -layer m1 -box [dict get $shield box]
+    }
+    sugar::pin -name VDD -layer m1 -box [dict get $mirror source box]
+    lassign [dict get $mirror source box] a b c d
+    sugar::paint m1 $a [lindex [dict get $mirror bbox] 1] [expr {$a + 0.5}] $b
+
+    set folder [file join [tcltest::temporaryDirectory] mirror_shielded]
+    set devices [extracted $cell $folder]
+    set ports [port_nodes $cell $folder]
+    set supply [dict get $ports VDD]
+    set shields [lmap name {SHIELD1 SHIELD2 SHIELD3} {expr {[dict get $ports $name] eq $supply}}]
+    set apart [lsort -unique [lmap net {IBIAS OUTP OUTN FEEDP FEEDN} {dict get $ports $net}]]
+    list [llength $devices] [walk $devices FEEDP VDD] [walk $devices FEEDN VDD] \
+        [drains_on $devices FEEDP] [drains_on $devices FEEDN] [drains_on $devices OUTP] \
+        [drains_on $devices OUTN] $shields [llength $apart] [expr {$supply in $apart}]
+} -cleanup {
+    file delete -force [file join [tcltest::temporaryDirectory] mirror_shielded]
+} -result {34 6 6 1 1 4 4 {1 1 1} 5 0}
+
+test mirror-3.6 {ports read from an extraction that is missing are an error} -body {
+    port_nodes mirror_case_none [file join [tcltest::temporaryDirectory] no_such_folder]
+} -returnCodes error -match glob -result {can't read *mirror_case_none.ext*}
 
 test mirror-3.2 {extraction of a cell without devices is an error, not a count of zero} -body {
     set cell [fresh]
