@@ -15,7 +15,13 @@ lassign [sugar::extent -cell bias_mirror] mirror_width mirror_height
 set mirror_y [expr {$ring_height + $mirror_gap}]
 set mirror [sugar::place -cell bias_mirror -x [expr {-$mirror_width / 2}] -y $mirror_y -flip v]
 
-# Drop each output to its ring supply over the dummies, where the mirror has no metal 2
+# Drop each output to its ring supply over the outer edge of the dummies, where the mirror has no metal 2
+# Both strips reach up to the higher output track, as the feed drops below do, so that they are mirror images.
+set output_top -Inf
+foreach output {OUTP OUTN} {
+    lassign [dict get $mirror ports $output box] a b c d
+    set output_top [expr {max($output_top, ($b + $d) / 2.0)}]
+}
 foreach {output ring side} [list OUTP $ring_p -1 OUTN $ring_n 1] {
     lassign [dict get $mirror ports $output box] a b c d
     set x [expr {$side < 0 ? $a + $drop_inset : $c - $drop_inset}]
@@ -24,15 +30,15 @@ foreach {output ring side} [list OUTP $ring_p -1 OUTN $ring_n 1] {
     set supply_y [expr {($q + $s) / 2.0}]
     sugar::via -from m1 -to m2 -x $x -y $track_y
     sugar::via -from m1 -to m2 -x $x -y $supply_y
-    set drop($output) [list [expr {$x - 0.2}] $supply_y [expr {$x + 0.2}] $track_y]
+    set drop($output) [list [expr {$x - 0.2}] $supply_y [expr {$x + 0.2}] [expr {$output_top + 0.2}]]
 }
 sugar::pin -name IINP -layer m2 -box $drop(OUTP)
 sugar::pin -name IINN -layer m2 -box $drop(OUTN)
 
 # Drop each feed to its ring's VB bus over the outer dummy
 # Both strips reach up to the higher feed track, so that they are mirror images and each crosses the other
-# feed's track once. Every unit of the mirror runs its drain up on its right in metal 2, so only the dummies
-# are clear on both sides, and the inset keeps each drop over its dummy.
+# feed's track once. Every unit of the mirror runs its drain up on its right in metal 2, and each dummy carries
+# the shield riser at its middle, so the inset keeps each drop over its dummy, between that riser and its edge.
 set feed_top -Inf
 foreach feed {FEEDP FEEDN} {
     lassign [dict get $mirror ports $feed box] a b c d
