@@ -123,12 +123,139 @@ apart, so this pattern was taken.
 
 In the layout, the first unit of a chain sits on the VDD rail like any other unit. Each later unit has its
 source lifted off the rail. Its bottom row's source is taken up the unit's source column in metal 2 to a link
-track above the array, which also carries the drain of the unit before it. Each feed needs two link tracks, so
-the array has nine tracks in all. The metal 1 rail runs on under a lifted unit, and only its li is broken
-there.
+track above the array, which also carries the drain of the unit before it. Each feed needs two link tracks. The
+metal 1 rail runs on under a lifted unit, and only its li is broken there.
 
-The cell measures 148.21 um by 21.90 um in GDS, 3245.8 um², against 97.33 um by 18.90 um and 1839.5 um² without
-the feeds. Its drawn outline, the outer edge of the p-tap ring, runs from (-1.8, -1.8) to (146.16, 19.85) um.
+The track order
+---------------
+
+Every net and link of the array has a metal 1 track above the top row, and every track spans the whole row, 148
+um. Two tracks side by side couple about 15 fF. With the tracks in the order of the letters, FEEDP ran beside OUTN
+and FEEDN beside the first link of the FEEDP chain, so VBP coupled 15.24 fF to IINN, VBN 15.28 fF to that link,
+and VBP and VBN 15.28 fF to each other in the extracted ``cco_pair``. Every node transition pushes charge into
+VB, so such a coupling ties the rings together, which is why the plan gives each ring a VB of its own
+(Time-based quantizer architecture, The circuit).
+
+``layout/bias_mirror.tcl`` therefore gives ``sugar::mirror`` the track order with ``-track_order``, with three shields on VDD. The
+tracks run from the devices outward as in the table. In ``cco_pair`` the mirror is flipped, so the last track
+faces the rings.
+
+.. list-table:: Tracks of ``bias_mirror``
+   :header-rows: 1
+   :widths: 15 35 50
+
+   * - Track
+     - Net
+     - Neighbours
+   * - 1
+     - VDD
+     - the top row of units, OUTP
+   * - 2
+     - OUTP
+     - VDD, IBIAS
+   * - 3
+     - IBIAS
+     - OUTP, OUTN
+   * - 4
+     - OUTN
+     - IBIAS, VDD
+   * - 5
+     - VDD
+     - OUTN, FEEDN link 1
+   * - 6
+     - FEEDN link 1
+     - VDD, FEEDN link 2
+   * - 7
+     - FEEDN link 2
+     - FEEDN link 1, FEEDN
+   * - 8
+     - FEEDN
+     - FEEDN link 2, VDD
+   * - 9
+     - VDD
+     - FEEDN, FEEDP
+   * - 10
+     - FEEDP
+     - VDD, FEEDP link 2
+   * - 11
+     - FEEDP link 2
+     - FEEDP, FEEDP link 1
+   * - 12
+     - FEEDP link 1
+     - FEEDP link 2, the n-tap ring
+
+The order follows four rules.
+
+1. No track of one ring lies beside a track of the other. A shield parts the two feeds, and another parts OUTN
+   from the FEEDN chain.
+2. Each feed lies beside the last link of its own chain, the link into the unit that drives it, and beside a
+   shield on its other side. Both VB nets thus see the same large coupling to their own chain.
+3. Each output has IBIAS on one side and a shield on the other, so both see the same. The shield of track 1 keeps
+   OUTP off the gates of the top row, which IBIAS drives.
+4. FEEDP lies above every link of the FEEDN chain. Each drain or link rises in metal 2 from its unit and crosses
+   every track below its own, so no riser of the FEEDN chain crosses FEEDP. The risers of the FEEDP chain do
+   cross FEEDN, but a crossing couples only about 0.07 fF.
+
+A shield is a track of the array's source net. ``sugar::mirror`` ties every shield in metal 2 to the top drain
+of both dummies, at the middle of each dummy, which leaves the drops of ``cco_pair`` near the dummy's edges
+clear. The three shields add 1.5 um to the height of the array.
+
+The table gives every coupling of VBP and VBN over 0.1 fF in the extracted ``cco_pair``
+(``signoff extract signoff/quantizer.toml cco_pair``), leaving out the taps. Each ring adds 0.90 fF to 1.04 fF
+from each of its taps and 0.28 fF from the node inside its VB diode, the same in both rings.
+
+.. list-table:: Couplings of the bucket biases in the extracted ``cco_pair`` (fF)
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - To
+     - VBP
+     - VBN
+   * - VSS
+     - 23.46
+     - 23.50
+   * - VDD
+     - 17.99
+     - 17.95
+   * - own chain, last link
+     - 15.32
+     - 15.19
+   * - own chain, first link
+     - 0.21
+     - 0.07
+   * - own ring supply (IINP for VBP, IINN for VBN)
+     - 5.56
+     - 5.57
+   * - IBIAS
+     - 0.31
+     - 0.38
+   * - the other VB
+     - 0.21
+     - 0.21
+   * - the other ring supply
+     - 0.12
+     - 0.13
+   * - other chain, first link
+     - 0.06
+     - 0.21
+   * - other chain, last link
+     - 0.47
+     - 0.21
+
+VBP and VBN couple to their own ring supplies within 0.2 % of each other, and to their own chains, 15.54 fF and
+15.27 fF, within 1.8 %. The chains differ because the four risers of the FEEDP chain cross FEEDP and the FEEDP
+drop crosses both its links, while FEEDN crosses each of its own links only once, where it rises to its track.
+
+Every coupling from one ring's VB to the other ring is below 0.5 fF. The largest, 0.47 fF from VBP to the last
+link of the FEEDN chain, does not come from the tracks. The pattern puts the last unit of FEEDP, whose drain
+rises to FEEDP on its right, beside the last unit of FEEDN, whose source rises to that link on its left, and the
+two risers run side by side about 0.4 um apart. Only another pattern would remove it.
+
+The outputs see the same as each other too. IINP couples 16.84 fF to IBIAS and IINN 16.58 fF, and the two ring
+supplies couple 0.40 fF to each other, against 15.45 fF in the order of the letters.
+
+The cell measures 148.21 um by 23.40 um in GDS, 3468.1 um², against 97.33 um by 18.90 um and 1839.5 um² without
+the feeds. Its drawn outline, the outer edge of the p-tap ring, runs from (-1.8, -1.8) to (146.16, 21.35) um.
 The GDS adds the p-select implant around the p-tap ring.
 
 Checking the feeds

@@ -65,7 +65,8 @@ tells you why the pattern was chosen and what the feeds carry at tt.
 
 `cco_pair` places two `cco_ring` cells as mirror images about the centre line, their reset ends facing, with
 `bias_mirror` above them and its outputs facing down. Each output drops in metal 2 to its ring's supply over the
-mirror's dummies, so that both routes are mirror images too.
+mirror's dummies, and each reaches up to the higher of the two output tracks, so that both routes are mirror
+images too.
 
 Each feed of the mirror drops in the same way, further in over the dummy, to the VB bus of its own ring. FEEDP
 drives VBP, the bucket bias of CCO_P, and FEEDN drives VBN, that of CCO_N, and the two are never joined. The feed
@@ -73,12 +74,15 @@ drops are mirror images of equal length in metal 2, and each reaches up to the h
 They stand more than 5 um from the supply drops and end on the VB bus, well above the tap tracks and the ring
 supply.
 
-The extraction of commit bfa3869 (`signoff extract signoff/quantizer.toml cco_pair`) gives every tap of CCO_P the
-same wiring as the same tap of CCO_N, and 78.69 fF on VBP against 78.49 fF on VBN. The drops add about 1.4 fF to
-each. The rest of the difference comes from the mirror's tracks. FEEDP runs beside OUTN and couples 15.2 fF to
-IINN, FEEDN runs beside a link track of the FEEDP chain and couples 15.3 fF to it, and the two feed tracks
-couple 15.3 fF to each other. Without mismatch the extracted rings differ by 0.037 % in frequency at tt
-(`signoff sim signoff/quantizer.toml kcco --corner tt` at the same commit).
+The mirror's tracks keep the two rings apart. VDD shields part the two feeds and part OUTN from the FEEDN
+chain, IBIAS parts the two outputs, and each feed runs beside the last link of its own chain. In the extraction
+of `cco_pair` (`signoff extract signoff/quantizer.toml cco_pair`), every tap of CCO_P has the same wiring as the
+same tap of CCO_N, and the capacitors of the netlist add up to 79.15 fF on VBP and 78.87 fF on VBN. The drops add
+about 1.4 fF to each. VBP and VBN see their own chains and ring supplies alike within 2 %, and no coupling from
+one ring's VB to the other ring reaches 0.5 fF. The mirror guide (Bias mirror unit
+sizing, The track order) gives the order and every coupling. With the earlier order, in which the feeds coupled
+about 15 fF across the rings, the extracted rings differed by 0.037 % in frequency at tt without mismatch
+(`signoff sim signoff/quantizer.toml kcco --corner tt` at commit bfa3869).
 
 | Port | Direction | Meaning |
 | --- | --- | --- |
@@ -98,7 +102,7 @@ a missing net name, with a message that names the option, and then draws nothing
 | Proc | Draws |
 | --- | --- |
 | `sugar::mos` | one nfet_01v8_lvt or pfet_01v8_lvt with any number of fingers, its gates joined on one side, its sources in li on the other and its drains in metal 1 |
-| `sugar::mirror` | a current mirror of unit devices in a pattern such as D A B B A R A B B A D, each unit drawn as segments in series, one row a segment, with dummies tied off at both ends, a common gate and every drain taken to a metal 1 track of its net. With `-chains {F 3}` the units of letter F are put in series from left to right, each later unit's source lifted to a link track |
+| `sugar::mirror` | a current mirror of unit devices in a pattern such as D A B B A R A B B A D, each unit drawn as segments in series, one row a segment, with dummies tied off at both ends, a common gate and every drain taken to a metal 1 track of its net. With `-chains {F 3}` the units of letter F are put in series from left to right, each later unit's source lifted to a link track. With `-track_order` the tracks run from the devices outward in the order given, a link written as `{F 1}`, and each track of the source net is a shield tied to both dummies |
 | `sugar::ccpair` | two matched devices A and B with a common source, in ABBA order or as a 2 x 2 cross, each net on a metal 2 strap across the pair, under one n-well for PMOS |
 | `sugar::mimcap` | a cap_mim_m3_1 with its metal 3 bottom plate and metal 4 top plate |
 | `sugar::invchain` | an open inverter chain or a ring, with a MIM load, a charge bucket or both on every stage, every node on a metal 3 track and a reset switch on node 0 |
