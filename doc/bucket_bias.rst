@@ -27,13 +27,13 @@ You need ``PDK_ROOT``, ngspice and xschem on the path. Run the study from the pr
 
 .. code-block:: sh
 
-   make bucket_bias JOBS=6
+   make bucket_bias JOBS=4
 
 Make first builds ``build/xschem/cco_ring.spice`` and ``build/xschem/cco_pair.spice`` when they are missing or
-older than their schematics, and then runs ``tclsh sizing/bucket_bias.tcl -jobs 6``. The script also refuses a
+older than their schematics, and then runs ``tclsh sizing/bucket_bias.tcl -jobs 4``. The script also refuses a
 netlist that is older than ``design/sizes.tcl``, ``design/mirror.tcl`` or a schematic that it is made from.
-``-jobs`` sets how many ngspice processes run at once, two unless you give it. With six, the whole study takes
-about 13 minutes. ``-parts`` runs only some of the parts ``supply``, ``sensitivity`` and ``mismatch``, for
+``-jobs`` sets how many ngspice processes run at once, two unless you give it. With four, the whole study took
+1341 s at commit f6ca5f4. ``-parts`` runs only some of the parts ``supply``, ``sensitivity`` and ``mismatch``, for
 example ``-parts "sensitivity mismatch"``. The mismatch part needs the sensitivity part.
 
 The script empties ``build/bucket_bias/`` first and gives every ngspice run a folder of its own there, with its
@@ -135,7 +135,7 @@ hold ten copies and those with ideal feeds 25.
 Results
 -------
 
-All figures in this section come from ``make bucket_bias JOBS=6`` at commit 166cc06
+All figures in this section come from ``make bucket_bias JOBS=4`` at commit f6ca5f4
 (``build/bucket_bias/summary.txt``). The diode there is two units of 1.68 um by 20 um, 67.2 um² in all.
 
 VB against VDD
@@ -386,12 +386,14 @@ least margin at ss_cold, 0.534 %. The ring devices meet 0.3 % at four corners an
 0.555 %, which makes ff_hot the worst corner of the sum too, 0.674 % at 1 sigma. Three times the sum stays
 under the 3 % of ``ring_mismatch`` at every corner, 2.02 % at ff_hot.
 
-The 40 pairs at ff_hot spread from -1.10 % to +1.24 %, with no single sample far from the rest. A separate
-operating point of the ring at ff_hot, with its taps held alternately at 0 V and at the ring supply of 0.467 V,
-put 20 nA through each PMOS that is off, against 1.1 nA at ss_hot and 34 pA at tt. With about half of the 15
-stages off at a time, some 150 nA, an eighth of the ring current, leaks past the stages at ff_hot, and that
-leakage follows each PMOS threshold exponentially. It is the likely cause of the spread at ff_hot, and a longer
-or narrower ring PMOS would cut it. The study does not run that check itself.
+The 40 pairs at ff_hot spread from -1.09 % to +1.25 %, with no single sample far from the rest. An operating
+point of one ring PMOS of 3/1 um alone, with its gate and source at the ring supply of the corner and its drain
+at 0 V, passes 20 nA at ff_hot (0.467 V, 125 C), against 1.1 nA at ss_hot and 34 pA at tt. With about half of
+the 15 stages off at a time, some 150 nA, an eighth of the ring current, leaks past the stages at ff_hot, and
+that leakage follows each PMOS threshold exponentially. It is the likely cause of the spread at ff_hot. A
+narrower or longer ring PMOS would leak less, but it would also raise the ring supply at ss_cold, where the
+mirror keeps only 0.327 V against the 0.3 V that it needs (Ring stage sizing, The sweep). The study
+does not run the leakage check itself, and the miss stands in the open list as ``budget:ring_devices``.
 
 What the study leaves out
 -------------------------
