@@ -162,9 +162,10 @@ It stands in until the sampler exists. Then the extracted sampler's input load r
 Results on the extracted pair
 -----------------------------
 
-These figures come from ``signoff run signoff/quantizer.toml`` at commit c4d7039, on the extracted
+These figures come from ``signoff run signoff/quantizer.toml`` at commit b334df7, on the extracted bucket
 ``cco_pair`` with 3.7 fF on every tap and the mirror unit of ``design/mirror.tcl`` (2.0 um x 7.5 um, four in
-series). The two rings give the same figures to within 0.001 %, so each row shows CCO_P.
+series). The two rings give the same figures to within 0.001 %, so each row shows CCO_P. Each corner runs at its
+own supply, 1.1 V at ss_cold and ss_hot, 1.2 V at tt and 1.3 V at ff_cold and ff_hot.
 
 .. list-table:: kcco bench
    :header-rows: 1
@@ -176,34 +177,35 @@ series). The two rings give the same figures to within 0.001 %, so each row show
      - Worst deviation (%)
      - offset_pct (%)
    * - tt
-     - 1.2064
-     - 899.9, 881.2, 864.7
-     - 2.125
-     - 0.0007
+     - 1.2218
+     - 954.3, 941.6, 929.9
+     - 1.345
+     - -0.0001
    * - ss_cold
-     - 0.9030
-     - 698.0, 687.9, 678.7
-     - 1.462
-     - 0.0004
-   * - ss_hot
-     - 1.1178
-     - 814.4, 795.7, 778.9
-     - 2.356
+     - 1.0895
+     - 862.7, 852.9, 843.3
+     - 1.150
      - 0.0002
+   * - ss_hot
+     - 1.0921
+     - 843.5, 830.6, 818.8
+     - 1.551
+     - -0.0003
    * - ff_cold
-     - 1.3209
-     - 1000.4, 981.8, 965.5
-     - 1.892
-     - 0.0010
-   * - ff_hot
-     - 1.3504
-     - 1104.6, 1073.9, 1047.3
-     - 2.858
+     - 1.3438
+     - 1057.7, 1044.4, 1033.8
+     - 1.272
      - 0.0000
+   * - ff_hot
+     - 1.1597
+     - 989.7, 972.9, 958.4
+     - 1.721
+     - -0.0005
 
-The gain stays above the 500 GHz/A floor at every corner, with 687.9 GHz/A at ss_cold. The flatness row fails at
-tt, ss_hot and ff_hot, as it does on the ring alone, and stays on the open list. The rings run 3.5 % under
-1.25 MHz at tt, since the ring was sized without the sampler load and the mirror.
+The gain stays above the 500 GHz/A floor at every corner, with 830.6 GHz/A at ss_hot, and the flatness row holds
+at every corner, with 1.721 % at ff_hot. The rings run 2.3 % under 1.25 MHz at tt. The sizing script lands
+1.2571 MHz on the schematic ring with the wiring of the extracted ring, and the drawn buckets add source and
+drain junctions that the schematic leaves out (Ring stage sizing, The extracted pair).
 
 .. list-table:: supply bench
    :header-rows: 1
@@ -215,40 +217,43 @@ tt, ss_hot and ff_hot, as it does on the ring alone, and stays on the open list.
      - Frequency at 1.3 V (MHz)
      - fshift_pct (%)
    * - tt
-     - 1.2040
-     - 1.2064
-     - 1.2075
-     - 0.295
+     - 1.2188
+     - 1.2218
+     - 1.2230
+     - 0.345
    * - ss_cold
-     - 0.9030
-     - 0.9081
-     - 0.9096
-     - 0.724
+     - 1.0895
+     - 1.0995
+     - 1.1019
+     - 1.126
    * - ss_hot
-     - 1.1178
-     - 1.1210
-     - 1.1222
-     - 0.390
+     - 1.0921
+     - 1.0959
+     - 1.0972
+     - 0.466
    * - ff_cold
-     - 1.3177
-     - 1.3198
-     - 1.3209
-     - 0.240
+     - 1.3402
+     - 1.3427
+     - 1.3438
+     - 0.270
    * - ff_hot
-     - 1.3473
-     - 1.3494
-     - 1.3504
-     - 0.230
+     - 1.1570
+     - 1.1588
+     - 1.1597
+     - 0.234
 
-The frequency rises with VDD at every corner. The largest shift, 0.724 % at ss_cold, comes mostly from the step
-from 1.1 V to 1.2 V, where the mirror output has the least voltage across it. It is far inside the row's 3 %.
+The frequency rises with VDD at every corner. The largest shift, 1.126 % at ss_cold, comes mostly from the step
+from 1.1 V to 1.2 V, where the mirror output has the least voltage across it. It is inside the row's 3 %. VB
+itself hardly moves with VDD, as the "Bucket bias of the rings" guide shows.
 
-The match bench gave a mean of 0.008 % and a 3-sigma range of -1.793 % to +1.809 % over the 40 samples at tt,
+The match bench gave a mean of 0.064 % and a 3-sigma range of -1.622 % to +1.750 % over the 40 samples at tt,
 inside the row's 3 %.
 
 The row judges only tt. Outside CI, ``signoff sim signoff/quantizer.toml match --corner ss_cold --samples 40``
-at commit 202471f gave a 3-sigma range of -1.666 % to +1.725 % at ss_cold, with a sigma of 0.565 %, also inside
-3 %.
+at commit 6f7161b gave a 3-sigma range of -2.010 % to +2.173 % at ss_cold, with a sigma of 0.697 % and samples
+from -1.226 % to +1.387 %, inside 3 %. The bucket bias study puts the three terms of the budget together at
+0.596 % at ss_cold on the schematic rings ("Bucket bias of the rings", The budget), 15 % under this figure, which
+is a little more than the sampling error of a sigma from 40 samples.
 
 Each bench corner runs one ngspice process on one core. The README gives the time of the whole CI run.
 

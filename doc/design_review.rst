@@ -19,12 +19,11 @@ Findings of the first review
    * - 1
      - Gain flatness. Rings of narrow or long devices at 0.6 V to 0.8 V on the ring supply changed their gain by
        3.4 % to 3.8 % between 1.05 uA and 1.35 uA at ff_hot, because such a ring runs in moderate inversion.
-     - The sizing script sweeps ten rings towards weak inversion and simulates their flatness at ff_hot and
-       ss_hot. Widening every device made ff_hot worse here, and the flattest ring pairs a narrow NMOS with a
-       wide PMOS. It reaches 2.89 % at ff_hot on the extracted ring, so the row stays open. Loads whose charge
-       grows more slowly than the swing are not tried yet.
-     - ``spec:kcco_flatness`` at all five corners on the extracted ``cco_ring`` (``signoff/quantizer.toml``,
-       bench ``kcco``), open in ``quantizer:spec:kcco_flatness*``, and the sweep in ``doc/sizing.rst``.
+     - The sizing script swept ten MIM rings towards weak inversion and reached only 2.87 % at ff_hot. The ring
+       load then changed to a charge bucket, which takes a fixed packet of charge whatever the swing, and the
+       script now sweeps the bucket size and its bias VB for flatness at tt, ff_hot and ss_hot.
+     - ``spec:kcco_flatness`` at all five corners on the extracted ``cco_pair`` (``signoff/quantizer.toml``,
+       bench ``kcco``), and the sweep in ``doc/sizing.rst``.
    * - 2
      - Mirror headroom. A ring at 0.6 V at ff_hot rose to about 0.95 V at ss_cold and left the mirror 0.17 V at
        VDD 1.1 V, so KCCO fell below its floor and the frequency moved with the supply.
@@ -139,8 +138,9 @@ reduced ring without extraction. Its findings carry on the numbers of the first 
        only from 946 GHz/A to 886 GHz/A. The fault ``stage_load_widened`` as written can't fail ``kcco_min``.
      - The patch widens the whole load of one stage, bucket and MIM together, by a factor that the charge law
        gives from the loads in ``design/sizes.tcl`` and the KCCO at ss_cold.
-     - The fault ``stage_load_widened`` in ``signoff/quantizer.toml``, which must turn ``spec:kcco_min`` from
-       pass to fail.
+     - The fault ``stage_load_widened`` in ``signoff/quantizer.toml``, written by
+       ``tests/faults/stage_load_widened.tcl``. At commit 6f7161b signoff reported it caught by
+       ``spec:kcco_min``, with 425.1 GHz/A at ss_hot and 425.4 GHz/A at ss_cold.
    * - 13
      - Mismatch. The mirror spreads 0.64 % at tt and 0.82 % at ss_cold, and the two VB diodes add 0.67 % of
        frequency. With the ring devices the 3-sigma figure reaches 2.8 % at tt and 3.3 % at ss_cold, and about
@@ -148,8 +148,11 @@ reduced ring without extraction. Its findings carry on the numbers of the first 
      - Each corner has a budget of 0.55 % for the mirror, 0.4 % for VB and 0.3 % for the ring devices. The mirror
        gets larger units or a lower gm/Id, and the VB diodes four times the area in series units, fed by at least
        three units inside the common-centroid array.
-     - ``spec:ring_mismatch`` at tt in CI (bench ``match``), and the run of 40 samples at ss_cold outside CI in
-       ``doc/benches.rst``, section Results on the extracted pair.
+     - ``spec:ring_mismatch`` at tt in CI (bench ``match``), the budget of every corner in
+       ``doc/bucket_bias.rst`` (``make bucket_bias``), and the run of 40 samples at ss_cold outside CI in
+       ``doc/benches.rst``, section Results on the extracted pair. The mirror and VB terms meet their budgets at
+       every corner. The ring devices miss theirs at ff_hot, 0.555 % against 0.3 %, which stands open as
+       ``budget:ring_devices``.
    * - 14
      - Power. A sampler that decides at both tap crossings needs a complementary input. Its clocked gates alone
        come to about 22 fF, 37 fJ a clock at 1.3 V, and thirty minimum slices already draw 10.6 uW at ff_hot.
@@ -162,8 +165,9 @@ reduced ring without extraction. Its findings carry on the numbers of the first 
        90 fF MIM, and the ring runs at 0.71 MHz, 1.8 times too slow, which a factor-of-2 test lets through.
      - The law is f = I / (N (CL Vsw + Qb)), with the bucket charge Qb from a charge sweep of the drawn bucket at
        VB, and the prediction test holds the law to 10 %.
-     - A test in ``tests/sizing.test`` of the charge law with the bucket against a simulation of the bucket
-       ring, within 10 %. It is not written yet, and ``sizing-7.2`` there holds the law to 25 % on the MIM ring.
+     - ``sizing-7.2`` in ``tests/sizing.test`` holds the law with the bucket's packet to 10 % of a simulation of
+       the bucket ring, and ``sizing-7.3`` shows that the bucket counted as a capacitor near ground or at the
+       top of the swing fails that test. ``doc/sizing.rst`` gives the figures.
    * - 16
      - Area. The thirty buckets take about 740 um², the two diodes about 45 um² and their feeds at least 70 um²,
        which brings the sum to 5250 um² before the bounding box, and 800 um² more with matched feeds.

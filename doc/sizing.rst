@@ -1,440 +1,426 @@
 Ring stage sizing
 =================
 
-The ring cell ``cco_ring`` has 15 current-starved inverter stages that run from the ring supply node RING, a MIM
-load from every tap to VSS and a reset switch on TAP0. The sizing script ``sizing/size_ring.tcl`` chooses the
-stage devices and the MIM load and writes them to ``design/sizes.tcl``. The schematic reads that file through
-``xschem/xschemrc`` and the layout scripts read it directly, so each size is given once.
+The ring cell ``cco_ring`` has 15 current-starved inverter stages that run from the ring supply node RING. Every
+node carries a charge bucket, an nfet_01v8_lvt whose source and drain sit on the node and whose gate sits on VB,
+and a small MIM trim to VSS. VB comes from a diode-connected nfet_01v8_lvt of two series units inside the cell,
+fed through the port VB by a feed output of the bias mirror. A reset switch holds TAP0 low. The sizing script
+``sizing/size_ring.tcl`` chooses the bucket, the VB diode, the feed and the MIM trim, and writes them to
+``design/sizes.tcl``. The schematic reads that file through ``xschem/xschemrc`` and the layout scripts read it
+directly, so each size is given once.
 
 The sizes in ``design/sizes.tcl`` now are these.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 15 15 15 25
+   :widths: 30 12 12 12 34
 
    * - Device
      - W (um)
      - L (um)
-     - Fingers
+     - Count
      - Note
-   * - ring NMOS, 15 of them
+   * - ring NMOS
      - 1.0
      - 0.35
-     - 1
+     - 15
      -
-   * - ring PMOS, 15 of them
-     - 6.0
+   * - ring PMOS
+     - 3.0
      - 1.0
-     - 1
+     - 15
      - source and body on RING
+   * - bucket
+     - 4.1
+     - 4.1
+     - 15
+     - one finger on each node (``ring_bucket_fingers``), gate on VB
+   * - MIM trim
+     - 3.68 to 3.91
+     - 2.0
+     - 15
+     - each node narrowed by its extracted wiring
+   * - VB diode unit
+     - 1.68
+     - 20.0
+     - 2
+     - in series, 67 um² of gate in all
    * - reset NMOS on TAP0
      - 0.42
      - 0.35
      - 1
      - not sized by the sweep
-   * - MIM load on TAP1 to TAP14
-     - 5.88 to 5.89
-     - 5.89
-     - 1
-     - 72.9 fF to 73.0 fF at the nominal corner
-   * - MIM load on TAP0
-     - 4.79
-     - 5.89
-     - 1
-     - narrower by the extra wiring of the wrap
+
+``ring_feed_units`` is 3, so the bias mirror feeds each diode with three mirror units in series, a third of its
+0.3 uA reference. The stage devices are fixed in the script. The sweep of the MIM ring, which chose them, is
+summarised at the end of this guide.
+
+The charge law with a bucket
+----------------------------
+
+Each node rises once a period, and all the charge for that comes from the ring supply. A capacitive load takes
+CL Vsw. The bucket holds an inversion charge only while its node is near ground, so it takes a packet Qb that
+hardly depends on the swing. The frequency is then
+
+    f = I / (N (CL Vsw + Qb))
+
+with N = 15, CL the node's MIM, devices, wiring and sampler load, and Vsw the peak-to-peak swing of a tap. The
+script measures Qb with a charge sweep of one bucket at each corner. The deck holds the bucket's gate on its own
+VB diode, fed with the candidate's feed current from an ideal source, and ramps the node from 0 V to 1 V over 1 ms.
+The charge that the ramp source gives the bucket, read every 25 mV, is a table of charge against node voltage,
+and Qb is its value at the swing.
+
+Counting the bucket as a capacitor does not work. Its small-signal capacitance is 133 fF near ground and 6.6 fF at
+the top of the swing, so a law with either value is wrong by nearly a factor of 2.
 
 Running the script
 ------------------
 
 You need ``PDK_ROOT``, ngspice and xschem on the path. Run the script with::
 
-    make sizes
+    make sizes JOBS=3
 
 When an extracted ring exists in ``build/extracted/cco_ring.spice``, ``make sizes`` passes it to the script
-with ``-wiring``, and the script sizes the loads around the wiring of that layout. The section on wiring below
-says how. It takes about 9 minutes on two cores, and it never runs more than two ngspice processes at a time. The script
-empties ``build/sizing/`` first, then writes one folder for each candidate with one folder for each run. A run
-folder holds the candidate's ``sizes.tcl``, its netlist, the deck, ``run.log`` and the values that the deck
-printed. The tables below are also written to ``build/sizing/summary.txt``. The script rewrites
-``design/sizes.tcl`` only at the very end. If a run fails, a value is missing or garbled, or no candidate
-qualifies, it stops with a message and exit status 1 and leaves the file as it was.
+with ``-wiring``, and the script sizes the trims around the wiring of that layout. ``JOBS`` sets how many ngspice
+processes run at once (2 if you leave it out). With three it takes about 8 minutes. The script empties
+``build/sizing/`` first, then writes one folder for each candidate with one folder for each run. A run folder
+holds the candidate's ``sizes.tcl``, its netlist, the deck, ``run.log`` and the values that the deck printed. The
+tables below are also written to ``build/sizing/summary.txt``. The script rewrites ``design/sizes.tcl`` only at the
+very end. If a run fails, a value is missing or garbled, or no candidate qualifies, it stops with a message and
+exit status 1 and leaves the file as it was.
 
-After a new sizing, netlist again with ``make build/xschem/cco_ring.spice build/bench/kcco.spice`` (or ``make``)
-and commit ``design/sizes.tcl`` together with the script. The normal build only reads the file.
+After a new sizing, run ``make`` and commit ``design/sizes.tcl`` together with the script. The normal build only
+reads the file. Regenerate the planted fault with ``tclsh tests/faults/stage_load_widened.tcl`` after the next
+``signoff run``, since its patch names lines of the file.
 
 The script netlists each candidate from the schematic itself. It sets ``SUGAR_SIZES`` to the candidate's
 ``sizes.tcl`` for its own xschem runs, and ``xschem/xschemrc`` then reads that file in place of
 ``design/sizes.tcl``. Keep ``SUGAR_SIZES`` unset in your shell. Make does not track it, so a stray value would
-netlist the wrong sizes into ``build/``.
+netlist the wrong sizes into ``build/``. The schematic draws two diode units, so every candidate keeps two.
 
 How a candidate is sized
 ------------------------
 
-Every candidate is landed at 1.25 MHz with 1.2 uA at tt before its flatness is judged, because flatness means
-little at another frequency. The steps are these.
-
-1. The script netlists the candidate with a first MIM of 6.5 um x 6.5 um and runs it at tt and 1.2 uA. The deck
+1. The script netlists the candidate with a first MIM trim of 3 um and checks that the netlist carries its
+   sizes. It runs the bucket charge sweep at all five corners.
+2. It runs the ring at tt and 1.2 uA, with the extracted wiring of each tap and the sampler load of
+   ``design/benches.tcl`` (3.7 fF) as capacitors to ground, and the feed into VB from an ideal source. The deck
    holds the ring in reset for 50 ns, lets it settle for three periods and times 20 periods between rising
-   tap crossings of TAP0 and TAP1, with reltol of 1e-4, as the kcco bench does.
-2. Vsw is the peak-to-peak swing of TAP0 over the same 20 periods. Each node takes a charge of CL times its
-   swing from the ring supply once a period, which is the quantity that the charge law counts. The paper defines
-   Vsw the same way. The swing sits 10 mV to 20 mV above the mean ring supply, because the taps overshoot it.
-3. The node load follows from the charge law, CL = I / (N f Vsw). The device capacitance of a node is CL less the
-   MIM.
-4. The MIM for 1.25 MHz is I / (N x 1.25 MHz x Vsw) less that device capacitance. The script turns it into a
-   square MIM on the 0.01 um grid and runs again.
-5. It stops within 1 % of 1.25 MHz, or after three corrections. It refuses a ring that stays more than 2 % off,
-   or that would need a MIM side under 2 um.
-
-With ``-wiring``, every deck also carries the extracted wiring capacitance of each tap as a capacitor to ground,
-and the MIM of step 4 is the node load less the devices and the mean wiring.
-
-The kit models ``sky130_fd_pr__cap_mim_m3_1`` in ``libs.tech/combined/continuous/models_capacitors.spice`` as
-C = ca (W + dw) (L + dw). At the nominal corner ``parameters_cap_nom.spice`` in the same folder gives
-``sw_cap_mim_ca`` = 2 fF/um² and ``sw_cap_mim_dw`` = 0.15 um. The model has no separate perimeter term. Growing
-each side by dw adds ca dw / 2, or 0.15 fF, for each um of perimeter. The script reads both constants from the kit
-and stops if the model's formula has changed.
+   crossings of TAP0 and TAP1, with reltol of 1e-4, as the kcco bench does. Vsw is the peak-to-peak swing of TAP0
+   over the same periods.
+3. The law, solved with the measured frequency and Qb at Vsw, gives the capacitive load of a node. Less the MIM,
+   the wiring and the sampler load, that is the device capacitance.
+4. The trim for 1.25 MHz is (I / (N x 1.25 MHz) - Qb) / Vsw less the devices, wiring and sampler load. The script
+   turns it into a MIM width at 2 um length on the 0.01 um grid, narrows each node by its wiring above the
+   least-wired tap, and runs again.
+5. It stops within 1 % of 1.25 MHz or after three corrections. It refuses a ring that stays more than 2 % off, or
+   that would need a trim under the kit's 2 um.
+6. It runs the seven current steps of the kcco bench at tt, ff_hot and ss_hot, and the ring at ss_cold, VDD 1.1 V
+   and 1.425 uA for the mirror headroom, which must be at least 0.3 V.
+7. It keeps the candidate with the smallest worst deviation over tt, ff_hot and ss_hot among those with headroom,
+   and records it at ff_cold and ss_cold.
 
 The corners come from ``signoff/quantizer.limits.toml``. Each deck loads the tt, ss or ff section of the kit's
-combined library and then the corner's resistor and capacitor parameter files (``parameters_cap_high.spice`` at
-ss, ``parameters_cap_low.spice`` at ff). The combined library has no section with both slow or fast devices and a
-high or low MIM. The deck sets the temperature with ``.temp`` and the supply from the corner.
+combined library and then the corner's resistor and capacitor parameter files. The kit models
+``sky130_fd_pr__cap_mim_m3_1`` as C = ca (W + dw) (L + dw), with ca = 2 fF/um² and dw = 0.15 um at the nominal
+corner, and the script reads both constants from the kit.
 
-Wiring
-------
+The law against the simulation
+------------------------------
 
-In the layout, the wire that closes the ring runs back over the whole row on metal 3, so TAP0 carries about
-twice the wiring of the other taps. The extracted ring with equal 6.35 um loads gave 24.05 fF on TAP0 against
-10.76 fF to 10.92 fF on the others. An unequal node would make one stage delay longer than the rest and one step
-of the thermometer code wider.
+All figures from here up to the section "The extracted pair" come from
+``tclsh sizing/size_ring.tcl -wiring build/extracted/cco_ring.spice -jobs 3`` at commit fdcc231
+(``build/sizing/summary.txt``), with the wiring of the ring extracted at that commit. ``make sizes JOBS=3`` runs
+the same command today.
 
-With ``-wiring``, the script sums every capacitor of the extracted netlist that touches a tap, coupling to another
-net included, and narrows each tap's MIM by its wiring above that of the least-wired tap. One um of width on a
-5.89 um load is 12.1 fF, so TAP0's load is 1.1 um narrower than the rest. The frequency target then holds with
-the mean wiring (11.8 fF) included.
-
-The wiring depends a little on the loads drawn. After the trim, the extracted ring gives 21.5 fF on TAP0 and
-about 10.0 fF on the others, so TAP0 ends with about 1.8 fF, or 1.7 % of a node, less than the rest. The figures
-here come from two passes. The first, ``tclsh sizing/size_ring.tcl`` without wiring, chose the same devices with
-equal 6.35 um loads. The layout of that ring was extracted with ``signoff extract signoff/quantizer.toml
-cco_ring``, and ``make sizes`` then ran with its wiring at commit 2f0215e.
-
-The two laws
-------------
-
-The paper (Kim et al., "Design of a Current-Controlled Oscillator for Wide-Dynamic-Range, Time-Based,
-Delta-Sigma Modulator", section II, equation 1) writes f = I / (1.05 N² Vsw CL). The plan uses the charge law
-f = I / (N Vsw CL), since the whole ring current charges one node at a time. The table sets both side by side
-for the chosen ring at tt and 1.2 uA. Vsw is 0.6077 V. For the predictions, CL is the mean MIM (72.0 fF), the
-mean extracted wiring (11.8 fF) and the device capacitance from the kit's operating point of the stopped ring
-(27.35 fF), so that nothing in it comes from the measured frequency. That device capacitance sums, for each tap, the ``cgg`` of the gates it drives and
-the ``cdd`` and ``capbd`` of the drains that drive it, without Miller doubling. From ``make sizes`` at commit
-2f0215e (``build/sizing/summary.txt``):
+For the chosen ring at tt and 1.2 uA, Vsw is 0.6275 V and the bucket's packet is 35.95 fC. CL sums the MIM
+(16.95 fF), the mean extracted wiring (8.64 fF), the sampler load (3.7 fF) and the device capacitance that the
+kit's operating point gives for the stopped ring (17.1 fF), so nothing in it comes from the measured frequency.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 30 24 24
+   :widths: 40 30 30
 
    * - Law
-     - Formula
      - Frequency at 1.2 uA
-     - Node load for 1.25 MHz
-   * - charge law
-     - I / (N Vsw CL)
-     - 1.185 MHz
-     - 105.3 fF
-   * - published law
-     - I / (1.05 N² Vsw CL)
-     - 75.2 kHz
-     - 6.69 fF
+     - Against the simulation
    * - simulation
+     - 1.2571 MHz
      -
-     - 1.2588 MHz
-     - 104.6 fF, of which 20.8 fF devices and 11.8 fF wiring
+   * - charge law with Qb
+     - 1.2298 MHz
+     - -2.2 %
+   * - bucket as 133 fF (near 0 V)
+     - 0.7106 MHz
+     - -43 %
+   * - bucket as 6.6 fF (at Vsw)
+     - 2.404 MHz
+     - +91 %
+   * - published law, I / (1.05 N² Vsw CL), with Qb as Qb / Vsw of capacitance
+     - 78.1 kHz
+     - a factor of 16 low
 
-The charge law comes within 6 % of the simulation. The published law is low by a factor of 1.05 N, or 15.75,
-and it asks for a node load smaller than the devices alone. It cannot size this ring. The operating point reads
-the devices about 6.5 fF higher than the frequency does, most likely because it takes every device at a rail of
-the stopped ring and not through a transition. The sizing uses the figure from the frequency.
+The test ``sizing-7.2`` in ``tests/sizing.test`` repeats the prediction on ``build/xschem/cco_ring.spice``
+without wiring and requires it within 10 % of the simulation. The test ``sizing-7.3`` shows that twice or half
+the prediction, the published law, and the bucket counted as a capacitor at either end of the swing all fail it.
 
-The test ``sizing-7.2`` in ``tests/sizing.test`` repeats this prediction on ``build/xschem/cco_ring.spice`` and
-requires it within 25 % of the simulation. The test ``sizing-7.3`` shows that twice or half the prediction, and
-the published law, would fail it.
+The packet against a hand figure
+--------------------------------
+
+A hand figure for the packet is Cox W L times the overdrive. With the oxide of the model (4.148 nm, so Cox is
+8.32 fF/um²), the bucket's 16.81 um² and VB of 0.5687 V over the threshold of 0.4438 V that the operating point
+reports at 0 V on the node, it gives 17.5 fC. The sweep gives 35.95 fC, about twice as much.
+
+Most of the difference is in the model's charge. At 0 V on the node, the kit's BSIM4 card holds 33.6 fC of
+channel charge on source and drain together (its ``qd`` plus ``qs``), and 0.23 fC at Vsw. Its capacitance model
+(``capmod`` 2) starts the inversion charge 0.17 V below the DC threshold (``voffcv`` = -0.17 V) and smooths its
+onset over ``noff`` = 3.87 times the usual slope, so at an overdrive of 0.125 V the channel holds the charge that
+the simple formula gives at about 0.25 V. The remaining 2.4 fC is the overlap and junction charge of source and
+drain over the swing. The hand figure therefore only places the packet within a factor of 2, and the script uses
+the sweep.
 
 The sweep
 ---------
 
-The script tries ten rings. All of them landed within 1 % of 1.25 MHz. For each it simulates the seven
-current steps of the kcco bench (0.975 uA to 1.425 uA) at ff_hot and ss_hot and reports the gain at 1.2 uA and
-the larger deviation of the end gains, as ``measure/kcco.tcl`` computes them. It then runs the ring at ss_cold
-and 1.425 uA for the headroom. From ``make sizes`` at commit 2f0215e (``build/sizing/summary.txt``):
+The script tries eight buckets and biases. Each bucket is square. A diode of narrower units, or a feed of fewer
+mirror units, raises VB and with it the packet. Every diode has at least four times the gate area of one
+0.42/20 um device.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 10 8 10 8 8 9 8 9 8 8 8
+   :widths: 8 10 6 9 9 8 9 9 9 9 9 9
 
-   * - NMOS W/L
-     - PMOS W/L
-     - MIM side (um)
+   * - Bucket side (um)
+     - Diode unit W/L (um)
+     - Feed units
+     - VB at tt (V)
+     - MIM width (um)
+     - Qb at tt (fC)
      - tt frequency (MHz)
-     - Vsw at tt (V)
-     - devices (fF)
-     - ff_hot gain (GHz/A)
+     - tt deviation (%)
      - ff_hot deviation (%)
-     - ss_hot gain (GHz/A)
      - ss_hot deviation (%)
      - ss_cold ring (V)
      - headroom (V)
-   * - 2.0/0.35
-     - 4.0/1.0
-     - 6.13
-     - 1.2599
-     - 0.588
-     - 18.3
-     - 1171
-     - 2.960
-     - 838.6
-     - 2.522
-     - 0.749
-     - 0.351
-   * - 4.0/0.35
-     - 8.0/1.0
-     - 5.81
-     - 1.2566
-     - 0.549
-     - 34.1
-     - 1160
-     - 3.097
-     - 862.2
-     - 2.368
-     - 0.716
-     - 0.384
-   * - 8.0/0.35
-     - 16.0/1.0
-     - 4.75
-     - 1.2484
-     - 0.514
-     - 65.8
-     - 1127
-     - 3.989
-     - 876.5
-     - 2.473
-     - 0.676
-     - 0.424
-   * - 1.0/0.35
-     - 4.0/1.0
-     - 6.04
-     - 1.2607
-     - 0.616
-     - 15.6
-     - 1146
-     - 2.889
-     - 827
-     - 2.532
-     - 0.759
-     - 0.341
-   * - **1.0/0.35**
-     - **6.0/1.0**
-     - **5.89**
-     - **1.2588**
-     - **0.608**
-     - **20.8**
-     - **1116**
-     - **2.868**
-     - **828.5**
-     - **2.356**
-     - **0.743**
-     - **0.357**
-   * - 1.0/0.35
-     - 8.0/1.0
-     - 5.70
-     - 1.2588
-     - 0.603
-     - 26.2
-     - 1090
-     - 2.972
-     - 828.3
-     - 2.317
-     - 0.732
-     - 0.368
-   * - 2.0/0.35
-     - 8.0/1.0
-     - 5.84
-     - 1.2599
-     - 0.568
-     - 29.2
-     - 1121
-     - 2.958
-     - 846.5
-     - 2.273
-     - 0.722
-     - 0.378
-   * - 2.0/0.7
-     - 4.0/1.0
-     - 5.99
-     - 1.2594
-     - 0.592
-     - 21.1
-     - 1139
-     - 3.230
-     - 827.9
-     - 2.773
-     - 0.749
-     - 0.351
-   * - 1.0/0.35
-     - 9.0/1.5
-     - 4.96
-     - 1.2555
-     - 0.614
-     - 40.7
-     - 946.9
-     - 3.231
-     - 792.8
-     - 2.823
-     - 0.751
-     - 0.349
-   * - 1.0/0.35
-     - 2.0/0.5
-     - 6.50
+   * - 3.5
+     - 0.84/20
+     - 3
+     - 0.644
+     - 5.28
+     - 32.3
+     - 1.2584
+     - 1.427
+     - 1.874
+     - 1.643
+     - 0.773
+     - 0.327
+   * - 3.7
+     - 0.84/20
+     - 3
+     - 0.644
+     - 3.85
+     - 36.1
+     - 1.2572
+     - 1.331
+     - 1.781
+     - 1.539
+     - 0.773
+     - 0.327
+   * - 3.8
+     - 0.84/20
+     - 3
+     - 0.644
+     - 3.00
+     - 38.0
      - 1.2623
-     - 0.601
-     - 6.3
-     - 1186
-     - 7.718
-     - 844.7
-     - 2.213
-     - 0.719
-     - 0.381
+     - 1.282
+     - 1.733
+     - 1.483
+     - 0.773
+     - 0.327
+   * - 3.9
+     - 0.84/20
+     - 3
+     - 0.644
+     - 2.36
+     - 40.0
+     - 1.2554
+     - 1.237
+     - 1.691
+     - 1.432
+     - 0.773
+     - 0.327
+   * - 4.0
+     - 0.84/20
+     - 3
+     - 0.644
+     - refused
+     - 42.1
+     - 1.185
+     - needs a trim of 1.59 um
+     -
+     -
+     -
+     -
+   * - **4.1**
+     - **1.68/20**
+     - **3**
+     - **0.569**
+     - **3.91**
+     - **36.0**
+     - **1.2571**
+     - **1.338**
+     - **1.650**
+     - **1.495**
+     - **0.773**
+     - **0.327**
+   * - 4.4
+     - 1.68/20
+     - 3
+     - 0.569
+     - refused
+     - 41.3
+     - 1.2002
+     - needs a trim of 1.90 um
+     -
+     -
+     -
+     -
+   * - 3.6
+     - 0.84/20
+     - 2
+     - 0.693
+     - 3.00
+     - 38.4
+     - 1.2558
+     - 1.252
+     - 1.800
+     - 1.503
+     - 0.773
+     - 0.327
 
-Apart from the PMOS of 0.5 um at ff_hot, every ring's gain falls as the current rises, and the deviation at
-1.05 uA is the larger one. The summary lists both deviations of every candidate.
+Every candidate bends most at ff_hot, where the ring supply is lowest and the bucket's charge still moves
+across the top of the swing. A larger packet flattens the ring until the MIM trim reaches the kit's 2 um, and at a
+given packet a lower VB (the wider diode) flattens it further, since the bucket then empties closer to ground.
+The chosen ring meets the 2 % row with 0.35 % to spare at ff_hot. The headroom hardly moves, because the ring
+supply at ss_cold is set by the stage devices, which all candidates share.
 
-Three attempts at the flatness row
-----------------------------------
+The VB diode of 1.68/20 um units has eight times the gate area of a single 0.42/20 um device, which the mismatch
+budget of the VB term needs (Bucket bias of the rings, The budget).
 
-The row ``kcco_flatness`` allows 2 % at every corner. No candidate meets it at ff_hot or at ss_hot, and the chosen
-ring also misses it at tt. The sweep holds three attempts.
+The chosen ring at every corner
+-------------------------------
 
-1. Wider devices at the plan's lengths. Going from NMOS 2/0.35 and PMOS 4/1 to twice and four times the width
-   lowers Vsw at tt from 0.588 V to 0.514 V and adds headroom, but the device capacitance grows from 18 fF to
-   66 fF. The deviation at ff_hot grows from 2.96 % to 3.10 % and 3.99 %. Widening alone does not flatten this
-   ring.
-2. A narrow NMOS against a wide PMOS. With the NMOS at 1/0.35 and the PMOS at 4, 6 and 8 um, ff_hot gives 2.89 %,
-   2.87 % and 2.97 %. This is the best region found, and it is flat to within 0.1 %.
-3. Other lengths. A longer NMOS (2/0.7) gives 3.23 %, and a longer PMOS at the same W/L as the best ring (9/1.5)
-   gives 3.23 %, since both add gate capacitance. A PMOS of 0.5 um (2/0.5) gives 7.72 % at ff_hot. Its off
-   devices leak from the ring supply at 125 C, and the gain then rises with the current instead of falling. This
-   run is the ff_hot evidence for keeping every ring PMOS at 1 um or longer.
-
-The best worst-case figure is 2.87 %, so the row is out of reach with stage sizing alone. The plan's other route
-is a load whose charge grows more slowly than the swing, such as junction or depletion-mode MOS capacitance in
-place of part of the MIM. That needs a change to the ``cco_ring`` schematic and layout, and it was not tried here.
-
-The chosen ring
----------------
-
-The script keeps the candidate with the smallest worst deviation over ff_hot and ss_hot among those that leave
-the mirror its headroom. That is NMOS 1.0/0.35, PMOS 6.0/1.0 and a MIM of 5.89 um x 5.89 um, with TAP0's load
-4.79 um wide. Its 2.868 % is only 0.02 % better than the PMOS of 4 um, which this study cannot tell apart. The wider PMOS was kept because it is the
-figure the rule picks, and it leaves 16 mV more headroom.
-
-From ``make sizes`` at commit 2f0215e (``build/sizing/summary.txt``), the chosen ring at every corner, as a
-schematic with the wiring lumped to ground:
+As a schematic with the wiring lumped to ground and an ideal feed:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 16 16 20 20 14 14
 
    * - Corner
      - Gain at 1.2 uA (GHz/A)
      - Deviation at 1.05 uA (%)
      - Deviation at 1.35 uA (%)
      - Frequency at 1.2 uA (MHz)
+     - VB (V)
    * - tt
-     - 917.6
-     - 2.075
-     - 1.875
-     - 1.2588
+     - 968.7
+     - 1.338
+     - 1.248
+     - 1.2571
+     - 0.569
    * - ff_hot
-     - 1116
-     - 2.868
-     - 2.498
-     - 1.4008
+     - 993
+     - 1.650
+     - 1.487
+     - 1.1797
+     - 0.511
    * - ss_hot
-     - 828.5
-     - 2.356
-     - 2.103
-     - 1.1660
+     - 857.8
+     - 1.495
+     - 1.361
+     - 1.1274
+     - 0.557
    * - ff_cold
-     - 1026
-     - 1.858
-     - 1.689
-     - 1.3814
+     - 1073
+     - 1.226
+     - 0.929
+     - 1.3803
+     - 0.575
    * - ss_cold
-     - 719.6
-     - 1.446
-     - 1.309
-     - 0.9486
+     - 894.6
+     - 1.057
+     - 0.970
+     - 1.1419
+     - 0.619
 
-The gain stays above the 500 GHz/A floor at every corner.
+The VB column comes from the charge sweeps, with the diode fed 0.1 uA.
 
-On the extracted ring
----------------------
+The extracted pair
+------------------
 
-``signoff run signoff/quantizer.toml`` at commit 2f0215e simulates the kcco bench on the extracted
-``cco_ring`` at every corner. Its runs (``build/signoff/quantizer/spec/kcco/CORNER/post.log``) give these figures.
+``signoff run signoff/quantizer.toml`` at commit b334df7 ran the kcco bench on the extracted ``cco_pair``, with
+each ring fed by the bias mirror, its VB diode fed by a mirror feed and 3.7 fF on every tap.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 16 16 20 20 14 14
 
    * - Corner
      - Gain at 1.2 uA (GHz/A)
-     - Worst deviation (%)
+     - Deviation at 1.05 uA (%)
+     - Deviation at 1.35 uA (%)
      - Frequency at 1.2 uA (MHz)
-     - Row kcco_flatness
+     - Deviation as a schematic (%)
    * - tt
-     - 911.6
-     - 2.117
-     - 1.2507
-     - fails
+     - 941.6
+     - 1.345
+     - 1.247
+     - 1.2218
+     - 1.338
    * - ff_hot
-     - 1111
-     - 2.893
-     - 1.3972
-     - fails
+     - 972.9
+     - 1.721
+     - 1.494
+     - 1.1597
+     - 1.650
    * - ss_hot
-     - 822.5
-     - 2.347
-     - 1.1574
-     - fails
+     - 830.6
+     - 1.551
+     - 1.418
+     - 1.0921
+     - 1.495
    * - ff_cold
-     - 1020
-     - 1.866
-     - 1.3739
-     - holds
+     - 1044.4
+     - 1.272
+     - 1.014
+     - 1.3438
+     - 1.226
    * - ss_cold
-     - 714.5
-     - 1.433
-     - 0.9414
-     - holds
+     - 852.9
+     - 1.150
+     - 1.130
+     - 1.0895
+     - 1.057
 
-The extracted ring lands within 0.1 % of 1.25 MHz at tt. The row ``kcco_min`` holds with 714.5 GHz/A at its
-worst corner, and ``kcco_flatness`` stays on the open list with 2.893 % at ff_hot.
+The extracted pair bends 0.01 to 0.07 points more than the schematic, and the row ``kcco_flatness`` holds at every
+corner, with 0.28 % to spare at ff_hot. The gain stays 330 GHz/A or more above the 500 GHz/A floor.
 
-Mirror headroom
----------------
+The rings run at 1.2218 MHz at tt, 2.3 % under the 1.25 MHz that the trims aim at. The extractor gives each bucket
+a source area of 2.668 um² and perimeter of 20.14 um, where the schematic gives 1.189 um² and 8.78 um, because
+the drawn source region runs round the gate to its contact. With the junction constants of nfet_01v8_lvt at tt
+(``cjs`` 1.209 fF/um², ``cjsws`` 0.036 fF/um), the extra area and perimeter add about 2.2 fF to each node at zero
+bias, some 1.3 fC a swing of 0.6 V, or about 2 % of the node's charge. The wiring that the script reads does not
+hold it, since the script takes only the wires and MIM areas of the extracted ring. The kcco and supply rows judge gain and shift, not frequency, so the shortfall fails no row. It moves the
+operating point of the quantizer by 2.3 %, and the next sizing should take the junctions of the drawn buckets
+into its trims.
 
-The mirror output that feeds RING needs at least 0.3 V across it at ss_cold with VDD at 1.1 V. The script takes
-the ring supply at ss_cold and the top step of 1.425 uA, as its mean over the 20 timed periods, and subtracts it
-from the corner's VDD. It uses the mean because the mirror output stays in saturation over a period and the
-ripple on RING is small. For the chosen ring the mean is 0.7429 V and the peak 0.7482 V, so the headroom is
-0.357 V. Every candidate passed, with 0.341 V to 0.424 V. A ring that left less than 0.3 V would be refused, and
-the script fails when no candidate is left.
+Earlier attempts with MIM loads
+-------------------------------
 
-What this study leaves out
---------------------------
-
-The runs use the schematic with an ideal current source on RING and the extracted wiring lumped to ground. They
-leave out the sampler input load on the taps and the output resistance of the mirror. The kcco bench now holds
-``cco_pair`` with the mirror and a sampler load on every tap, and "Ring pair benches" gives its figures.
+Before the buckets, every node carried only a MIM of about 73 fF. The script then swept ten stage sizings (wider
+devices at the plan's lengths, a narrow NMOS against PMOS of 4 to 8 um, and longer devices), and the best, NMOS
+1.0/0.35 and PMOS 6.0/1.0, bent 2.868 % at ff_hot as a schematic (``make sizes`` at commit 2f0215e). The extracted
+pair bent 2.858 % at ff_hot (``signoff run`` at commit c4d7039). Those three attempts showed that stage sizing
+alone cannot reach the row, because the charge of a MIM node grows with the swing, and the swing grows with the
+current. The bucket ring keeps that NMOS and PMOS 3.0/1.0, which the plan's runs of a reduced bucket ring used.

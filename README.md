@@ -173,13 +173,15 @@ miss and does not fail the run.
 
 ## Sizing the ring
 
-`make sizes` runs `sizing/size_ring.tcl`, which lands ten candidate rings at 1.25 MHz with 1.2 uA at tt, simulates
-their gain flatness at ff_hot and ss_hot, checks the mirror headroom at ss_cold and rewrites `design/sizes.tcl`
-with the flattest ring. When `build/extracted/cco_ring.spice` exists, the script also takes the wiring of that
-layout into the loads. After a new sizing, run `make`, extract again with
-`signoff extract signoff/quantizer.toml cco_ring`, and run `make sizes` once more, so that the loads match the
-wiring of the ring as drawn. The normal build only reads `design/sizes.tcl`. `doc/sizing.rst` gives the sweep,
-the laws and the figures of the chosen ring.
+`make sizes` runs `sizing/size_ring.tcl`. It sweeps eight charge buckets and VB biases, sweeps the charge of
+each bucket on its own diode at every corner, lands each ring at 1.25 MHz with 1.2 uA at tt by its MIM trim,
+simulates the gain flatness at tt, ff_hot and ss_hot, checks the mirror headroom at ss_cold and rewrites
+`design/sizes.tcl` with the flattest ring. The law it solves is f = I / (N (CL Vsw + Qb)), where Qb is the charge
+packet of one bucket. When `build/extracted/cco_ring.spice` exists, the script also takes the wiring of that
+layout into the trims. `make sizes JOBS=3` runs three ngspice processes at once. After a new sizing, run `make`,
+extract again with `signoff extract signoff/quantizer.toml cco_ring`, and run `make sizes` once more, so that the
+trims match the wiring of the ring as drawn. The normal build only reads `design/sizes.tcl`. `doc/sizing.rst`
+gives the sweep, the law against a simulation and the figures of the chosen ring.
 
 ## Sizing the mirror
 
@@ -217,13 +219,19 @@ fails. Each patch in `tests/faults/` says in its first lines that it is a delibe
 
 | Fault | Patch | Caught by |
 | --- | --- | --- |
-| stage_load_widened | the MIM of ring node 7 widened in `design/sizes.tcl` until the charge law puts KCCO about 10 % under 500 GHz/A at ss_cold | spec:kcco_min |
+| stage_load_widened | the bucket and the MIM trim of ring node 7 widened together in `design/sizes.tcl`, by the factor that the charge law gives from the ss_cold KCCO and 500 GHz/A | spec:kcco_min |
 | mirror_missized | a fifth unit on output OUTP of the mirror, in schematic and layout alike | spec:ring_offset |
 
-In `signoff run signoff/quantizer.toml` at commit c4d7039, mirror_missized moved `offset_pct` to 18.8 % to
-20.9 %, and stage_load_widened brought KCCO at ss_cold to 406.7 GHz/A. The charge law had put it at about
-450 GHz/A. The simulated ring most likely lands lower because the wide load also spreads every stage to its
-pitch and lengthens the wire that closes the ring, which the charge law leaves out.
+`tclsh tests/faults/stage_load_widened.tcl` writes the stage_load_widened patch from `design/sizes.tcl` and the
+ss_cold KCCO of the last `signoff run` (`build/signoff/quantizer/spec/values.csv`). Run it after every new
+sizing, since the patch names lines of the sizes file. The test `widen-3.3` fails while the committed patch
+differs from what the generator writes from the committed sizes.
+
+In `signoff run signoff/quantizer.toml` at commit 6f7161b, mirror_missized moved `offset_pct` to 20.1 % to
+22.1 % at the five corners, and stage_load_widened brought KCCO to 425.4 GHz/A at ss_cold and 425.1 GHz/A at
+ss_hot, 481.7 GHz/A at tt and 498.1 GHz/A at ff_hot. Only ff_cold stayed above the floor, at 530.3 GHz/A. The
+generator widens node 7 by 24.3 times, so that the charge law puts KCCO at ss_cold at 500 GHz/A over a margin of
+1.5, about 333 GHz/A. The simulated ring lands higher than the law, and the margin keeps the fault caught.
 
 ## Studies
 
