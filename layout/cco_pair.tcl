@@ -15,22 +15,34 @@ lassign [sugar::extent -cell bias_mirror] mirror_width mirror_height
 set mirror_y [expr {$ring_height + $mirror_gap}]
 set mirror [sugar::place -cell bias_mirror -x [expr {-$mirror_width / 2}] -y $mirror_y -flip v]
 
+# Find the higher of two mirror tracks
+proc track_top {mirror nets} {
+    set top -Inf
+    foreach net $nets {
+        lassign [dict get $mirror ports $net box] a b c d
+        set top [expr {max($top, ($b + $d) / 2.0)}]
+    }
+    return $top
+}
+
+# Give the metal 2 strip from a mirror track down to a ring port, with its two vias
+# The output strips stop at the centre of their lower via and the feed strips run 0.2 um past it.
+proc drop_strip {mirror net ring port side inset top below} {
+    lassign [dict get $mirror ports $net box] a b c d
+    set x [expr {$side < 0 ? $a + $inset : $c - $inset}]
+    set track_y [expr {($b + $d) / 2.0}]
+    lassign [dict get $ring ports $port box] p q r s
+    set port_y [expr {($q + $s) / 2.0}]
+    sugar::via -from m1 -to m2 -x $x -y $track_y
+    sugar::via -from m1 -to m2 -x $x -y $port_y
+    return [list [expr {$x - 0.2}] [expr {$port_y - $below}] [expr {$x + 0.2}] [expr {$top + 0.2}]]
+}
+
 # Drop each output to its ring supply over the outer edge of the dummies, where the mirror has no metal 2
 # Both strips reach up to the higher output track, as the feed drops below do, so that they are mirror images.
-set output_top -Inf
-foreach output {OUTP OUTN} {
-    lassign [dict get $mirror ports $output box] a b c d
-    set output_top [expr {max($output_top, ($b + $d) / 2.0)}]
-}
+set output_top [track_top $mirror {OUTP OUTN}]
 foreach {output ring side} [list OUTP $ring_p -1 OUTN $ring_n 1] {
-    lassign [dict get $mirror ports $output box] a b c d
-    set x [expr {$side < 0 ? $a + $drop_inset : $c - $drop_inset}]
-    set track_y [expr {($b + $d) / 2.0}]
-    lassign [dict get $ring ports RING box] p q r s
-    set supply_y [expr {($q + $s) / 2.0}]
-    sugar::via -from m1 -to m2 -x $x -y $track_y
-    sugar::via -from m1 -to m2 -x $x -y $supply_y
-    set drop($output) [list [expr {$x - 0.2}] $supply_y [expr {$x + 0.2}] [expr {$output_top + 0.2}]]
+    set drop($output) [drop_strip $mirror $output $ring RING $side $drop_inset $output_top 0]
 }
 sugar::pin -name IINP -layer m2 -box $drop(OUTP)
 sugar::pin -name IINN -layer m2 -box $drop(OUTN)
@@ -39,20 +51,9 @@ sugar::pin -name IINN -layer m2 -box $drop(OUTN)
 # Both strips reach up to the higher feed track, so that they are mirror images and each crosses the other
 # feed's track once. Every unit of the mirror runs its drain up on its right in metal 2, and each dummy carries
 # the shield riser at its middle, so the inset keeps each drop over its dummy, between that riser and its edge.
-set feed_top -Inf
-foreach feed {FEEDP FEEDN} {
-    lassign [dict get $mirror ports $feed box] a b c d
-    set feed_top [expr {max($feed_top, ($b + $d) / 2.0)}]
-}
+set feed_top [track_top $mirror {FEEDP FEEDN}]
 foreach {feed ring side} [list FEEDP $ring_p -1 FEEDN $ring_n 1] {
-    lassign [dict get $mirror ports $feed box] a b c d
-    set x [expr {$side < 0 ? $a + $feed_inset : $c - $feed_inset}]
-    set track_y [expr {($b + $d) / 2.0}]
-    lassign [dict get $ring ports VB box] p q r s
-    set bias_y [expr {($q + $s) / 2.0}]
-    sugar::via -from m1 -to m2 -x $x -y $track_y
-    sugar::via -from m1 -to m2 -x $x -y $bias_y
-    sugar::paint m2 [expr {$x - 0.2}] [expr {$bias_y - 0.2}] [expr {$x + 0.2}] [expr {$feed_top + 0.2}]
+    sugar::paint m2 {*}[drop_strip $mirror $feed $ring VB $side $feed_inset $feed_top 0.2]
 }
 
 # Join the substrate ties of the mirror and the rings

@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root design sweep.tcl]
+source [file join $root xschem schematic_writer.tcl]
 
 # Mirror arrays, as layout/sweep_mirror.tcl draws them
 set arrays {
@@ -21,19 +22,6 @@ set pairs {
     {prefix NX type nfet_01v8_lvt w 1.0 l 0.5 fingers 2 body VSS}
     {prefix PA type pfet_01v8_lvt w 1.0 l 0.5 fingers 3 body PA_WELL}
     {prefix PX type pfet_01v8_lvt w 2.0 l 1.0 fingers 1 body PX_WELL}
-}
-
-# Schematic writer state
-set lines {}
-set label_count 0
-
-# Add one labelled wire from a pin position
-proc label {x y dx dy net} {
-    global lines label_count
-    incr label_count
-    set flip [expr {$dx < 0 ? 0 : 1}]
-    lappend lines "N $x $y [expr {$x + $dx}] [expr {$y + $dy}] {lab=$net}"
-    lappend lines "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l$label_count lab=$net}"
 }
 
 # Add one transistor with its four terminals labelled
