@@ -46,42 +46,6 @@ proc bucket::say {line} {
     }
 }
 
-# Read one limit of a row of the specification
-proc bucket::read_limit {path row key} {
-    set rows [dict create]
-    set current ""
-    set number 0
-    foreach line [split [ringstudy::read_text $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> table]} {
-            set current [expr {$table eq "spec" ? $number : ""}]
-            continue
-        }
-        if {$current eq "" || $line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> name value]} {
-            error "$path:$number: can't read the row line \"$line\""
-        }
-        dict set rows $current $name [string trim $value {"}]
-    }
-    set found {}
-    dict for {start fields} $rows {
-        if {[dict exists $fields name] && [dict get $fields name] eq $row} {
-            lappend found $fields
-        }
-    }
-    if {[llength $found] != 1} {
-        error "$path: [llength $found] rows named $row, not one"
-    }
-    set fields [lindex $found 0]
-    if {![dict exists $fields $key]} {
-        error "$path: row $row has no $key"
-    }
-    return [ringstudy::number "$key of row $row" [dict get $fields $key]]
-}
-
 # Read the Monte Carlo column of the chosen unit's table in the mirror guide
 proc bucket::mirror_figures {path corners} {
     set caption "The chosen unit at every corner"
@@ -261,22 +225,6 @@ proc bucket::hand_mv {avt area} {
     sizing::positive "A_VT" $avt
     sizing::positive "diode gate area" $area
     return [expr {1e3 * sqrt(2) * $avt / sqrt($area)}]
-}
-
-# Give the sample standard deviation
-proc bucket::sigma {values} {
-    if {[llength $values] < 2} {
-        error "[llength $values] values give no spread"
-    }
-    foreach value $values {
-        ringstudy::number "value" $value
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [expr {sqrt($sum / ([llength $values] - 1))}]
 }
 
 # Give df/dVB in % of the middle frequency per mV from three points {VB frequency}
@@ -524,7 +472,7 @@ proc bucket::read_vb {folder first count with_feed} {
 # Give the spread of VBP - VBN in mV and, with the feeds, of their currents in %
 proc bucket::vb_spread {copies} {
     set differences [lmap copy $copies {expr {1e3 * ([lindex $copy 0] - [lindex $copy 1])}}]
-    set spread [dict create vb_mv [bucket::sigma $differences]]
+    set spread [dict create vb_mv [ringstudy::sigma $differences]]
     if {[llength [lindex $copies 0]] == 4} {
         dict set spread feed_pct [mirror::spread_pct [lmap copy $copies {lrange $copy 2 3}]]
     }
@@ -799,8 +747,8 @@ proc bucket::main {arguments} {
     set started [clock seconds]
     set limits [file join $root signoff quantizer.limits.toml]
     set corners [ringstudy::read_corners $limits]
-    set shift_limit [bucket::read_limit $limits vdd_shift max]
-    set mismatch_limit [bucket::read_limit $limits ring_mismatch max]
+    set shift_limit [ringstudy::read_limit $limits vdd_shift max]
+    set mismatch_limit [ringstudy::read_limit $limits ring_mismatch max]
 
     # Refuse stale netlists
     set sizes [file join $root design sizes.tcl]

@@ -104,6 +104,58 @@ proc ringstudy::read_corners {path} {
     return $named
 }
 
+# Read one limit of a row of the specification
+proc ringstudy::read_limit {path row key} {
+    set rows [dict create]
+    set current ""
+    set number 0
+    foreach line [split [ringstudy::read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> table]} {
+            set current [expr {$table eq "spec" ? $number : ""}]
+            continue
+        }
+        if {$current eq "" || $line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> name value]} {
+            error "$path:$number: can't read the row line \"$line\""
+        }
+        dict set rows $current $name [string trim $value {"}]
+    }
+    set found {}
+    dict for {start fields} $rows {
+        if {[dict exists $fields name] && [dict get $fields name] eq $row} {
+            lappend found $fields
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$path: [llength $found] rows named $row, not one"
+    }
+    set fields [lindex $found 0]
+    if {![dict exists $fields $key]} {
+        error "$path: row $row has no $key"
+    }
+    return [ringstudy::number "$key of row $row" [dict get $fields $key]]
+}
+
+# Give the sample standard deviation
+proc ringstudy::sigma {values} {
+    if {[llength $values] < 2} {
+        error "[llength $values] values give no spread"
+    }
+    foreach value $values {
+        ringstudy::number "value" $value
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
 # Pick the corner with the largest figure, named by what in messages
 proc ringstudy::worst {figures what} {
     if {[dict size $figures] == 0} {

@@ -123,12 +123,7 @@ proc mirror::spread_pct {pairs} {
         sizing::positive "output current B" $second
         lappend values [expr {100.0 * ($first - $second) / (($first + $second) / 2.0)}]
     }
-    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [expr {sqrt($sum / ([llength $values] - 1))}]
+    return [ringstudy::sigma $values]
 }
 
 # Give the mean of IA / IR

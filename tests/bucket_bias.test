@@ -75,15 +75,15 @@ test bucket-1.8 {a zero frequency fails} -body {
 # Spreads and hand figure
 
 test bucket-2.1 {sample standard deviation} -body {
-    near [bucket::sigma {1 2 3 4}] 1.2909944
+    near [ringstudy::sigma {1 2 3 4}] 1.2909944
 } -result 1
 
 test bucket-2.2 {one value gives no spread} -body {
-    bucket::sigma {1.5}
+    ringstudy::sigma {1.5}
 } -returnCodes error -result {1 values give no spread}
 
 test bucket-2.3 {a garbled value fails} -body {
-    bucket::sigma {1.5 2.0 x}
+    ringstudy::sigma {1.5 2.0 x}
 } -returnCodes error -result {value "x" is not a number}
 
 test bucket-2.4 {spread of VBP - VBN in mV and of the feeds in %} -body {
@@ -254,24 +254,24 @@ test bucket-5.6 {short row fails} -body {
 
 test bucket-5.7 {limits of the specification} -body {
     set path [file join $root signoff quantizer.limits.toml]
-    list [bucket::read_limit $path vdd_shift max] [bucket::read_limit $path ring_mismatch max]
+    list [ringstudy::read_limit $path vdd_shift max] [ringstudy::read_limit $path ring_mismatch max]
 } -result {3 3}
 
 test bucket-5.8 {limit of the right row} -body {
-    bucket::read_limit [file join $cases limits_good.toml] ring_mismatch max
+    ringstudy::read_limit [file join $cases limits_good.toml] ring_mismatch max
 } -result 2.5
 
 test bucket-5.9 {garbled limit fails} -body {
-    bucket::read_limit [file join $cases limits_garbled.toml] vdd_shift max
+    ringstudy::read_limit [file join $cases limits_garbled.toml] vdd_shift max
 } -returnCodes error -result {max of row vdd_shift "three" is not a number}
 
 test bucket-5.10 {missing limit fails} -body {
-    bucket::read_limit [file join $cases limits_no_key.toml] vdd_shift max
+    ringstudy::read_limit [file join $cases limits_no_key.toml] vdd_shift max
 } -returnCodes error -match glob -result {*limits_no_key.toml: row vdd_shift has no max}
 
 test bucket-5.11 {a row twice or missing fails} -body {
-    list [catch {bucket::read_limit [file join $cases limits_twice.toml] vdd_shift max} message] $message \
-        [catch {bucket::read_limit [file join $cases limits_good.toml] power_max max} message] $message
+    list [catch {ringstudy::read_limit [file join $cases limits_twice.toml] vdd_shift max} message] $message \
+        [catch {ringstudy::read_limit [file join $cases limits_good.toml] power_max max} message] $message
 } -match glob -result {1 {*limits_twice.toml: 2 rows named vdd_shift, not one} 1 {*limits_good.toml: 0 rows named power_max, not one}}
 
 # Netlists

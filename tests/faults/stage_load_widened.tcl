@@ -41,11 +41,7 @@ proc widen::read_kcco {path} {
 
 # Read the floor of the kcco_min row
 proc widen::read_floor {path} {
-    set text [ringstudy::read_text $path]
-    if {![regexp {name = "kcco_min"[^\[]*?\nmin = ([^\n]+)\n} $text -> value]} {
-        error "$path: no min of kcco_min"
-    }
-    return [sizing::positive "min of kcco_min" [string trim $value]]
+    return [sizing::positive "min of kcco_min" [ringstudy::read_limit $path kcco_min min]]
 }
 
 # Give the factor on one node's load that the charge law asks for
