@@ -259,11 +259,13 @@ devices at every corner, and `doc/bucket_bias.rst` gives the figures. Neither st
 ## CI time
 
 `.ci/run` prints the time of each stage and must end within 60 minutes on a 2-core machine. On 2026-12-23, a
-fresh clone of commit ef0049f with an empty HOME took 3225 s for `taskset -c 0,1 bash .ci/run`. Of that the
-tcltest suites took 93 s, the benches of the specification 1144 s, and the reruns of the two planted faults
-1975 s. The fault stage_load_widened takes most of it, since its widened ring runs at half the frequency, so that
-every bench corner must simulate a longer time for the same periods. That leaves about 6 minutes of the hour, so a new bench needs time found
-elsewhere first.
+fresh clone of commit 6473454 with an empty HOME took 3500 s for `taskset -c 0,1 bash .ci/run`. Of that the
+tcltest suites took 99 s, the benches of the specification 1175 s, and the reruns of the two planted faults
+2214 s. Two earlier runs of the same design on the same machine took 3225 s (commit ef0049f) and 3114 s (commit
+afac88b), so the time moves by several minutes from run to run. The fault stage_load_widened takes most of the
+fault stage, since its widened ring runs at half the frequency, so that every bench corner must simulate a longer
+time for the same periods. The slowest run left less than two minutes of the hour, so a new bench needs time
+found elsewhere first.
 
 ## Open items
 
