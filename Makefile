@@ -17,7 +17,7 @@ CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH_NETLISTS := $(BENCHES:%=build/bench/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SYMBOLS := $(wildcard xschem/*.sym)
-DESIGN := design/sizes.tcl design/mirror.tcl design/sweep.tcl design/benches.tcl
+DESIGN := design/sizes.tcl design/mirror.tcl design/sweep.tcl design/benches.tcl design/sampler.tcl
 
 .PHONY: all netlists layouts sizes mirror sampler_load tap_crossings bucket_bias test kit clean
 .DELETE_ON_ERROR:

@@ -6,7 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 proc draw {root cell} {
     lappend ::auto_path [file join $root lib]
     package require sugar
-    foreach sizes {sizes mirror sweep} {
+    foreach sizes {sizes mirror sweep sampler} {
         namespace eval :: [list source [file join $root design $sizes.tcl]]
     }
 

@@ -16,3 +16,4 @@ if {[info exists env(SUGAR_SIZES)] && $env(SUGAR_SIZES) ne ""} {
 source [file join [file dirname $project_xschem_dir] design mirror.tcl]
 source [file join [file dirname $project_xschem_dir] design sweep.tcl]
 source [file join [file dirname $project_xschem_dir] design benches.tcl]
+source [file join [file dirname $project_xschem_dir] design sampler.tcl]
