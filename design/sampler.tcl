@@ -1,7 +1,7 @@
 # Sampler sizes
 
-# Input pairs, kept small to cut the kick into the taps
-set sampler_input_w 0.42
+# Input pairs, each side two 0.42 um units of sugar::ccpair, kept small to cut the kick into the taps
+set sampler_input_w 0.84
 set sampler_input_l 0.35
 
 # Current limiters, always on, so that each input pair integrates near threshold
