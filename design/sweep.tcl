@@ -18,3 +18,10 @@ set sweep_ring_typical_width 0.6
 
 # Diode-connected devices, the typical one as units in series
 set sweep_diode_series 3
+
+# Gate rows, each a size and a finger count for every device of its gates
+set sweep_gate_rows [list \
+    $sweep_mos_min_w $sweep_mos_min_l 1 \
+    $sweep_mos_min_w $sweep_mos_min_l 2 \
+    $sweep_mos_typical_w $sweep_mos_typical_l 2 \
+    $sweep_mos_typical_w $sweep_mos_typical_l 3]

@@ -9,6 +9,7 @@ proc draw {root cell} {
     foreach sizes {sizes mirror sweep} {
         namespace eval :: [list source [file join $root design $sizes.tcl]]
     }
+    namespace eval :: [list source [file join $root design digital.tcl]]
 
     file mkdir [file join $root build gds] [file join $root build mag]
     magic::snap internal

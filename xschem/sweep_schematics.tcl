@@ -214,3 +214,41 @@ foreach {prefix type body} {N nfet_01v8_lvt VSS P pfet_01v8_lvt VDD} {
     }
 }
 finish xschem/sweep_diode.sch $ports
+
+# Gates, as sugar::gate draws them, each device as drain, gate and source with the series order of the layout
+set gate_kinds {
+    INV {A} {{N Y A VSS} {P Y A VDD}}
+    NAND {A B} {{N Y A S} {N S B VSS} {P Y A VDD} {P Y B VDD}}
+    NOR {A B} {{N Y A VSS} {N Y B VSS} {P Y A S} {P S B VDD}}
+    XOR {A B} {{N A_BAR A VSS} {P A_BAR A VDD} {N B_BAR B VSS} {P B_BAR B VDD}
+        {N S A VSS} {N Y B S} {N Y A_BAR T} {N T B_BAR VSS}
+        {P U A VDD} {P U B VDD} {P Y A_BAR U} {P Y B_BAR U}}
+}
+
+# Write the gate sweep, one row of kinds a size and one column a device, the nets of each gate under its name
+begin
+set ports {VSS VDD}
+set row 0
+foreach {w l fingers} $sweep_gate_rows {
+    incr row
+    set column 0
+    foreach {kind inputs devices} $gate_kinds {
+        set name $kind$row
+        set index 0
+        foreach device $devices {
+            lassign $device letter drain gate source
+            set type [expr {$letter eq "N" ? "nfet_01v8_lvt" : "pfet_01v8_lvt"}]
+            set body [expr {$letter eq "N" ? "VSS" : "VDD"}]
+            set nets [lmap net [list $drain $gate $source] {
+                expr {$net in {VSS VDD} ? $net : "${name}_$net"}
+            }]
+            transistor M${name}_[incr index] $type [expr {$w * $fingers}] $l [expr {160 * $column}] \
+                [expr {200 * $row}] {*}$nets $body $fingers
+            incr column
+        }
+        foreach net [concat $inputs Y] {
+            lappend ports ${name}_$net
+        }
+    }
+}
+finish xschem/sweep_gate.sch $ports

@@ -16,3 +16,6 @@ if {[info exists env(SUGAR_SIZES)] && $env(SUGAR_SIZES) ne ""} {
 source [file join [file dirname $project_xschem_dir] design mirror.tcl]
 source [file join [file dirname $project_xschem_dir] design sweep.tcl]
 source [file join [file dirname $project_xschem_dir] design benches.tcl]
+
+# Read the sizes of the digital part
+source [file join [file dirname $project_xschem_dir] design digital.tcl]
