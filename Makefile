@@ -10,14 +10,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/$(PDK).magicrc
 # Pass one --tcl only, since xschem keeps the last one given.
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-CELLS := cco_ring bias_mirror cco_pair sweep_mos sweep_mimcap sweep_invchain sweep_guardring sweep_mirror sweep_ccpair sweep_diode
+CELLS := cco_ring bias_mirror cco_pair sweep_mos sweep_mimcap sweep_invchain sweep_guardring sweep_mirror sweep_ccpair sweep_diode sweep_gate xor_pd clock_driver
 BENCHES := $(basename $(notdir $(wildcard xschem/bench/*.sch)))
 
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH_NETLISTS := $(BENCHES:%=build/bench/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SYMBOLS := $(wildcard xschem/*.sym)
-DESIGN := design/sizes.tcl design/mirror.tcl design/sweep.tcl design/benches.tcl
+DESIGN := design/sizes.tcl design/mirror.tcl design/sweep.tcl design/benches.tcl design/digital.tcl
 
 .PHONY: all netlists layouts sizes mirror sampler_load tap_crossings bucket_bias test kit clean
 .DELETE_ON_ERROR:
@@ -62,6 +62,9 @@ build/xschem/%.spice: xschem/%.sch $(SYMBOLS) $(DESIGN) xschem/xschemrc | kit
 	@mkdir -p $(@D) "$(HOME)/.xschem"
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* for $<"; rm -f $@; exit 1; }
+
+# Netlist the phase detector again when its gate changes
+build/xschem/xor_pd.spice: xschem/xor2.sch
 
 # Netlist testbenches as decks
 build/bench/%.spice: xschem/bench/%.sch $(CELLS:%=xschem/%.sch) $(SYMBOLS) $(DESIGN) xschem/xschemrc | kit
