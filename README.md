@@ -7,8 +7,9 @@ pfet_01v8_lvt, and every cell is drawn from the library's procs.
 The quantizer holds two 15-stage current-controlled rings fed by one PMOS mirror. Samplers read adjacent taps of
 each ring at every clock edge, and XOR gates turn the two codes into the thermometer code TH[14:0], with a lead/lag
 bit MSB. The cells built so far are `cco_ring`, one ring with its bucket loads, MIM trims, VB diode, reset switch,
-n-well tie and guard ring, `bias_mirror`, the PMOS mirror that feeds both rings, and `cco_pair`, the mirror with
-both rings.
+n-well tie and guard ring, `bias_mirror`, the PMOS mirror that feeds both rings, `cco_pair`, the mirror with
+both rings, `xor_pd`, the fifteen XOR gates that make TH[14:0], and `clock_driver`, the complementary clock of
+the samplers.
 
 ## The ring cell
 
@@ -92,6 +93,68 @@ about 15 fF across the rings, the extracted rings differed by 0.037 % in frequen
 | RST | input | high holds TAP0 of both rings at VSS, and both start together when it falls |
 | TAPP0 to TAPP14, TAPN0 to TAPN14 | output | the nodes of CCO_P and CCO_N |
 
+## The phase detector
+
+`xor_pd` holds fifteen XOR gates in one row on shared rails, and gate k gives TH[k] = QP[k] xor QN[k]. Each gate
+is the twelve-device `xor2` of `sugar::gate`, with its own input inverters, so that it needs only QP[k] and QN[k].
+Every NMOS is 0.42 um by 0.35 um and every PMOS 0.42 um by 1.0 um, one finger each, as `design/digital.tcl` gives
+them. A p-tap guard ring on VSS surrounds the row and is joined to its ground rail at both ends. Each input rises
+in metal 3 to a port on the top edge and each output falls in metal 3 to a port on the bottom edge, so that you
+can reach them from the samplers above and the MSB logic below. VDD is the supply rail inside the ring, in
+metal 1, and VSS is the lower side of the ring. The cell is 178.6 um by 6.81 um (1216 um²).
+
+The netlisted subcircuit has its ports in the order VDD, VSS, QP0 to QP14, QN0 to QN14, TH0 to TH14. Its
+schematic `xschem/xor_pd.sch` repeats the gate `xschem/xor2.sch` fifteen times.
+
+| Port | Direction | Meaning |
+| --- | --- | --- |
+| VDD, VSS | supply | the supply and ground |
+| QP0 to QP14 | input | the sampled code of CCO_P |
+| QN0 to QN14 | input | the sampled code of CCO_N |
+| TH0 to TH14 | output | the thermometer code, TH[k] high where the two codes differ |
+
+## The clock driver
+
+`clock_driver` is the one complementary clock of the 30 samplers. CLKIN drives inverter A to node X, and X drives
+the final inverter B, whose output is CLK, so that CLK follows CLKIN. X also drives inverter C to node Y, and Y
+drives the final inverter D, whose output is CLKB. The four inverters stand in the order A, B, C, D on shared
+rails, each stretched to the height of the large ones, and a p-tap guard ring on VSS surrounds them. X and Y run
+in metal 2 across the channel of the row.
+
+Each output drives about 400 fF of samplers and wiring, so CLK and CLKB each leave on a metal 3 strap 1 um wide
+along the whole cell, CLK on the bottom edge and CLKB on the top edge. CLKIN leaves in metal 3 on the left edge.
+The cell is 28.7 um by 7.81 um (224 um²).
+
+| Inverter | NMOS | PMOS |
+| --- | --- | --- |
+| A, C | 1 finger of 0.42 um by 0.35 um | 1 finger of 0.42 um by 1.0 um |
+| B, D | 4 fingers of 0.84 um by 0.35 um | 8 fingers of 1.0 um by 1.0 um |
+
+The sizes are named variables in `design/digital.tcl` (`clock_small_*` for A and C, `clock_large_*` for B and
+D), which both the schematic and the layout read, so you can retune them without touching the scripts. After
+you change a finger count, run `tclsh xschem/digital_schematics.tcl` (see below). The netlisted subcircuit has
+its ports in the order VDD, VSS, CLKIN, CLK, CLKB.
+
+| Port | Direction | Meaning |
+| --- | --- | --- |
+| VDD, VSS | supply | the supply and ground |
+| CLKIN | input | the sampling clock, 3 MHz |
+| CLK | output | the clock of the samplers, in phase with CLKIN |
+| CLKB | output | its complement, one inverter later than CLK |
+
+## The digital sizes and schematics
+
+`design/digital.tcl` gives the devices of every gate of the digital part, an NMOS of 0.42 um by 0.35 um and a
+PMOS of 0.42 um by 1.0 um, and the sizes of the clock driver. Every PMOS of the digital part has L of 1 um, for
+the leakage that the plan's stage sizing gives in its first fact.
+
+`xschem/digital_schematics.tcl` writes `xor2`, `xor_pd` and `clock_driver`, each schematic with its symbol, from
+that file. Every finger is drawn as a device of its own, since ngspice refuses the kit's NMOS of four fingers of
+0.84 um (nf=4) in its parameter check. After you change a finger count, run the script with tclsh and commit its
+files. The test `digital-3.1` in `tests/digital.test` fails while a committed file differs from what the script
+writes, and `digital-4.1` and `digital-4.2` check the truth table of `xor2` and the levels of `clock_driver` on
+the schematic netlists at tt.
+
 ## The layout library
 
 `lib/` is the Tcl package `sugar`. Load it in Magic with `lappend auto_path lib; package require sugar`. Every
@@ -108,11 +171,46 @@ a missing net name, with a message that names the option, and then draws nothing
 | `sugar::invchain` | an open inverter chain or a ring, with a MIM load, a charge bucket or both on every stage, every node on a metal 3 track and a reset switch on node 0 |
 | `sugar::diode` | a diode-connected nfet_01v8_lvt or pfet_01v8_lvt of units in series, the lowest on the source, every gate and the top drain on one net |
 | `sugar::guardring` | a p-tap or n-tap ring up to metal 1 around a box, an n-tap ring in a well at least as wide as the smallest well |
+| `sugar::gate`, `sugar::gate_extent` | a static CMOS inverter, nand2, nor2 or xor2 with its own rails, and the width and smallest height of one |
 | `sugar::via`, `sugar::pin` | a contact stack between two layers, and a labelled port on a metal |
 | `sugar::place`, `sugar::extent` | an instance of a drawn cell, flipped as asked, with its ports where they land, and the size of a drawn cell |
 
 The design rules are given once, in `lib/rules.tcl`. Each cell has a script `layout/CELL.tcl` that draws it from
 these procs, and `layout/draw.tcl` runs it in Magic and writes `build/gds/CELL.gds`.
+
+### Static gates
+
+`sugar::gate` draws one static CMOS gate from `sugar::mos` alone. Its NMOS stand in a row on a p-tap ground rail,
+and its PMOS in a row above them under an n-well with an n-tap supply rail. Each input has a column of one NMOS
+and one PMOS whose gates are joined in li out to a lane on the left, and a series node runs in li along the
+outer bars of two neighbouring devices. Gates of the same size have the same height, so you can abut them in a
+row, where their rails and wells merge. Give `-height` to stretch a smaller gate to the height of a larger one.
+
+| Kind | Inputs | Devices |
+| --- | --- | --- |
+| `inverter` | 1 | one NMOS and one PMOS |
+| `nand2` | 2 | NMOS of A over B in series to ground, PMOS in parallel |
+| `nor2` | 2 | NMOS in parallel, PMOS of B over A in series from the supply |
+| `xor2` | 2 | two input inverters, NMOS stacks of A and B and of not A and not B, and PMOS pairs of A or B in series with not A or not B, twelve devices |
+
+| Option | Meaning |
+| --- | --- |
+| `-kind` | one of the kinds above |
+| `-nmos`, `-pmos` | `{w l fingers}` of every NMOS and every PMOS, W a finger in um |
+| `-inputs` | the input nets in order, A first |
+| `-output`, `-supply`, `-ground` | the output net and the rails |
+| `-x`, `-y` | the lower left corner, 0 0 unless given |
+| `-height` | the height in um, at least the gate's own |
+
+The proc returns a dictionary. `inputs` is a list of terminals in the order given, and `output`, `supply` and
+`ground` are one terminal each. A terminal holds `net`, `layer` and `box`, every one of them in metal 1, and an
+input also holds `lane`, the li column in which you may drop a via at any height. The dictionary also holds
+`tracks` (the metal 2 tracks of the nets inside an `xor2`, by net), `devices` (each column's gate and the
+dictionaries of its NMOS and PMOS), `well`, `width`, `height` and `bbox`. `sugar::gate_extent` takes `-kind`,
+`-nmos` and `-pmos` and returns the width and the smallest height without drawing. Both refuse a W under
+0.42 um, an L under 0.35 um or over 20 um, a finger count under one, a value that is not a number, an unknown
+kind, a missing net name, one net on two terminals and a height under the gate's own, and then draw nothing.
+`tests/magic/gate.test` holds a case just past each limit and draws each kind.
 
 ## The sweep cells
 
@@ -129,6 +227,7 @@ schematics and the layout scripts read. The devices' gates, drains and sources a
 | `sweep_invchain` | an open chain of two stages and a three-stage ring with the smallest devices and loads, a three-stage ring with the smallest buckets and no MIM, and an open chain with typical two-finger buckets under the smallest loads, each in its own p-tap ring, every tap, supply, reset and bucket gate a port |
 | `sweep_diode` | an nfet_01v8_lvt diode of one smallest unit and one of three typical units in a p-tap ring on VSS, and the same in pfet_01v8_lvt, each in an n-tap ring on VDD, every diode's gate and drain net and its source a port |
 | `sweep_guardring` | p-tap rings on VSS and n-tap rings on VDD at the smallest and at a typical width, each around a smallest device that it ties |
+| `sweep_gate` | every kind of `sugar::gate` in four rows, at the smallest size with one and with two fingers and at a typical size with two and with three fingers, the ground rails joined in metal 2 on the left and the supply rails on the right, every input and output a port |
 
 The PMOS of `sweep_mos` stand close enough that their wells overlap. In both `sweep_mos` and `sweep_guardring` the
 well of the n-tap ring meets the devices' wells at both ends, and stays a full well space clear of them above and
@@ -139,7 +238,8 @@ below.
 | `sweep_mirror` | an NMOS array of the smallest segment in one row with a diode-connected letter, PMOS arrays of two and of three rows, one of them with a gate net that no letter drives, and the smallest chain, two NMOS units of the smallest segment in series, each in its guard rings |
 | `sweep_ccpair` | NMOS pairs in ABBA order at the smallest size and as a cross with two fingers, and PMOS pairs in ABBA order with three fingers and as a cross, each in its guard rings |
 
-`xschem/sweep_schematics.tcl` writes the schematics of these two cells and of `sweep_invchain` and `sweep_diode`.
+`xschem/sweep_schematics.tcl` writes the schematics of these two cells and of `sweep_invchain`, `sweep_diode` and
+`sweep_gate`.
 After you change it or `design/sweep.tcl`, run it with tclsh and commit the schematics with it.
 
 ## What you need
@@ -251,7 +351,7 @@ devices at every corner, and `doc/bucket_bias.rst` gives the figures. Neither st
 | xschem/ | schematics and symbols of the cells, and the testbenches in xschem/bench/ |
 | measure/ | the scripts that turn bench results into figures |
 | sizing/ | the stage and mirror sizing scripts, the sampler load study, the tap crossings study and the bucket bias study |
-| design/ | sizes.tcl and mirror.tcl, written by the sizing scripts, benches.tcl, written by the sampler load study, and the sizes of the sweep cells in sweep.tcl |
+| design/ | sizes.tcl and mirror.tcl, written by the sizing scripts, benches.tcl, written by the sampler load study, the sizes of the sweep cells in sweep.tcl and those of the digital part in digital.tcl |
 | signoff/ | the sign-off configuration, the locked specification and the open list |
 | tests/ | tcltest suites, tests/magic/ (suites that run inside Magic), tests/cases/, tests/fixtures/ and tests/faults/ (planted faults) |
 | doc/ | the design review table and study reports |
