@@ -17,3 +17,6 @@ source [file join [file dirname $project_xschem_dir] design mirror.tcl]
 source [file join [file dirname $project_xschem_dir] design sweep.tcl]
 source [file join [file dirname $project_xschem_dir] design benches.tcl]
 source [file join [file dirname $project_xschem_dir] design sampler.tcl]
+
+# Read the sizes of the digital part
+source [file join [file dirname $project_xschem_dir] design digital.tcl]
