@@ -12,10 +12,10 @@ set digital_pmos_fingers 1
 # Clock driver, A and C small, B and D large, each output loaded by the 30 samplers and their wiring
 set clock_small_nmos_w $digital_nmos_w
 set clock_small_nmos_l $digital_nmos_l
-set clock_small_nmos_fingers $digital_nmos_fingers
+set clock_small_nmos_fingers 8
 set clock_small_pmos_w $digital_pmos_w
 set clock_small_pmos_l $digital_pmos_l
-set clock_small_pmos_fingers $digital_pmos_fingers
+set clock_small_pmos_fingers 8
 set clock_large_nmos_w 0.84
 set clock_large_nmos_l 0.35
 set clock_large_nmos_fingers 4
