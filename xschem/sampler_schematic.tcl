@@ -34,14 +34,13 @@ set devices {
     MNR2 n sampler_nmos_w sampler_nmos_l DPN CLKB VSS
     MX1 n sampler_nmos_w sampler_nmos_l DNP DPN VSS
     MX2 n sampler_nmos_w sampler_nmos_l DNN DPP VSS
-    MUP p sampler_pmos_w sampler_pmos_l UP DNP VDD
-    MLP1 p sampler_pmos_w sampler_pmos_l OUTP OUTN UP
-    MUN p sampler_pmos_w sampler_pmos_l UN DNN VDD
-    MLP2 p sampler_pmos_w sampler_pmos_l OUTN OUTP UN
+    MLT p sampler_pmos_w sampler_pmos_l TL CLKB VDD
+    MLP1 p sampler_pmos_w sampler_pmos_l OUTP OUTN TL
+    MLP2 p sampler_pmos_w sampler_pmos_l OUTN OUTP TL
     MLN1 n sampler_nmos_w sampler_nmos_l OUTP OUTN VSS
     MLN2 n sampler_nmos_w sampler_nmos_l OUTN OUTP VSS
-    MRS1 n sampler_nmos_w sampler_nmos_l OUTP CLKB VSS
-    MRS2 n sampler_nmos_w sampler_nmos_l OUTN CLKB VSS
+    MH1 n sampler_nmos_w sampler_nmos_l OUTP DNP VSS
+    MH2 n sampler_nmos_w sampler_nmos_l OUTN DNN VSS
     MA1 p sampler_pmos_w sampler_pmos_l QA OUTN VDD
     MA2 p sampler_pmos_w sampler_pmos_l Q QB QA
     MA3 n sampler_nmos_w sampler_nmos_l Q OUTN VSS
@@ -56,8 +55,8 @@ set devices {
 lappend lines "v {xschem version=3.4.7 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"
 lappend lines "T {Sampler} 0 -260 0 0 0.5 0.5 {}"
 lappend lines "T {Two integrating input stages, NMOS on CLK and PMOS on CLKB, discharge DNP and DNN.\
-The PMOS stage acts through MX1 and MX2, so whichever stage is faster releases the latch.\
-The latch outputs reset low, so a NOR latch holds Q.} 0 -220 0 0 0.3 0.3 {}"
+The PMOS stage acts through MX1 and MX2, so whichever stage is faster releases the latch first.\
+MH1 and MH2 hold the latch outputs low until their node falls, so a NOR latch holds Q.} 0 -220 0 0 0.3 0.3 {}"
 
 # Place the devices in rows of eight
 set count 0
