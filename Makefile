@@ -41,7 +41,7 @@ JOBS ?= 2
 sizes: kit
 	tclsh sizing/size_ring.tcl $(if $(WIRING),-wiring $(WIRING)) -jobs $(JOBS)
 
-# Take the sampler input load of the benches from the gate charge of a sampler input pair
+# Take the sampler input load of the benches from the sampler bench on the extracted cells
 sampler_load: kit
 	tclsh sizing/sampler_load.tcl
 

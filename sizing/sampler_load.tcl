@@ -2,113 +2,82 @@
 
 namespace eval samplerload {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable width 0.42
-    variable length 0.35
-    variable samplers_per_tap 2
-    variable chosen_corner tt
-    variable ramp_seconds 1e-6
-
-    # Top of the tap swing at each corner, from "Tap crossings of the ring", section Results
-    variable swings {tt 0.623 ss_cold 0.780 ss_hot 0.589 ff_cold 0.640 ff_hot 0.481}
+    variable figure input_cap_ff
 }
 source [file join $samplerload::root sizing common.tcl]
 
-# Turn the gate charge of one pair over the swing into the load of one tap
-# The gate source delivers the charge, so ngspice gives it a negative sign.
-proc samplerload::tap_farads {charge swing samplers} {
-    ringstudy::number "gate charge" $charge
-    ringstudy::number "swing" $swing
-    ringstudy::number "samplers a tap" $samplers
-    if {$swing <= 0} {
-        error "swing $swing V is not positive"
+# Read one figure of one corner from what signoff sim printed
+# signoff sim prints a line "BENCH CORNER: name=value, name=value" for each corner that it ran.
+proc samplerload::read_figure {text bench corner figure} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp "^$bench $corner: (.*)\$" [string trim $line] -> figures]} {
+            lappend found $figures
+        }
     }
-    if {$samplers < 1} {
-        error "$samplers samplers a tap, not at least one"
+    if {[llength $found] != 1} {
+        error "[llength $found] lines of bench $bench at $corner, not one"
     }
-    if {$charge >= 0} {
-        error "gate charge $charge C does not charge the gates"
+    set values [dict create]
+    foreach pair [split [lindex $found 0] ,] {
+        if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
+            error "can't read \"[string trim $pair]\" of bench $bench at $corner"
+        }
+        dict set values $name $value
     }
-    return [expr {$samplers * -$charge / $swing}]
+    if {![dict exists $values $figure]} {
+        error "bench $bench printed no $figure at $corner"
+    }
+    return [ringstudy::number "$figure at $corner" [dict get $values $figure]]
 }
 
-# Write a deck that ramps the gates of one complementary pair over the swing
-# The channel terminals sit on their rails, where the pair takes the most charge.
-proc samplerload::deck {kit corner swing} {
-    variable width
-    variable length
-    variable ramp_seconds
-    set vdd [dict get $corner vdd]
-    set library [file join $kit libs.tech combined sky130.lib.spice]
-    set device "W=$width L=$length nf=1"
-    return [join [list \
-        "* Gate charge of a complementary sampler input pair at [dict get $corner name]" \
-        ".lib $library [dict get $corner process]" \
-        ".temp [dict get $corner temp]" \
-        ".options reltol=1e-4" \
-        "Vdd vdd 0 $vdd" \
-        "Vgate gate 0 PWL(0 0 $ramp_seconds $swing)" \
-        "Xn 0 gate 0 0 sky130_fd_pr__nfet_01v8_lvt $device" \
-        "Xp vdd gate vdd vdd sky130_fd_pr__pfet_01v8_lvt $device" \
-        ".control" \
-        "set num_threads=1" \
-        "set numdgt=10" \
-        "tran 1n $ramp_seconds" \
-        "meas tran gate_charge integ i(vgate) from=0 to=$ramp_seconds" \
-        "print gate_charge > results.txt" \
-        ".endc" \
-        ".end"] \n]\n
+# Pick the largest load, which every corner's bench must then carry
+proc samplerload::largest {loads} {
+    if {[dict size $loads] == 0} {
+        error "no load was measured"
+    }
+    set worst ""
+    dict for {corner value} $loads {
+        if {$value <= 0} {
+            error "load $value fF at $corner is not positive"
+        }
+        if {$worst eq "" || $value > [dict get $loads $worst]} {
+            set worst $corner
+        }
+    }
+    return $worst
 }
 
-# Run the pair at every corner and write the load of the chosen one
+# Run the sampler bench on the extracted cells at every corner and write the largest load
 proc samplerload::main {arguments} {
     variable root
-    variable swings
-    variable samplers_per_tap
-    variable chosen_corner
+    variable figure
     if {[llength $arguments] > 0} {
         error "usage: tclsh sizing/sampler_load.tcl"
     }
-    set kit [ringstudy::kit ngspice]
     set corners [ringstudy::read_corners [file join $root signoff quantizer.limits.toml]]
-
-    # Write one deck a corner
-    set folders {}
-    dict for {name corner} $corners {
-        if {![dict exists $swings $name]} {
-            error "no tap swing for corner $name"
-        }
-        set folder [file join $root build sampler_load $name]
-        file delete -force $folder
-        file mkdir $folder
-        ringstudy::write_text [file join $folder deck.spice] [samplerload::deck $kit $corner [dict get $swings $name]]
-        lappend folders $folder
-    }
-    ringstudy::run_decks $folders sampler_load ringstudy::check_log
-
-    # Read the charges
     set loads [dict create]
-    puts [format "sampler_load: %-8s %8s %12s %14s" corner swing_v pair_charge_fc tap_load_ff]
     dict for {name corner} $corners {
-        set folder [file join $root build sampler_load $name]
-        set charge [dict get [ringstudy::read_results [file join $folder results.txt] gate_charge] gate_charge]
-        set swing [dict get $swings $name]
-        set farads [samplerload::tap_farads $charge $swing $samplers_per_tap]
-        dict set loads $name $farads
-        puts [format "sampler_load: %-8s %8.3f %12.4g %14.4g" $name $swing [expr {-$charge * 1e15}] [expr {$farads * 1e15}]]
-    }
-    if {![dict exists $loads $chosen_corner]} {
-        error "no corner $chosen_corner in the specification"
+        puts "sampler_load: running the sampler bench at $name"
+        if {[catch {exec signoff sim signoff/quantizer.toml sampler --corner $name 2>@1} text]} {
+            error "signoff sim failed at $name: $text"
+        }
+        dict set loads $name [samplerload::read_figure $text sampler $name $figure]
+        puts [format "sampler_load: %-8s %8.3f fF a tap" $name [dict get $loads $name]]
     }
 
-    # Write the load of the chosen corner
-    set value [format %.1f [expr {[dict get $loads $chosen_corner] * 1e15}]]
-    set text "# Generated by sizing/sampler_load.tcl, do not edit by hand\nset sampler_load_ff $value\n"
+    # Write the load of the worst corner
+    set worst [samplerload::largest $loads]
+    set value [format %.2f [dict get $loads $worst]]
+    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+    set text "# Generated by sizing/sampler_load.tcl at commit $commit, do not edit by hand\nset sampler_load_ff $value\n"
     ringstudy::write_text [file join $root design benches.tcl] $text
-    puts "sampler_load: wrote design/benches.tcl with $value fF a tap, from $chosen_corner"
+    puts "sampler_load: wrote design/benches.tcl with $value fF a tap, from $worst"
 }
 
 # Run only as a script, so that the tests can source the procs
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    cd $samplerload::root
     if {[catch {samplerload::main $::argv} message]} {
         puts stderr "sampler_load: $message"
         exit 1
