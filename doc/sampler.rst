@@ -46,7 +46,7 @@ and ``layout/sampler.tcl`` draws the same devices.
 
 Both input stages integrate, so each decides after a time set by its tail current. MNL and MPL are always on
 and limit those currents, so that each pair works near its threshold where its gain is highest. Without them the
-PMOS stage finished within a nanosecond at the falling crossing and lost a 1 mV decision.
+PMOS pair is fully on at the falling crossing and ends its integration before 1 mV can build up a difference.
 
 The latch outputs reset low, so the output latch is made of NOR gates, which hold their state while both
 inputs are low. A NAND latch would be forced during the reset phase (finding 3 of the design review).
