@@ -278,7 +278,8 @@ proc sampler::crossings {rows column level direction {after -Inf}} {
 }
 
 # Measure decision times, wrong decisions and kick charges from one decision run
-# The first clock only sets Q, so the decision time is taken from the second clock on.
+# Q must hold its decision to the end of the clock period, through the reset half. The first clock only sets
+# Q, so the decision time is taken from the second clock on.
 proc sampler::decisions {rows vdd clocks} {
     set half [expr {$vdd / 2.0}]
     set edges [sampler::crossings $rows 1 $half rise]
@@ -293,11 +294,18 @@ proc sampler::decisions {rows vdd clocks} {
         set edge [lindex $edges $clock]
         set fall [lindex $falls $clock]
         set expected [expr {$clock % 2}]
-        set final [sampler::value_at $rows 2 [expr {$fall - 2e-9}]]
-        if {$final > 0.1 * $vdd && $final < 0.9 * $vdd} {
-            error "Q is undecided at [format %.4g $final] V at the end of clock $clock"
+        set next [expr {$clock + 1 < [llength $edges] ? [lindex $edges [expr {$clock + 1}]] : [lindex $rows end 0]}]
+        set held 1
+        foreach moment [list [expr {$fall - 2e-9}] [expr {$next - 2e-9}]] {
+            set final [sampler::value_at $rows 2 $moment]
+            if {$final > 0.1 * $vdd && $final < 0.9 * $vdd} {
+                error "Q is undecided at [format %.4g $final] V in clock $clock"
+            }
+            if {($final > $half) != $expected} {
+                set held 0
+            }
         }
-        if {($final > $half) != $expected} {
+        if {!$held} {
             incr wrong
             continue
         }
@@ -311,7 +319,6 @@ proc sampler::decisions {rows vdd clocks} {
         }
 
         # Take the charge into each input over the evaluation and over the reset half
-        set next [expr {$clock + 1 < [llength $edges] ? [lindex $edges [expr {$clock + 1}]] : [lindex $rows end 0]}]
         foreach column {3 4} {
             lappend kicks [sampler::charge $rows $column $edge $fall] [sampler::charge $rows $column $fall $next]
         }

@@ -95,10 +95,22 @@ test sampler-4.2 {a wrong decision is counted} -body {
 
 test sampler-4.3 {an undecided output fails} -body {
     sampler::decisions [decision_rows {5 7 6} 0.6] 1.2 4
-} -returnCodes error -result {Q is undecided at 0.6 V at the end of clock 3}
+} -returnCodes error -result {Q is undecided at 0.6 V in clock 3}
 
 test sampler-4.4 {a decision that comes after the clock falls is wrong} -body {
     dict get [sampler::decisions [decision_rows {5 70 6}] 1.2 4] wrong
+} -result 1
+
+# Q drops back to 0 V in the reset half of clock 1, after it was right at the end of the evaluation
+test sampler-4.6 {a decision that is lost in the reset half is wrong} -body {
+    set rows {}
+    foreach row [decision_rows {5 7 6}] {
+        if {[lindex $row 0] > 170e-9 && [lindex $row 0] < 210e-9} {
+            lset row 2 0.0
+        }
+        lappend rows $row
+    }
+    dict get [sampler::decisions $rows 1.2 4] wrong
 } -result 1
 
 test sampler-4.5 {too few clock edges fail} -body {
