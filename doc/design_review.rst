@@ -36,13 +36,17 @@ Findings of the first review
    * - 3
      - Latch polarity. A PMOS-input StrongARM resets its outputs low, and a NAND latch behind it reads zero for
        half of every clock period.
-     - The latch type follows the reset level of the StrongARM.
-     - Not built yet: ``unbuilt:cell:sampler``.
+     - The latch outputs of the sampler reset low, and a NOR latch holds Q through the reset phase.
+     - ``xschem/sampler.sch`` and the sampler bench (``measure/sampler.tcl``), which counts a decision as wrong
+       unless Q still holds it at the end of the clock period, in ``spec:sampler_wrong`` at every corner.
+       ``doc/sampler.rst`` describes both. ``spec:thermo_levels`` waits for the quantizer.
    * - 4
      - Power. A sampler slice took 48 fJ to 86 fJ a clock, and a mock quantizer came to 10.2 uW to 12.7 uW at
        ff_hot.
      - A sampler budget of 45 fJ a clock, one shared complementary clock, minimum reset and tail devices.
-     - Not built yet: ``quantizer:spec:power_max*`` and ``unbuilt:cell:sampler``.
+     - The slice energy at ff_hot in the decoder bench against 45 fJ, ``spec:slice_energy``, which stays open in
+       ``signoff/pending`` with its best figure, and the four circuits of ``tclsh sizing/sampler_energy.tcl`` with
+       the hand calculation in ``doc/sampler.rst``. ``quantizer:spec:power_max*`` waits for the quantizer.
    * - 5
      - Kickback. Fifteen clocked samplers moved the ring frequency by 7.2 % and made its period wobble, which
        spoils short frequency windows.
@@ -66,8 +70,11 @@ Findings of the first review
      - Sampler input range. A PMOS-input StrongARM never decided at ss_cold near the top of the ring swing.
      - The input stage is chosen by a bench at both crossing voltages. The tap crossings of the extracted ring
        are measured, and they fall outside the plan's input range of about 0.2 V to 0.65 V.
-     - ``doc/tap_crossings.rst`` for the ring. Not built yet: ``unbuilt:cell:sampler`` and
-       ``unbuilt:study:crossings``.
+     - The sampler bench clocks the extracted slice with 1 mV between its inputs at the rising and at the falling
+       crossing voltage of every corner, ``spec:sampler_decision_time`` (at most 80 ns) and
+       ``spec:sampler_wrong``, and drives it with the extracted ring's taps around both crossings,
+       ``spec:sampler_crossings``. ``doc/tap_crossings.rst`` gives the crossings and ``doc/sampler.rst`` the
+       bench.
    * - 9
      - CI time. Benches on the extracted quantizer would take about 140 CPU minutes.
      - Only the code and power benches hold the quantizer. ``.ci/run`` prints the time of each stage.
@@ -115,8 +122,10 @@ as written.
        difference in effective sampling instant must stay well below one stage delay. On the extracted bucket
        ring the taps cross at 0.675 V and 9 mV at ss_cold (``make tap_crossings`` at commit 8081fd8), and no
        single pair type is over its threshold at both.
-     - ``doc/tap_crossings.rst`` shows the two tap crossings at every corner. Not built yet: the rule stands in
-       ``unbuilt:cell:sampler``, and the bench waits with ``unbuilt:study:crossings``.
+     - The sampler bench drives the extracted slice through the clock driver with the extracted ring's taps
+       around one rising and one falling crossing at every corner, and ``spec:sampler_instant`` holds the
+       difference of the two sampling instants to a quarter of the shortest stage delay. ``doc/tap_crossings.rst``
+       gives the crossings and ``doc/sampler.rst`` the bench.
 
 Findings of the review of the charge-bucket load
 ------------------------------------------------
@@ -158,7 +167,9 @@ reduced ring without extraction. Its findings carry on the numbers of the first 
        come to about 22 fF, 37 fJ a clock at 1.3 V, and thirty minimum slices already draw 10.6 uW at ff_hot.
      - The sampler budget is set from a simulated complementary slice at ff_hot before layout, with stacked short
        reset devices or a lower latch rail where the budget needs them.
-     - Not built yet: ``unbuilt:cell:sampler``, which brings the sampler energy bench at ff_hot with it.
+     - ``tclsh sizing/sampler_energy.tcl`` runs the complementary slice and three other circuits at ff_hot, and
+       the decoder bench gives the slice energy with its share of the clock driver in ``spec:slice_energy``, open
+       in ``signoff/pending``. ``doc/sampler.rst`` gives the figures and the hand calculation.
    * - 15
      - Sizing law. The small-signal capacitance of the bucket falls from 142 fF near ground to 9 fF at the top of
        the swing. Counted as a capacitor it asks for a negative MIM. Left out, it makes the script size a 70 fF to
