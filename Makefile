@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/$(PDK).magicrc
 # Pass one --tcl only, since xschem keeps the last one given.
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-CELLS := cco_ring bias_mirror cco_pair sweep_mos sweep_mimcap sweep_invchain sweep_guardring sweep_mirror sweep_ccpair sweep_diode
+CELLS := cco_ring bias_mirror cco_pair sweep_mos sweep_mimcap sweep_invchain sweep_guardring sweep_mirror sweep_ccpair sweep_diode sampler
 BENCHES := $(basename $(notdir $(wildcard xschem/bench/*.sch)))
 
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -77,6 +77,9 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl $(wildcard lib/*.tcl) $(DESIGN) | 
 
 # Place the ring pair from the drawn rings and mirror
 build/gds/cco_pair.gds: build/gds/cco_ring.gds build/gds/bias_mirror.gds
+
+# Place the sampler's PMOS input pair from its own drawn cell
+build/gds/sampler.gds: build/gds/sampler_pmos_pair.gds
 
 # Draw the sweep cells with their shared parts
 build/gds/sweep_mos.gds build/gds/sweep_guardring.gds build/gds/sweep_diode.gds: layout/sweep_parts.tcl
