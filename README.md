@@ -7,8 +7,8 @@ pfet_01v8_lvt, and every cell is drawn from the library's procs.
 The quantizer holds two 15-stage current-controlled rings fed by one PMOS mirror. Samplers read adjacent taps of
 each ring at every clock edge, and XOR gates turn the two codes into the thermometer code TH[14:0], with a lead/lag
 bit MSB. The cells built so far are `cco_ring`, one ring with its bucket loads, MIM trims, VB diode, reset switch,
-n-well tie and guard ring, `bias_mirror`, the PMOS mirror that feeds both rings, and `cco_pair`, the mirror with
-both rings.
+n-well tie and guard ring, `bias_mirror`, the PMOS mirror that feeds both rings, `cco_pair`, the mirror with
+both rings, and `sampler`, one sampling flip-flop.
 
 ## The ring cell
 
@@ -91,6 +91,57 @@ about 15 fF across the rings, the extracted rings differed by 0.037 % in frequen
 | IINP, IINN | input | the ring supplies of CCO_P and CCO_N, where the signal currents are added |
 | RST | input | high holds TAP0 of both rings at VSS, and both start together when it falls |
 | TAPP0 to TAPP14, TAPN0 to TAPN14 | output | the nodes of CCO_P and CCO_N |
+
+## The sampler
+
+`sampler` is one of the quantizer's 30 sampling flip-flops. While CLK is high, two integrating input stages compare
+INP with INN. An NMOS pair discharges DNP and DNN and a PMOS pair charges DPP and DPN, each through a clocked tail
+device and an always-on limiter, and MX1 and MX2 let the PMOS stage pull DNP and DNN down, so that the faster stage
+decides. The latch then drives OUTP or OUTN high, and a NOR latch holds Q while CLK is low and the latch outputs are
+held low. `xschem/sampler_schematic.tcl` writes the schematic `xschem/sampler.sch`, and the sizes are in
+`design/sampler.tcl`, which both the schematic and the layout read.
+
+The layout is two mirrored halves about a vertical centre line, the P side (DNP, DPP, UP, OUTP) on the left and the
+N side on the right. The two input pairs stand on the centre line, each drawn by `sugar::ccpair` in ABBA order with
+two 0.42 um units a side. `layout/sampler_pmos_pair.tcl` draws the PMOS pair in a cell of its own, which the sampler
+places upside down under the NMOS pair, so that the gate rails of the two pairs face each other. INP joins its two
+rails with a short metal 2 loop left of the pairs and INN with one on the right, and neither passes a clock. MNL
+and MNT stand above the NMOS pair, and MPT and MPL below the PMOS pair.
+
+Beside the NMOS pair, each half holds its reset device MPR and its pull-up MUP in an n-tap ring, with MX under the
+ring. MNR stands in the row of the PMOS tail. The latch and the NOR latch fill two rows across the bottom of the
+cell, each PMOS over the NMOS of the same gate, with the reset devices MRS at the centre, and the outputs cross to
+the other half on metal 2 between the rows. UP and UN come down lanes at the cell edges from the rings to the
+latch. All PMOS share one n-well on VDD, tied by the two rings and by two n-tap rings under the lower VDD track, and
+a p-tap ring on VSS surrounds the cell.
+
+Every track is metal 2 and runs across the whole cell, so that slices abut in a row. VSS, VDD and CLK run along
+the top, CLKB, VSS and VDD between the PMOS tail and the latch, and VSS along the bottom. Each clock track stands
+0.5 um from the next track, which keeps its wiring down. The cell uses no metal above metal 2, so that metal 3 and
+the MIM layers stay free over the slices. The guard ring measures 14.96 um by 21.05 um, and with its implants the
+cell is 15.21 um by 21.30 um, the 323.9 um² that `signoff run signoff/quantizer.toml --only drc,lvs,pex` reports at
+commit 62455f4.
+
+In the extraction (`signoff extract signoff/quantizer.toml sampler sweep_ccpair` at commit 62455f4), the
+capacitors of the sampler's netlist add up to 3.71 fF on INP and 3.98 fF on INN, of which 2.14 fF lie between the
+two, mostly along the adjacent gate rails of the pairs. No clock couples to either input by more than 0.002 fF.
+CLK carries 4.02 fF and CLKB 4.98 fF. OUTP and OUTN carry 4.86 fF and 4.83 fF, and UP and UN 4.40 fF and 4.39 fF.
+DNP carries 4.33 fF against 3.76 fF on DNN, and DPP 4.40 fF against 3.89 fF on DPN, because `sugar::ccpair` lays
+the drain rail of unit A beside the source rail. DNP couples 1.24 fF to TN where DNN couples 0.64 fF, much as the
+pair NA of `sweep_ccpair` couples 1.22 fF and 0.63 fF from its two drains to its source. Both pairs take the P side
+as unit A, so that the extra load slows DNP in the NMOS stage and DPP in the PMOS stage, which favour opposite
+sides.
+
+The netlisted subcircuit has its ports in the order VDD, VSS, CLK, CLKB, INP, INN, Q.
+
+| Port | Direction | Meaning |
+| --- | --- | --- |
+| VDD | supply | the supply |
+| VSS | ground | ground and substrate |
+| CLK | input | high to decide, low to reset the input stages and the latch |
+| CLKB | input | the complement of CLK |
+| INP, INN | input | the two ring taps that the slice compares |
+| Q | output | high when INP was above INN at the last decision, held while CLK is low |
 
 ## The layout library
 
@@ -247,7 +298,7 @@ devices at every corner, and `doc/bucket_bias.rst` gives the figures. Neither st
 | Folder | Contents |
 | --- | --- |
 | lib/ | the layout library `sugar` and its design rules (lib/rules.tcl) |
-| layout/ | one script per cell that draws it from the library, and the parts that the sweep cells share |
+| layout/ | one script per cell that draws it from the library, the parts that the sweep cells share and the sampler's PMOS input pair |
 | xschem/ | schematics and symbols of the cells, and the testbenches in xschem/bench/ |
 | measure/ | the scripts that turn bench results into figures |
 | sizing/ | the stage and mirror sizing scripts, the sampler load study, the tap crossings study and the bucket bias study |
