@@ -10,6 +10,7 @@ set pmos_length [expr {$sampler_pmos_l + 2 * $extension}]
 set source_reach [expr {$sugar::rules(licon.5a) + $sugar::rules(licon.1) + $sugar::rules(gate_bar_gap)}]
 set gate_reach [expr {$sugar::rules(gate_bar_gap) + $sugar::rules(licon.1) + 2 * $sugar::rules(licon.8a)}]
 set column_inset [expr {$sugar::rules(licon.5c) + $sugar::rules(licon.1) / 2.0}]
+set gate_centre [expr {$sugar::rules(gate_bar_gap) + $sugar::rules(licon.1) / 2.0 + $sugar::rules(licon.8a)}]
 
 # Give the centre height of a rectangle
 proc middle_y {box} {
@@ -146,26 +147,29 @@ set top_vdd_y [expr {$clk_y + $clock_pitch}]
 
 # Islands beside the NMOS pair
 
-# Put MPR and MUP of each half in an n-tap ring, its top side under the upper VDD track
-# The island stands a full well space above the PMOS pair, which leaves room under it for MX. MX's drain lies
-# under MUP's gate, and MNR's drain one metal pitch outside MX's gate.
+# Put MPR of each half high in an n-tap ring, close under CLK, the ring's top side under the upper VDD track
+# The island stands a full well space above the PMOS pair, which leaves room under it for MX. DN turns down to
+# MX's drain at a corner under MPR, and MNR's drain stands one metal pitch outside MX's gate.
 set metal_pitch [expr {$pad + $sugar::rules(met1.2)}]
 set island_right [expr {$left - 0.035 - $ring}]
 set island_x [expr {$island_right - 0.3 - $pmos_length}]
 set island_bottom [expr {$pair_height + $sugar::rules(nwell.2a) + 0.25 + $ring + 0.02}]
 set island_top [expr {$top_vdd_y - $ring / 2.0}]
-set mup_y [expr {$island_bottom + 0.2 + $source_reach}]
-set mpr_y [expr {$mup_y + $sampler_pmos_w + $gate_reach + $sugar::rules(poly.2) + $sugar::rules(poly.8)}]
+set corner_y [expr {$island_bottom + 0.2 + $source_reach + $sampler_pmos_w + $gate_centre}]
+set mpr_y [expr {$corner_y - $gate_centre + $gate_reach + $sugar::rules(poly.2) + $sugar::rules(poly.8)}]
 set mx_x [expr {$island_x + $pmos_length / 2.0 - ($nmos_length - $column_inset)}]
 set mx_y [expr {$island_bottom - $ring - $sugar::rules(li.3) - 0.02 - $sampler_nmos_w - $source_reach}]
 set mnr_x [expr {$mx_x + $nmos_length / 2.0 - $metal_pitch - ($nmos_length - $column_inset)}]
 set landing_y [expr {($rail_y(DNP) + $rail_y(DNN)) / 2.0}]
 
-# Keep a lane at each edge for UP, and inside it one that joins the island to the lower VDD track
+# Keep a lane at each edge for DN, and inside it one that joins the island to the lower VDD track
 set join_lane [expr {$mnr_x + $column_inset - 0.115 - $sugar::rules(met1.2) - $pad / 2.0}]
-set up_lane [expr {$join_lane - $metal_pitch}]
+set dn_lane [expr {$join_lane - $metal_pitch}]
 
-foreach side {-1 1} dn {DNP DNN} up {UP UN} dpx {DPN DPP} {
+# Draw the long runs of DN and TL narrow, since those nodes are charged at every clock and pass VDD and VSS closely
+set narrow_width 0.17
+
+foreach side {-1 1} dn {DNP DNN} dpx {DPN DPP} {
     set mirror [list apply {{side x} {expr {$side < 0 ? $x : -$x}}} $side]
     set a [{*}$mirror [expr {$island_x - 0.3}]]
     set c [{*}$mirror $island_right]
@@ -178,44 +182,42 @@ foreach side {-1 1} dn {DNP DNN} up {UP UN} dpx {DPN DPP} {
     sugar::paint nwell [{*}$mirror [expr {$left - $sugar::rules(nwell.1)}]] $pair_height \
         [{*}$mirror [expr {$left + $sugar::rules(nwell.1)}]] [lindex $island_well 1]
 
-    # Draw MPR and MUP and tie their sources to the ring
+    # Draw MPR and tie its source to the ring
     set mpr [half_mos $side pfet_01v8_lvt $sampler_pmos_w $sampler_pmos_l $island_x $mpr_y top CLK $dn VDD]
-    set mup [half_mos $side pfet_01v8_lvt $sampler_pmos_w $sampler_pmos_l $island_x $mup_y top $dn VDD $up]
     column_tie $mpr outer $a
-    column_tie $mup inner $c
 
     # Land the drain rail midway between the two rails' heights, so that DNP and DNN climb alike
     set drain_x [dict get $mpr inner_x]
-    set corner_y [dict get $mup gate_y]
     wire m2 [{*}$mirror $left] $rail_y($dn) $drain_x $rail_y($dn) $track
     wire m2 $drain_x $rail_y($dn) $drain_x $landing_y $track
     sugar::via -from m1 -to m2 -x $drain_x -y $landing_y
-
-    # Join MPR's drain to MUP's gate
-    column_pad $mpr inner
-    wire m1 $drain_x [dict get $mpr centre_y] $drain_x $corner_y
-    wire m1 $drain_x $corner_y [dict get $mup gate_x] $corner_y
-    sugar::via -from li -to m2 -x [dict get $mup gate_x] -y $corner_y
 
     # Lift MPR's gate to CLK
     sugar::via -from li -to m2 -x [dict get $mpr gate_x] -y [dict get $mpr gate_y]
     wire m2 [dict get $mpr gate_x] [dict get $mpr gate_y] [dict get $mpr gate_x] $clk_y $track
 
-    # Take UP out over the ring to its lane
-    set lane [{*}$mirror $up_lane]
-    sugar::via -from li -to m2 -x [dict get $mup outer_x] -y [dict get $mup centre_y]
-    wire m2 [dict get $mup outer_x] [dict get $mup centre_y] $lane [dict get $mup centre_y] $track
-    sugar::via -from m1 -to m2 -x $lane -y [dict get $mup centre_y]
-
-    # Draw MX under the island, its drain dropped from MUP's gate and its gate lifted from the other PMOS drain
+    # Draw MX under the island, its gate lifted from the other PMOS drain
     set mx [half_mos $side nfet_01v8_lvt $sampler_nmos_w $sampler_nmos_l $mx_x $mx_y bottom $dpx $dn VSS]
-    wire m2 [dict get $mup gate_x] $corner_y [dict get $mx inner_x] [dict get $mx centre_y] $track
-    sugar::via -from li -to m2 -x [dict get $mx inner_x] -y [dict get $mx centre_y]
     sugar::via -from li -to m1 -x [dict get $mx gate_x] -y [dict get $mx gate_y]
     wire m1 [dict get $mx gate_x] [dict get $mx gate_y] [dict get $mx gate_x] $rail_y($dpx)
     sugar::via -from m1 -to m2 -x [dict get $mx gate_x] -y $rail_y($dpx)
     wire m2 [{*}$mirror $left] $rail_y($dpx) [dict get $mx gate_x] $rail_y($dpx) $track
     set mx_device($side) $mx
+
+    # Join MPR's drain across to the corner and drop it to MX's drain
+    set corner_x [dict get $mx inner_x]
+    column_pad $mpr inner
+    wire m1 $drain_x [dict get $mpr centre_y] $drain_x $corner_y
+    wire m1 $drain_x $corner_y $corner_x $corner_y
+    sugar::via -from m1 -to m2 -x $corner_x -y $corner_y
+    wire m2 $corner_x $corner_y $corner_x [dict get $mx centre_y] $narrow_width
+    sugar::via -from li -to m2 -x $corner_x -y [dict get $mx centre_y]
+
+    # Take DN out from MX's drain to the top of its lane
+    set lane [{*}$mirror $dn_lane]
+    set lane_top($side) [dict get $mx centre_y]
+    wire m2 $corner_x $lane_top($side) $lane $lane_top($side) $narrow_width
+    sugar::via -from m1 -to m2 -x $lane -y $lane_top($side)
 }
 
 # PMOS tail
@@ -286,33 +288,34 @@ foreach side {-1 1} {
 # Latch and NOR latch
 
 # Stand each PMOS over an NMOS of the same gate, PMOS gates down and NMOS gates up, with metal 2 levels between
-# The levels run QB, OUTP, OUTN and Q from the top, so that each latch output has mirrored neighbours. The reset
-# devices MRS stand at the centre under a gap in the PMOS row, through which CLKB drops to their gates.
+# The levels run QB, OUTP, OUTN and Q from the top, so that each latch output has mirrored neighbours. The holds
+# MH stand at the centre of the NMOS row, their gates on a last level that carries DNP on the left and DNN on the
+# right. The latch tail MLT stands on the centre line of the PMOS row, and CLKB drops to its gate.
 set latch_p_y [expr {$tap_bottom - $sugar::rules(li.3) - $sampler_pmos_w - $source_reach - 0.04}]
-set up_y [expr {$tap_bottom - 0.35}]
+set tl_y [expr {$tap_bottom - 0.35}]
 set level_y [expr {$latch_p_y - 0.6}]
-foreach net {QB OUTP OUTN Q} {
+foreach net {QB OUTP OUTN Q DN} {
     set level($net) $level_y
     set level_y [expr {$level_y - $track_pitch}]
 }
-set latch_n_y [expr {$level(Q) - 1.1}]
+set latch_n_y [expr {$level(DN) - $sampler_nmos_w - $gate_centre}]
 set shift [expr {($pmos_length - $nmos_length) / 2.0}]
 set pitch [expr {$pmos_length + $sugar::rules(difftap.3)}]
-set mrs_x [expr {-$sugar::rules(difftap.3) / 2.0 - $nmos_length}]
-set mln_x [expr {$mrs_x - $sugar::rules(difftap.3) - $nmos_length}]
-set mlp_x [expr {$mln_x - $shift}]
+set mh_x [expr {-$sugar::rules(difftap.3) / 2.0 - $nmos_length}]
+set mlp_x [expr {-$pmos_length / 2.0 - $sugar::rules(difftap.3) - $pmos_length}]
+set mln_x [expr {$mlp_x + $shift}]
 set first_x [expr {$mlp_x - $pitch}]
 set second_x [expr {$mlp_x - 2 * $pitch}]
 set ring_bottom [expr {$latch_n_y - $source_reach - $sugar::rules(li.3) - 0.005}]
 
-foreach side {-1 1} own {OUTP OUTN} other {OUTN OUTP} up {UP UN} nor_out {QB Q} nor_in {Q QB} mid {QBA QA} {
+foreach side {-1 1} own {OUTP OUTN} other {OUTN OUTP} dn {DNP DNN} nor_out {QB Q} nor_in {Q QB} mid {QBA QA} {
     set wp $sampler_pmos_w
     set wn $sampler_nmos_w
     set lp $sampler_pmos_l
     set ln $sampler_nmos_l
-    set mlp [half_mos $side pfet_01v8_lvt $wp $lp $mlp_x $latch_p_y bottom $other $own $up]
+    set mlp [half_mos $side pfet_01v8_lvt $wp $lp $mlp_x $latch_p_y bottom $other $own TL]
     set mln [half_mos $side nfet_01v8_lvt $wn $ln $mln_x $latch_n_y top $other $own VSS]
-    set mrs [half_mos $side nfet_01v8_lvt $wn $ln $mrs_x $latch_n_y top CLKB VSS $own]
+    set mh [half_mos $side nfet_01v8_lvt $wn $ln $mh_x $latch_n_y top $dn VSS $own]
     set nor_p1 [half_mos $side pfet_01v8_lvt $wp $lp $first_x $latch_p_y bottom $own VDD $mid]
     set nor_n1 [half_mos $side nfet_01v8_lvt $wn $ln [expr {$first_x + $shift}] $latch_n_y top $own VSS $nor_out]
     set nor_p2 [half_mos $side pfet_01v8_lvt $wp $lp $second_x $latch_p_y bottom $nor_in $mid $nor_out]
@@ -333,9 +336,9 @@ foreach side {-1 1} own {OUTP OUTN} other {OUTN OUTP} up {UP UN} nor_out {QB Q} 
     set spine_x($side) [dict get $mlp inner_x]
     column_pad $mlp inner
     column_pad $mln inner
-    column_pad $mrs outer
+    column_pad $mh outer
     wire m1 $spine_x($side) [dict get $mlp centre_y] $spine_x($side) [dict get $mln centre_y]
-    wire m1 [dict get $mln inner_x] [dict get $mln centre_y] [dict get $mrs outer_x] [dict get $mrs centre_y]
+    wire m1 [dict get $mln inner_x] [dict get $mln centre_y] [dict get $mh outer_x] [dict get $mh centre_y]
 
     # Join the NOR's PMOS in series
     column_pad $nor_p1 outer
@@ -343,14 +346,15 @@ foreach side {-1 1} own {OUTP OUTN} other {OUTN OUTP} up {UP UN} nor_out {QB Q} 
     wire m1 [dict get $nor_p1 outer_x] [dict get $nor_p1 centre_y] [dict get $nor_p2 inner_x] \
         [dict get $nor_p2 centre_y]
 
-    # Feed the NOR's PMOS in li from the tap above, under the UP run
+    # Feed the NOR's PMOS in li from the tap above
     set x [dict get $nor_p1 inner_x]
     sugar::paint li [expr {$x - 0.085}] [dict get $nor_p1 centre_y] [expr {$x + 0.085}] [expr {$vdd_y - $tap_hole}]
 
-    # Bring UP from its lane over the PMOS row to the latch PMOS
+    # Lift the latch PMOS source to the TL level
     column_pad $mlp outer
-    wire m1 [dict get $mlp outer_x] [dict get $mlp centre_y] [dict get $mlp outer_x] $up_y
-    wire m1 [expr {$side * -$up_lane}] $up_y [dict get $mlp outer_x] $up_y
+    wire m1 [dict get $mlp outer_x] [dict get $mlp centre_y] [dict get $mlp outer_x] $tl_y
+    sugar::via -from m1 -to m2 -x [dict get $mlp outer_x] -y $tl_y
+    set tl_x($side) [dict get $mlp outer_x]
 
     # Join the NOR output of both rows and lift it between the two NMOS
     column_pad $nor_p2 outer
@@ -368,12 +372,18 @@ foreach side {-1 1} own {OUTP OUTN} other {OUTN OUTP} up {UP UN} nor_out {QB Q} 
     sugar::via -from m1 -to m2 -x $climb -y $level($nor_out)
 
     # Tie the NMOS sources down to the ring
-    foreach {device which} [list $mln outer $mrs inner $nor_n1 inner $nor_n2 outer] {
+    foreach {device which} [list $mln outer $mh inner $nor_n1 inner $nor_n2 outer] {
         set x [dict get $device ${which}_x]
         sugar::paint li [expr {$x - 0.085}] [expr {$ring_bottom - 0.1}] [expr {$x + 0.085}] \
             [dict get $device centre_y]
     }
-    set mrs_gate($side) [list [dict get $mrs gate_x] [dict get $mrs gate_y]]
+
+    # Bring DN along the last level from its lane to MH's gate
+    set lane [expr {$side * -$dn_lane}]
+    wire m1 $lane $lane_top($side) $lane $level(DN) $narrow_width
+    sugar::via -from m1 -to m2 -x $lane -y $level(DN)
+    wire m2 $lane $level(DN) [dict get $mh gate_x] $level(DN) $narrow_width
+    sugar::via -from li -to m2 -x [dict get $mh gate_x] -y [dict get $mh gate_y]
 }
 
 # Run each latch output to its own NOR gate and across to the other half's latch gate
@@ -393,6 +403,26 @@ foreach side {-1 1} nor_out {QB Q} {
     sugar::via -from m1 -to m2 -x $to -y $level($nor_out)
 }
 
+# Latch tail
+
+# Stand MLT on the centre line, its drain on the right, and join TL across both latch sources in metal 2
+set mlt [half_mos -1 pfet_01v8_lvt $sampler_pmos_w $sampler_pmos_l [expr {-$pmos_length / 2.0}] $latch_p_y bottom \
+    CLKB TL VDD]
+column_pad $mlt inner
+wire m1 [dict get $mlt inner_x] [dict get $mlt centre_y] [dict get $mlt inner_x] $tl_y
+sugar::via -from m1 -to m2 -x [dict get $mlt inner_x] -y $tl_y
+wire m2 $tl_x(-1) $tl_y $tl_x(1) $tl_y $narrow_width
+
+# Lift MLT's source to the lower VDD track
+column_pad $mlt outer
+wire m1 [dict get $mlt outer_x] [dict get $mlt centre_y] [dict get $mlt outer_x] $vdd_y
+sugar::via -from m1 -to m2 -x [dict get $mlt outer_x] -y $vdd_y
+
+# Drop CLKB down the centre to MLT's gate
+sugar::via -from li -to m1 -x [dict get $mlt gate_x] -y [dict get $mlt gate_y]
+wire m1 [dict get $mlt gate_x] [dict get $mlt gate_y] [dict get $mlt gate_x] $clkb_y
+sugar::via -from m1 -to m2 -x [dict get $mlt gate_x] -y $clkb_y
+
 # Cover the latch PMOS and the taps with the well, joined up the centre to the PMOS pair
 set well_x [expr {-$second_x + $sugar::rules(difftap.8)}]
 set well_top [expr {$vdd_y + $tap_hole + $ring + 0.25}]
@@ -401,20 +431,6 @@ sugar::paint nwell [expr {$ptail_left - $sugar::rules(difftap.8)}] $well_top \
     [expr {-$ptail_left + $sugar::rules(difftap.8)}] 0.0
 
 # Drops and lanes
-
-# Drop CLKB down the centre to both MRS gates, joined in li
-lassign $mrs_gate(-1) x_low gate_y
-lassign $mrs_gate(1) x_high
-sugar::paint li [expr {$x_low - 0.165}] [expr {$gate_y - 0.165}] [expr {$x_high + 0.165}] [expr {$gate_y + 0.165}]
-sugar::via -from li -to m1 -x 0 -y $gate_y
-wire m1 0 $gate_y 0 $clkb_y
-sugar::via -from m1 -to m2 -x 0 -y $clkb_y
-
-# Run each UP lane from its island down to the latch
-foreach side {-1 1} {
-    set lane [expr {$side * -$up_lane}]
-    wire m1 $lane [expr {$mup_y + $sampler_pmos_w / 2.0}] $lane $up_y
-}
 
 # Join each island to the lower VDD track down its lane
 foreach side {-1 1} {
@@ -437,7 +453,7 @@ sugar::via -from m1 -to m2 -x $mnl_gate_x -y $top_vdd_y
 # Substrate ring
 
 # Surround the cell with the substrate tie, a p-tap space above the islands' wells
-set cell_half [expr {-$up_lane + 0.35}]
+set cell_half [expr {-$dn_lane + 0.35}]
 set ring_top [expr {[lindex [dict get $island(-1) well] 3] + $sugar::rules(difftap.11) + 0.005}]
 set substrate [sugar::guardring -box [list -$cell_half $ring_bottom $cell_half $ring_top] -width $ring \
     -type ptap -net VSS]
