@@ -98,38 +98,46 @@ about 15 fF across the rings, the extracted rings differed by 0.037 % in frequen
 `sampler` is one of the quantizer's 30 sampling flip-flops. While CLK is high, two integrating input stages compare
 INP with INN. An NMOS pair discharges DNP and DNN and a PMOS pair charges DPP and DPN, each through a clocked tail
 device and an always-on limiter, and MX1 and MX2 let the PMOS stage pull DNP and DNN down, so that the faster stage
-decides. The latch then drives OUTP or OUTN high, and a NOR latch holds Q while CLK is low and the latch outputs are
-held low. `xschem/sampler_schematic.tcl` writes the schematic `xschem/sampler.sch`, and the sizes are in
-`design/sampler.tcl`, which both the schematic and the layout read.
+decides. MH1 holds OUTP low until DNP falls, and MH2 holds OUTN low until DNN falls. The output that is released
+first rises through the clocked tail MLT, and the cross-coupled latch regenerates. A NOR latch holds Q while CLK is
+low and both latch outputs are held low. `xschem/sampler_schematic.tcl` writes the schematic `xschem/sampler.sch`,
+and the sizes are in `design/sampler.tcl`, which both the schematic and the layout read.
 
-The layout is two mirrored halves about a vertical centre line, the P side (DNP, DPP, UP, OUTP) on the left and the
+The layout is two mirrored halves about a vertical centre line, the P side (DNP, DPP, OUTP) on the left and the
 N side on the right. The two input pairs stand on the centre line, each drawn by `sugar::ccpair` in ABBA order with
 two 0.42 um units a side. `layout/sampler_pmos_pair.tcl` draws the PMOS pair in a cell of its own, which the sampler
 places upside down under the NMOS pair, so that the gate rails of the two pairs face each other. INP joins its two
 rails with a short metal 2 loop left of the pairs and INN with one on the right, and neither passes a clock. MNL
 and MNT stand above the NMOS pair, and MPT and MPL below the PMOS pair.
 
-Beside the NMOS pair, each half holds its reset device MPR and its pull-up MUP in an n-tap ring, with MX under the
-ring. MNR stands in the row of the PMOS tail. The latch and the NOR latch fill two rows across the bottom of the
-cell, each PMOS over the NMOS of the same gate, with the reset devices MRS at the centre, and the outputs cross to
-the other half on metal 2 between the rows. UP and UN come down lanes at the cell edges from the rings to the
-latch. All PMOS share one n-well on VDD, tied by the two rings and by two n-tap rings under the lower VDD track, and
-a p-tap ring on VSS surrounds the cell.
+Beside the NMOS pair, each half holds its reset device MPR in an n-tap ring, with MX under the ring. MNR stands in
+the row of the PMOS tail. The latch and the NOR latch fill two rows across the bottom of the cell, each PMOS over
+the NMOS of the same gate, and the outputs cross to the other half on metal 2 between the rows. MLT stands on the
+centre line of the PMOS row, where CLKB drops to its gate, and TL joins its drain to the sources of MLP1 and MLP2
+on metal 2 above the row. MH1 and MH2 stand at the centre of the NMOS row. DNP and DNN leave MX's drain down lanes
+at the cell edges and reach the gates of MH1 and MH2 on the lowest metal 2 level, DNP from the left and DNN from
+the right. Since DNP, DNN and TL are charged at every clock, their long runs are 0.17 um wide. All PMOS share one
+n-well on VDD, tied by the two rings and by two n-tap rings under the lower VDD track, and a p-tap ring on VSS
+surrounds the cell.
 
 Every track is metal 2 and runs across the whole cell, so that slices abut in a row. VSS, VDD and CLK run along
 the top, CLKB, VSS and VDD between the PMOS tail and the latch, and VSS along the bottom. Each clock track stands
 0.5 um from the next track, which keeps its wiring down. The cell uses no metal above metal 2, so that metal 3 and
-the MIM layers stay free over the slices. The guard ring measures 14.96 um by 21.05 um, and with its implants the
-cell is 15.21 um by 21.30 um, the 323.9 um² that `signoff run signoff/quantizer.toml --only drc,lvs,pex` reports at
-commit 62455f4.
+the MIM layers stay free over the slices. The guard ring measures 14.96 um by 21.32 um, and with its implants the
+cell is 15.21 um by 21.57 um, the 328.1 um² that `signoff run signoff/quantizer.toml --only drc,lvs,pex` reports at
+commit 61a5015.
 
-In the extraction (`signoff extract signoff/quantizer.toml sampler sweep_ccpair` at commit 62455f4), the
+In the extraction (`signoff extract signoff/quantizer.toml sampler sweep_ccpair` at commit 61a5015), the
 capacitors of the sampler's netlist add up to 3.71 fF on INP and 3.98 fF on INN, of which 2.14 fF lie between the
 two, mostly along the adjacent gate rails of the pairs. No clock couples to either input by more than 0.002 fF.
-CLK carries 4.02 fF and CLKB 4.98 fF. OUTP and OUTN carry 4.86 fF and 4.83 fF, and UP and UN 4.40 fF and 4.39 fF.
-DNP carries 4.33 fF against 3.76 fF on DNN, and DPP 4.40 fF against 3.89 fF on DPN, because `sugar::ccpair` lays
-the drain rail of unit A beside the source rail. DNP couples 1.24 fF to TN where DNN couples 0.64 fF, much as the
-pair NA of `sweep_ccpair` couples 1.22 fF and 0.63 fF from its two drains to its source. Both pairs take the P side
+CLK carries 3.94 fF and CLKB 4.48 fF. OUTP and OUTN carry 5.10 fF and 5.07 fF, and TL 1.72 fF. MLT's drain faces
+the OUTN spine and its source the OUTP spine, so OUTN couples 0.20 fF to TL where OUTP couples 0.11 fF.
+
+DNP and DNN run the height of the cell to their hold devices, and DNP carries 8.05 fF against 7.57 fF on DNN.
+Each couples about 2.4 fF to VSS and 1.7 fF to 1.9 fF to VDD, and the lowest level runs under Q, which takes
+0.63 fF from DNP and 0.88 fF from DNN. DPP carries 4.41 fF against 3.90 fF on DPN, because `sugar::ccpair` lays
+the drain rail of unit A beside the source rail. DNP couples 1.23 fF to TN where DNN couples 0.64 fF, much as the
+pair NA of `sweep_ccpair` couples 1.22 fF and 0.62 fF from its two drains to its source. Both pairs take the P side
 as unit A, so that the extra load slows DNP in the NMOS stage and DPP in the PMOS stage, which favour opposite
 sides.
 
