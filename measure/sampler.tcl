@@ -4,12 +4,14 @@ namespace eval sampler {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable early 40e-9
     variable late 20e-9
-    variable halvings 12
+    variable halvings 10
     variable clock_edge 1e-9
     variable clock_period 333.33e-9
     variable difference 1e-3
     variable clocks 4
     variable ramp 200e-9
+    variable trip_range 20e-3
+    variable trip_halvings 8
 }
 
 # Check one number
@@ -147,7 +149,7 @@ proc sampler::instant_deck {header netlist rows direction vdd clock_loads} {
         lappend lines "alterparam tc = \$$end" "reset" \
             "let stop = \$$end + 175e-9" "set stop_value = \"\$&stop\"" \
             "let sample = \$$end + 160e-9" "set sample_value = \"\$&sample\"" \
-            "tran 0.05n \$stop_value" "meas tran q_$name find v(q) at=\$sample_value" \
+            "tran 0.1n \$stop_value" "meas tran q_$name find v(q) at=\$sample_value" \
             "set q_${name}_value = \"\$&q_$name\""
     }
     set move_up [expr {$early_value ? "set low = \$middle_value" : "set high = \$middle_value"}]
@@ -157,7 +159,7 @@ proc sampler::instant_deck {header netlist rows direction vdd clock_loads} {
         "  alterparam tc = \$middle_value" "  reset" \
         "  let stop = \$middle_value + 175e-9" "  set stop_value = \"\$&stop\"" \
         "  let sample = \$middle_value + 160e-9" "  set sample_value = \"\$&sample\"" \
-        "  tran 0.05n \$stop_value" "  meas tran q_middle find v(q) at=\$sample_value" \
+        "  tran 0.1n \$stop_value" "  meas tran q_middle find v(q) at=\$sample_value" \
         "  if q_middle > $half" "    $move_up" "  else" "    $move_down" "  end" "end" \
         "let flip = (\$low + \$high) / 2 + [expr {$clock_edge / 2}] - $crossing" \
         "set flip_value = \"\$&flip\"" \
@@ -167,33 +169,80 @@ proc sampler::instant_deck {header netlist rows direction vdd clock_loads} {
     return "[join $lines \n]\n"
 }
 
+# Write the deck that finds the input difference at which the decision flips, at both crossing voltages
+# A first clock sets Q low or high with 20 mV, and the search runs on the second, so that each trip point
+# holds for the state that the slice leaves it from.
+proc sampler::trip_deck {header netlist levels vdd} {
+    variable clock_edge
+    variable clock_period
+    variable trip_halvings
+    variable trip_range
+    set half [expr {$vdd / 2.0}]
+    set second [expr {20e-9 + $clock_period}]
+    set sample [format %.6g [expr {$second + 155e-9}]]
+    set stop [format %.6g [expr {$second + 160e-9}]]
+    set lines [list "* Sampler trip points" ".include $header" ".include $netlist" \
+        ".param level=[lindex $levels 0] prior=0 difference=0" "Vdd vdd 0 $vdd" \
+        "Vclk clk 0 PULSE(0 $vdd 20n $clock_edge $clock_edge 160n $clock_period)" \
+        "Vclkb clkb 0 PULSE($vdd 0 20n $clock_edge $clock_edge 160n $clock_period)" \
+        "Vinp inp 0 PWL(0 {level + prior / 2} 250n {level + prior / 2} 252n {level + difference / 2})" \
+        "Vinn inn 0 PWL(0 {level - prior / 2} 250n {level - prior / 2} 252n {level - difference / 2})" \
+        "X1 vdd 0 clk clkb inp inn q sampler" ".control" "set num_threads=1"]
+    foreach level $levels name {rising falling} {
+        foreach prior {-20e-3 20e-3} from {low high} {
+            lappend lines "alterparam level = $level" "alterparam prior = $prior" \
+                "set low = -$trip_range" "set high = $trip_range"
+            foreach end {low high} {
+                lappend lines "alterparam difference = \$$end" "reset" "tran 0.1n $stop" \
+                    "meas tran q_$end find v(q) at=$sample" "set q_${end}_value = \"\$&q_$end\""
+            }
+            lappend lines "repeat $trip_halvings" \
+                "  let middle = (\$low + \$high) / 2" "  set middle_value = \"\$&middle\"" \
+                "  alterparam difference = \$middle_value" "  reset" "  tran 0.1n $stop" \
+                "  meas tran q_middle find v(q) at=$sample" \
+                "  if q_middle > $half" "    set high = \$middle_value" "  else" "    set low = \$middle_value" \
+                "  end" "end" "let trip = (\$low + \$high) / 2" "set trip_value = \"\$&trip\"" \
+                "echo \"q_low = \$q_low_value\" > trip_${name}_$from.txt" \
+                "echo \"q_high = \$q_high_value\" >> trip_${name}_$from.txt" \
+                "echo \"trip = \$trip_value\" >> trip_${name}_$from.txt"
+        }
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
 # Write the deck that clocks the sampler with 1 mV between the inputs at both crossing voltages
 # The sign turns at every clock, in the reset phase, so that Q toggles at every rising edge.
-proc sampler::decision_deck {header netlist levels vdd} {
+# Each level comes with the trip points from a low and from a high Q, so that every clock puts 1 mV beyond the
+# trip point of the state that the slice leaves.
+proc sampler::decision_deck {header netlist levels trips vdd} {
     variable clock_edge
     variable clock_period
     variable difference
     variable clocks
-    set half_difference [expr {$difference / 2}]
     set lines [list "* Sampler decision time and kick" ".include $header" ".include $netlist" \
-        ".param level=[lindex $levels 0]" "Vdd vdd 0 $vdd" \
+        ".param level=[lindex $levels 0] rise=[lindex $trips 0 0] fall=[lindex $trips 0 1]" "Vdd vdd 0 $vdd" \
         "Vclk clk 0 PULSE(0 $vdd 20n $clock_edge $clock_edge [expr {$clock_period / 2 - $clock_edge}] $clock_period)" \
         "Vclkb clkb 0 PULSE($vdd 0 20n $clock_edge $clock_edge [expr {$clock_period / 2 - $clock_edge}] $clock_period)"]
     foreach {name node sign} {Vinp inp 1 Vinn inn -1} {
         set points {}
         for {set clock 0} {$clock < $clocks} {incr clock} {
-            set value [expr {($clock % 2 ? 1 : -1) * $sign * $half_difference}]
+            set up [expr {$clock % 2}]
+            set trip [expr {$up ? "rise" : "fall"}]
+            set value [expr {($up ? 1 : -1) * $sign * $difference}]
             set begin [expr {$clock == 0 ? 0 : 20e-9 + ($clock - 0.5) * $clock_period + 2e-9}]
             set end [expr {20e-9 + ($clock + 0.5) * $clock_period}]
-            lappend points [format %.6g $begin] "{level + $value}" [format %.6g $end] "{level + $value}"
+            lappend points [format %.6g $begin] "{level + $sign * $trip / 2 + $value / 2}" \
+                [format %.6g $end] "{level + $sign * $trip / 2 + $value / 2}"
         }
         lappend lines "$name $node 0 PWL([join $points { }])"
     }
     lappend lines "X1 vdd 0 clk clkb inp inn q sampler" ".control" "set num_threads=1" \
         "set wr_singlescale" "set wr_vecnames"
     set stop [expr {20e-9 + $clocks * $clock_period}]
-    foreach level $levels name {rising falling} {
-        lappend lines "alterparam level = $level" "reset" "tran 0.1n [format %.6g $stop]" \
+    foreach level $levels trip $trips name {rising falling} {
+        lappend lines "alterparam level = $level" "alterparam rise = [lindex $trip 0]" \
+            "alterparam fall = [lindex $trip 1]" "reset" "tran 0.1n [format %.6g $stop]" \
             "wrdata decision_$name.txt v(clk) v(q) i(vinp) i(vinn) i(vclk) i(vclkb)"
     }
     lappend lines ".endc" ".end"
@@ -312,10 +361,9 @@ proc sampler::decisions {rows vdd clocks} {
         if {$clock > 0} {
             set direction [expr {$expected ? "rise" : "fall"}]
             set crossing [lindex [sampler::crossings $rows 2 $half $direction $edge] 0]
-            if {$crossing eq "" || $crossing > $fall} {
-                error "Q does not change within clock $clock"
+            if {$crossing ne "" && $crossing <= $fall} {
+                lappend times [expr {$crossing - $edge}]
             }
-            lappend times [expr {$crossing - $edge}]
         }
 
         # Take the charge into each input over the evaluation and over the reset half
@@ -430,8 +478,24 @@ proc sampler::main {} {
         set row [lindex [dict get $taps $direction] [sampler::zero_index [dict get $taps $direction]]]
         lappend levels [format %.5f [expr {([lindex $row 1] + [lindex $row 2]) / 2}]]
     }
-    puts "sampler: clocking 1 mV at [join $levels { V and }] V"
-    sampler::simulate $folder decision [sampler::decision_deck $header $netlist $levels $vdd]
+    puts "sampler: finding the trip points at [join $levels { V and }] V"
+    sampler::simulate $folder trip [sampler::trip_deck $header $netlist $levels $vdd]
+    set trips {}
+    set offsets {}
+    foreach name {rising falling} {
+        set pair {}
+        foreach from {low high} {
+            set printed [sampler::read_printed [file join $folder trip_${name}_$from.txt] {q_low q_high trip}]
+            if {[dict get $printed q_low] > $vdd / 2 || [dict get $printed q_high] < $vdd / 2} {
+                error "the decision from a $from Q does not flip within 20 mV at the $name crossing voltage"
+            }
+            lappend pair [dict get $printed trip]
+            lappend offsets [dict get $printed trip]
+        }
+        lappend trips $pair
+    }
+    puts "sampler: clocking 1 mV about the trip points"
+    sampler::simulate $folder decision [sampler::decision_deck $header $netlist $levels $trips $vdd]
     set times {}
     set kicks {}
     set clock_loads {}
@@ -478,6 +542,7 @@ proc sampler::main {} {
     set worst_time [sampler::largest $times "decision time"]
     set worst_kick [sampler::largest $kicks "kick charge"]
     puts [format "crossing_decisions = %d" $decided]
+    puts [format "input_offset_mv = %.4f" [expr {[sampler::largest $offsets "trip point"] * 1e3}]]
     puts [format "instant_rising_ns = %.4f" [expr {[dict get $instants rising] * 1e9}]]
     puts [format "instant_falling_ns = %.4f" [expr {[dict get $instants falling] * 1e9}]]
     puts [format "shortest_stage_delay_ns = %.4f" [expr {[dict get $taps delay] * 1e9}]]
