@@ -175,3 +175,52 @@ The load of the ring benches
 writes the largest ``input_cap_ff`` to ``design/benches.tcl``. The kcco and supply benches put that capacitor
 on every tap. It is a linear stand-in for a load that is not linear, taken with CLK idle. The clocked load and
 the kick are left to the clocked run in ``unbuilt:bench:clocked_kcco``.
+
+Energy
+------
+
+The plan gives a slice 45 fJ a clock at ff_hot and 1.3 V, with its share of the clock driver and its leakage.
+The sampler does not meet it. The row ``slice_energy`` of the decoder bench judges the slice on the extracted
+cells, and it stays open in ``signoff/pending`` with its best figure.
+
+``tclsh sizing/sampler_energy.tcl`` runs the cell's schematic netlist and three other circuits that were tried
+for it, at ff, 125 C and 1.3 V. Each run clocks one slice at 3 MHz from ideal clock sources and counts the
+charge that CLK and CLKB take at their rising edges as drawn from VDD, as a driver would draw it. The inputs
+sit at one tap crossing voltage with 1 mV between them, or at 0.24 V with 0.48 V between them, as adjacent taps
+of a running ring mostly are, and the sign of the difference turns at every clock. The netlists carry the
+devices' junctions and no wiring. The circuits in ``sizing/sampler_variants/`` are complete slices of the same
+input stages.
+
+.. list-table:: Energy a clock at ff_hot, ``tclsh sizing/sampler_energy.tcl`` at commit ecd6f55 (fJ)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Circuit
+     - Rising crossing
+     - Falling crossing
+     - Full swing
+   * - the cell, a latch on a clocked tail with NMOS holds
+     - 108.7
+     - 113.9
+     - 100.9
+   * - ``pullup_latch``, PMOS pull-ups gated by DNP and DNN and NMOS resets on CLKB
+     - 111.9
+     - 116.3
+     - 103.2
+   * - ``keeper_latch``, the cell with a keeper and set devices in place of the NOR latch
+     - 112.4, no decision
+     - 112.3, no decision
+     - 102.1
+   * - ``or_release``, inverters on DPP and DPN and series holds, no limiters
+     - 132.4
+     - 126.2
+     - 117.4
+
+A hand count of the cell's capacitance shows where the energy goes. The oxide of 8.33 fF/um² gives the clocked
+gates, 0.987 um² on CLK and 1.134 um² on CLKB, 17.7 fF in all, which is 29.9 fJ at 1.3 V. Each clock swings both
+of DNP and DNN and both of DPP and DPN, about 2.2 fF each with their gates and junctions, one latch output with
+the gates that it drives, about 10.4 fF, the tails, about 3 fF, and one node of the NOR latch when the decision
+changes, about 5.7 fF. That is 27.9 fF, or 47.2 fJ. Three PMOS of 0.42 um / 1 um are off at a time, and at about
+8 nA each (fact 1 of the plan's stage sizing) they leak 10.8 fJ over a clock. The sum, 87.9 fJ, is 78 % to 87 %
+of the simulated figures. The rest is current through the latch PMOS into the held outputs before the holds let
+go. The clocked gates alone take two thirds of the budget, since every PMOS on a clock must be 1 um long.
