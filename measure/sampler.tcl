@@ -12,6 +12,7 @@ namespace eval sampler {
     variable ramp 200e-9
     variable trip_range 20e-3
     variable trip_halvings 8
+    variable energy_clocks 8
 }
 
 # Check one number
@@ -249,6 +250,53 @@ proc sampler::decision_deck {header netlist levels trips vdd} {
     return "[join $lines \n]\n"
 }
 
+# Write the deck that clocks the slice through the clock driver with full-swing inputs that swap every clock
+# The driver has its own supply and carries capacitors for the other 29 slices, so a 30th of its charge is the
+# slice's share.
+proc sampler::energy_deck {header netlist high vdd clock_loads} {
+    variable clock_edge
+    variable clock_period
+    variable energy_clocks
+    set points {}
+    for {set clock 0} {$clock <= $energy_clocks} {incr clock} {
+        set up [expr {$clock % 2}]
+        set begin [expr {$clock == 0 ? 0 : 20e-9 + ($clock - 0.5) * $clock_period + 2e-9}]
+        set end [expr {20e-9 + ($clock + 0.5) * $clock_period}]
+        foreach time [list $begin $end] {
+            lappend points [format %.6g $time] [expr {$up ? $high : 0}]
+        }
+    }
+    set inverse {}
+    foreach {time value} $points {
+        lappend inverse $time [expr {$value > 0 ? 0 : $high}]
+    }
+    set from [format %.6g [expr {20e-9 + $clock_period - 2e-9}]]
+    set to [format %.6g [expr {20e-9 + ($energy_clocks + 1) * $clock_period - 2e-9}]]
+    return [join [list "* Sampler energy" ".include $header" ".include $netlist" \
+        "Vdd vdd 0 $vdd" "Vdriver driver_vdd 0 $vdd" \
+        "Vclkin clkin 0 PULSE(0 $vdd 20n $clock_edge $clock_edge [expr {$clock_period / 2 - $clock_edge}] $clock_period)" \
+        "Xdriver driver_vdd 0 clkin clk clkb clock_driver" \
+        [format "Cothers clk 0 %.4g" [expr {29 * [lindex $clock_loads 0]}]] \
+        [format "Cothersb clkb 0 %.4g" [expr {29 * [lindex $clock_loads 1]}]] \
+        "Vinp inp 0 PWL([join $points { }])" "Vinn inn 0 PWL([join $inverse { }])" \
+        "X1 vdd 0 clk clkb inp inn q sampler" ".control" "set num_threads=1" "set numdgt=10" \
+        "tran 0.1n $to" \
+        "meas tran slice_charge integ i(vdd) from=$from to=$to" \
+        "meas tran driver_charge integ i(vdriver) from=$from to=$to" \
+        "print slice_charge driver_charge > energy.txt" ".endc" ".end"] \n]\n
+}
+
+# Turn the charges of the energy run into the energy of one slice a clock
+proc sampler::slice_energy {slice_charge driver_charge vdd clocks} {
+    foreach value [list $slice_charge $driver_charge] {
+        sampler::number charge $value
+    }
+    if {$slice_charge > 0 || $driver_charge > 0} {
+        error "a supply takes charge back: slice $slice_charge C, driver $driver_charge C"
+    }
+    return [expr {-($slice_charge + $driver_charge / 30.0) * $vdd / $clocks}]
+}
+
 # Write the deck that ramps both inputs over the swing with CLK idle
 proc sampler::load_deck {header netlist high vdd} {
     variable ramp
@@ -459,6 +507,7 @@ proc sampler::simulate {folder name text} {
 proc sampler::main {} {
     variable root
     variable clocks
+    variable energy_clocks
     foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set; run the bench through signoff"
@@ -538,6 +587,13 @@ proc sampler::main {} {
     set load [sampler::read_printed [file join $folder load.txt] {charge_inp charge_inn}]
     set tap_farads [expr {-([dict get $load charge_inp] + [dict get $load charge_inn]) / $high}]
 
+    # Clock full-swing inputs through the driver for the energy
+    puts "sampler: clocking full-swing inputs through the clock driver"
+    sampler::simulate $folder energy [sampler::energy_deck $header $netlist [format %.4f $high] $vdd $clock_loads]
+    set charges [sampler::read_printed [file join $folder energy.txt] {slice_charge driver_charge}]
+    set joules [sampler::slice_energy [dict get $charges slice_charge] [dict get $charges driver_charge] \
+        $vdd $energy_clocks]
+
     # Print the figures
     set worst_time [sampler::largest $times "decision time"]
     set worst_kick [sampler::largest $kicks "kick charge"]
@@ -551,6 +607,7 @@ proc sampler::main {} {
     puts [format "decision_time_ns = %.4f" [expr {$worst_time * 1e9}]]
     puts [format "kick_fc = %.4f" [expr {$worst_kick * 1e15}]]
     puts [format "input_cap_ff = %.4f" [expr {$tap_farads * 1e15}]]
+    puts [format "slice_energy_fj = %.3f" [expr {$joules * 1e15}]]
     puts [format "clock_cap_ff = %.4f" [expr {[lindex $clock_loads 0] * 1e15}]]
     puts [format "clockb_cap_ff = %.4f" [expr {[lindex $clock_loads 1] * 1e15}]]
 }

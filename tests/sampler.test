@@ -161,6 +161,19 @@ test sampler-6.3 {a garbled printed value fails} -body {
     return $message
 } -returnCodes error -match glob -result {flip in * "2.5e-0x9" is not a number}
 
+# 8 clocks with 400 fC into the slice and 3 pC into the driver at 1.3 V: (400 + 100) fC x 1.3 V / 8 = 81.25 fJ
+test sampler-6.4 {the slice energy takes a 30th of the driver} -body {
+    format %.3f [expr {[sampler::slice_energy -400e-15 -3e-12 1.3 8] * 1e15}]
+} -result 81.250
+
+test sampler-6.5 {a supply that takes charge back fails} -body {
+    sampler::slice_energy -400e-15 1e-15 1.3 8
+} -returnCodes error -result {a supply takes charge back: slice -400e-15 C, driver 1e-15 C}
+
+test sampler-6.6 {a garbled charge fails} -body {
+    sampler::slice_energy -400e-1x5 -3e-12 1.3 8
+} -returnCodes error -result {charge "-400e-1x5" is not a number}
+
 test sampler-7.1 {the bench refuses to run outside signoff} -body {
     set saved [array get ::env SIGNOFF_*]
     foreach name [array names ::env SIGNOFF_*] {
