@@ -49,9 +49,9 @@ sampler_load: kit
 mirror: kit build/xschem/cco_ring.spice
 	tclsh sizing/size_mirror.tcl
 
-# Measure the tap crossings of the extracted ring
+# Measure the tap crossings of the extracted ring, JOBS runs at a time, and give the decoder bench its tap edges
 tap_crossings: kit
-	tclsh sizing/tap_crossings.tcl
+	tclsh sizing/tap_crossings.tcl $(if $(JOBS),-jobs $(JOBS))
 
 # Study VB of both rings on the schematic netlists, with JOBS ngspice processes at a time (2 unless given)
 bucket_bias: kit build/xschem/cco_ring.spice build/xschem/cco_pair.spice
@@ -71,6 +71,9 @@ build/bench/%.spice: xschem/bench/%.sch $(CELLS:%=xschem/%.sch) $(SYMBOLS) $(DES
 	@mkdir -p $(@D) "$(HOME)/.xschem"
 	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Netlist the decoder bench again when a cell that it holds changes
+build/bench/decoder.spice: $(wildcard xschem/sampler.sch xschem/xor_pd.sch xschem/xor2.sch xschem/clock_driver.sch)
 
 # Draw layouts
 build/gds/%.gds: layout/%.tcl layout/draw.tcl $(wildcard lib/*.tcl) $(DESIGN) | kit

@@ -263,3 +263,181 @@ What the benches leave out
 signoff runs the benches on the extracted pair. No sampler is clocked, so they leave out the kick of the samplers, which lowered a ring's
 frequency by 7.2 % in finding 5 of the "Design review table". One run of the clocked, extracted quantizer
 measures that difference, and it waits on the open list as ``unbuilt:bench:clocked_kcco``.
+
+The decoder bench
+-----------------
+
+The decoder bench holds the 30 samplers, the phase detector ``xor_pd`` and the clock driver, and drives the ring
+taps from ideal sources instead of from the rings. It can therefore set the phase of each ring at every sample,
+step CCO_N through all 30 of its states at several phase differences in both lead orders, and check every TH
+bit. It answers case 1 of the second review in the "Design review table". The schematic
+``xschem/bench/decoder.sch`` is written by ``xschem/bench/decoder_schematic.tcl``, and ``measure/decoder.tcl``
+judges each run.
+
+What the bench drives
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Instance or source
+     - Connection
+   * - VDD
+     - the corner's ``vdd`` on net VDD, which feeds the 30 samplers and ``clock_driver`` and nothing else
+   * - VXOR
+     - the same voltage on net VDDXOR, which feeds ``xor_pd`` alone
+   * - VCLKIN
+     - a pulse from 0 V to ``vdd`` on CLKIN, with edges of 100 ps, a period of 13 stage delays and a high
+       time of 6.5 stage delays. Its first rising edge falls at 14 stage delays.
+   * - ``xclock``
+     - ``clock_driver`` from CLKIN to CLK and CLKB, which every sampler shares
+   * - VTAPP0 to VTAPP14, VTAPN0 to VTAPN14
+     - PWL waveforms of the taps of CCO_P and CCO_N on TAPP0 to TAPP14 and TAPN0 to TAPN14
+   * - ``xsampler_p0`` to ``xsampler_p14``
+     - sampler k of CCO_P, with INP on TAPPk, INN on the next tap (TAPP0 after TAPP14) and Q on QPk
+   * - ``xsampler_n0`` to ``xsampler_n14``
+     - the same on the taps of CCO_N, with Q on QNk
+   * - ``xxor``
+     - ``xor_pd`` from QP0 to QP14 and QN0 to QN14 to TH0 to TH14
+
+The generator reads the pin positions of ``sampler``, ``xor_pd`` and ``clock_driver`` from their symbols and
+labels every pin. Run it again whenever a symbol moves a pin, and commit the schematic with it.
+
+The tap waveforms
+~~~~~~~~~~~~~~~~~
+
+Each ring is modelled as 15 taps. The ring phase is counted in stage delays, so one period of the ring is 30.
+Tap k switches at phase k and at phase k + 15. An even tap rises at k and falls at k + 15, and an odd tap falls
+at k and rises at k + 15, so tap k+1 is tap k inverted one stage later. Each switch is a linear ramp between the
+ring's low and high levels, centred on its switching time. A ramp lasts the 10-90 % edge time of the extracted
+ring over 0.8, rising and falling apart.
+
+The deck writes every PWL time as an expression of five parameters, so that one deck serves every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Parameter
+     - Meaning
+   * - ``stage_delay``
+     - the stage delay D of the extracted ring
+   * - ``tap_rise``, ``tap_fall``
+     - the full duration of a rising and of a falling ramp
+   * - ``tap_low``, ``tap_high``
+     - the lowest and highest tap voltage of the extracted ring
+
+The figures come from the crossing study ("Tap crossings of the ring"). When ``make tap_crossings`` runs on the
+extracted ring at all five corners, it writes them to ``design/tap_edges.tcl``, with the temperature and VDD of
+each corner. The generator writes the tt figures as the deck's defaults, and the deck's control block picks
+the corner's figures by ``$temp`` and VDD, sets them with ``alterparam`` and reloads the circuit with ``reset``
+before the transient. A deck at a temperature and VDD that no corner of the file has prints a line and runs
+nothing, and the check then fails for want of its files. After a new crossing study, run the generator again
+and commit the schematic with ``design/tap_edges.tcl``.
+
+The generator checks the waveforms of every corner before it writes the schematic. Every PWL time must follow
+the one before, so that no two ramps of a tap overlap and the first ramp starts after time zero. At every
+sample, adjacent taps must differ by at least a quarter of the swing in the direction that the expected bit
+gives. At ff_hot, where a fall lasts 2.33 stage delays, the closest pair still differs by 43 % of the swing.
+
+The schedule
+~~~~~~~~~~~~
+
+The samples fall on the rising edges of CLKIN, at 14 + 13 m stage delays for sample m, where both rings sit at
+whole phases. At a whole phase one tap of each ring is half way through its ramp and every adjacent pair
+differs by a wide margin, so every expected bit is plain. CCO_N is at phase 13 m (mod 30) at sample m, so that
+30 clocks visit all of its states.
+
+CCO_P leads CCO_N by a phase difference d, and the bench steps d through 1, 7, 14, 15, -14, -7 and -1 stage
+delays, five clocks each, 35 clocks in all. A positive d means that CCO_P leads. The first 30 samples visit all
+30 states of CCO_N, and the phase difference changes every five of them, so that both lead orders and half a
+period meet every tap. The count of ones in the expected TH is the size of d. Between the last sample of one
+difference and the first of the next, CCO_P runs at twice its rate for as many stage delays as d must grow,
+starting three stage delays after the sample. Its taps switch earlier there and keep their waveforms
+continuous, and each step is at most 7 stages, which fits in one clock with three stage delays to spare on
+either side.
+
+The bench is short because each clock of 30 samplers costs about 4 s of ngspice time at tt on the schematic
+netlists, 151 s for the 35 clocks, and the bench runs at five corners in CI. A stuck sampler output or a
+miswired XOR input is wrong in about half of the states of its ring, so 35 clocks still find either.
+
+Edges centred before two stage delays are taken as done when the run starts. CCO_N runs at one rate, so each of
+its taps gives one period and repeats it with ``r=``. The taps of CCO_P give every edge. The transient runs to
+468.5 stage delays.
+
+What the check judges
+~~~~~~~~~~~~~~~~~~~~~
+
+The deck writes two files into its run folder. ``decoder_run.txt`` holds the supply, the stage delay, the
+count of clocks and the charge that VDD delivered, as ``name = value`` lines. ``decoder_bits.txt`` holds TH0 to
+TH14, QP0 to QP14 and QN0 to QN14 on a grid of one clock period from time zero, which ``linearize`` makes. Each
+sample is read one stage delay before the next clock edge, so the bits have settled.
+
+``measure/decoder.tcl`` recomputes the expected QP, QN and TH of every sample from the schedule in
+``measure/decoder_schedule.tcl``, which the generator also uses. A bit is 1 above half the supply. It prints
+the count of wrong TH bits at each phase difference and for each lead order, every sampler output that was
+wrong, and the first wrong samples, and then its two figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Figure
+     - Meaning
+     - Row
+   * - ``decoder_errors``
+     - the count of wrong TH bits over the run, both lead orders
+     - ``decoder_errors``, at most 0 at every corner
+   * - ``slice_energy_fj``
+     - the charge of VDD over the 34 clocks after the first, each from one stage delay before its edge, times
+       VDD, over the clocks, over 30. This is the energy a clock of one sampler with its share of the clock
+       driver while the rings run.
+     - none. The row ``slice_energy`` judges the sampler bench's figure, which has full-swing inputs that swap
+       at every clock (``doc/sampler.rst``).
+
+The check fails, and prints no figure, on a missing file, a line that it can't read, a header with other
+columns, a row that is off the clock grid by more than a hundredth of a stage delay, a sample with no row, and
+a bit between 10 % and 90 % of the supply. ``tclsh tests/decoder.test`` tests the schedule, the waveform check
+and the check itself on the cases in ``tests/cases/decoder/``, which ``tests/cases/decoder/write_cases.tcl``
+writes.
+
+The planted bugs
+~~~~~~~~~~~~~~~~
+
+Two patches in ``tests/faults/`` plant a bug in a copy of the bench. ``decoder_stuck_sampler.patch`` ties QN5,
+the output of ``xsampler_n5``, to ground through a 0 V source. ``decoder_miswired_xor.patch`` wires the QP3
+input of ``xor_pd`` to QP4. Two suites copy ``xschem/``, ``design/`` and ``measure/``, apply a patch,
+netlist the bench with xschem, run the deck at tt on the schematic netlists and run the check. The unpatched
+bench is the row ``decoder_errors``, which signoff runs on the extracted cells at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Suite
+     - Copy
+     - Passes when
+   * - ``tests/decoder_stuck.test``
+     - ``decoder_stuck_sampler.patch``
+     - ``decoder_errors`` is above 0
+   * - ``tests/decoder_miswired.test``
+     - ``decoder_miswired_xor.patch``
+     - ``decoder_errors`` is above 0
+
+Each suite holds one run, of about two and a half minutes. The
+patches follow the line numbers of the generated schematic, so make them again when the generator changes it.
+
+Running the bench
+~~~~~~~~~~~~~~~~~
+
+Write the schematic, netlist it and run it at one corner on the schematic netlists.
+
+.. code-block:: sh
+
+   tclsh xschem/bench/decoder_schematic.tcl
+   make build/bench/decoder.spice
+   signoff sim signoff/quantizer.toml decoder --corner tt --schematic
+
+To run the deck without signoff, add ``.param vdd=1.2`` and ``.temp 27`` after its first line and run it with
+``ngspice -b`` in a folder of its own, then run ``tclsh measure/decoder.tcl FOLDER``.

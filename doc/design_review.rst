@@ -108,7 +108,8 @@ as written.
        N sampler or a miswired MSB position other than the one that the bench visits passes every code row.
      - A bench of the samplers, XOR gates and MSB logic with driven tap waveforms steps CCO_N through all 30 of
        its states at several phase differences in both lead orders, and checks every TH bit and MSB.
-     - Not built yet: ``unbuilt:bench:decoder``.
+     - Bench ``decoder`` and its row ``decoder_errors`` (``signoff/quantizer.toml``), which check every TH bit
+       ("Ring pair benches", The decoder bench). The MSB check waits in ``unbuilt:bench:decoder_msb``.
    * - 2
      - The kcco and supply benches run with CLK idle, and the clocked run has no limit. A change in the kick of
        0.22 % of the frequency between two current steps moves a local gain by 2 %.

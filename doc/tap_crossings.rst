@@ -29,12 +29,17 @@ Build and extract the ring, then run the study from the project's root. ``make t
    make tap_crossings
 
 The script reads the corners from ``signoff/quantizer.limits.toml`` and runs ngspice once for each corner, two
-runs at a time, each in its own folder ``build/tap_crossings/CORNER/extracted/``. A run takes about 10 s or
-less. Each folder holds the deck, the log, the samples, the thresholds and ``figures.txt``, and
+runs at a time unless told otherwise, each in its own folder ``build/tap_crossings/CORNER/extracted/``. A run
+takes about 10 s or less. Each folder holds the deck, the log, the samples, the thresholds and ``figures.txt``, and
 ``build/tap_crossings/summary_extracted.txt`` collects every corner. Name corners after the command to run only
 those. Add ``-schematic`` to run the schematic netlist ``build/xschem/cco_ring.spice`` instead, in
-``build/tap_crossings/CORNER/schematic/``. The script refuses a netlist that is older than ``design/sizes.tcl``
-or, for the extracted ring, older than the layout.
+``build/tap_crossings/CORNER/schematic/``. Add ``-jobs N`` to run N corners at a time, which ``make
+tap_crossings JOBS=N`` passes on. The script refuses a netlist that is older than ``design/sizes.tcl`` or, for
+the extracted ring, older than the layout.
+
+A run on the extracted ring at all five corners also writes ``design/tap_edges.tcl``, which gives the decoder
+bench the stage delay, the lowest and highest tap voltage and the rise and fall times of each corner. A run
+at fewer corners or on the schematic leaves that file as it is.
 
 Each run feeds RING with 1.2 uA from the corner's VDD through an ideal current source. It feeds VB with 0.3 uA
 over ``ring_feed_units`` of ``design/sizes.tcl``, 0.1 uA, which is what a feed of the mirror gives. It holds RST
