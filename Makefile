@@ -19,10 +19,15 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SYMBOLS := $(wildcard xschem/*.sym)
 DESIGN := design/sizes.tcl design/mirror.tcl design/sweep.tcl design/benches.tcl design/digital.tcl design/sampler.tcl
 
-.PHONY: all netlists layouts sizes mirror sampler_load tap_crossings bucket_bias test kit clean
+# Build only what the ring pair benches hold, which is all that the planted faults of the pair need
+PAIR := build/gds/cco_pair.gds build/xschem/cco_pair.spice build/bench/kcco.spice build/bench/supply.spice build/bench/match.spice
+
+.PHONY: all pair netlists layouts sizes mirror sampler_load tap_crossings bucket_bias test kit clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
+
+pair: $(PAIR)
 
 netlists: $(CELL_NETLISTS) $(BENCH_NETLISTS)
 
