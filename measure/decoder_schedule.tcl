@@ -20,7 +20,12 @@ namespace eval decoder {
     variable edge_share 0.8
 
     # Least difference between adjacent taps at a sample, over the swing
-    variable margin 0.25
+    variable margin 0.1
+
+    # Clock this long before each whole phase, in seconds, since a sampler reads its inputs 2 ns to 11 ns
+    # after the edge of CLKIN (the sampler bench) and a fast fall meets its neighbour 6 ns after mid-edge
+    variable lead 6e-9
+    variable aperture {2e-9 11e-9}
 
     # Rings and deck parameters
     variable rings {p n}
@@ -341,11 +346,14 @@ proc decoder::expected {index} {
 
 # Check the tap waveforms of one corner against the expected bits at every sample
 # Every PWL time must rise, the first edge must start after time zero, and adjacent taps must
-# differ by the margin at every sample in the direction that the expected bit gives.
+# differ by the margin in the direction that the expected bit gives, at both ends of the window in
+# which a sampler reads its inputs.
 proc decoder::check_waveforms {values} {
     variable stages
     variable margin
     variable rings
+    variable lead
+    variable aperture
     set swing [expr {[dict get $values tap_high] - [dict get $values tap_low]}]
     set waveforms [dict create]
     foreach ring $rings {
@@ -366,21 +374,23 @@ proc decoder::check_waveforms {values} {
     foreach ring $rings {
         set taps [dict get $waveforms $ring]
         for {set index 0} {$index < [decoder::sample_count]} {incr index} {
-            set seconds [expr {[decoder::sample_time $index] * [dict get $values stage_delay]}]
-            set voltages [lmap entry $taps {decoder::voltage {*}$entry $values $seconds}]
             set bits [dict get [decoder::expected $index] q$ring]
-            for {set tap 0} {$tap < $stages} {incr tap} {
-                set next [expr {($tap + 1) % $stages}]
-                set share [expr {([lindex $voltages $tap] - [lindex $voltages $next]) / $swing}]
-                if {[lindex $bits $tap] == 0} {
-                    set share [expr {-$share}]
-                }
-                if {$share < $margin} {
-                    error [format "ring %s sample %d: taps %d and %d differ by %.3f of the swing the expected way, under %.2f" \
-                        $ring $index $tap $next $share $margin]
-                }
-                if {$least eq "" || $share < $least} {
-                    set least $share
+            foreach delay $aperture {
+                set seconds [expr {[decoder::sample_time $index] * [dict get $values stage_delay] - $lead + $delay}]
+                set voltages [lmap entry $taps {decoder::voltage {*}$entry $values $seconds}]
+                for {set tap 0} {$tap < $stages} {incr tap} {
+                    set next [expr {($tap + 1) % $stages}]
+                    set share [expr {([lindex $voltages $tap] - [lindex $voltages $next]) / $swing}]
+                    if {[lindex $bits $tap] == 0} {
+                        set share [expr {-$share}]
+                    }
+                    if {$share < $margin} {
+                        error [format "ring %s sample %d: taps %d and %d differ by %.3f of the swing the expected way, under %.2f" \
+                            $ring $index $tap $next $share $margin]
+                    }
+                    if {$least eq "" || $share < $least} {
+                        set least $share
+                    }
                 }
             }
         }

@@ -94,7 +94,7 @@ foreach note $notes {
 voltage_source VDD 0 -1400 {\{vdd\}} VDD GND
 voltage_source VXOR 200 -1400 {\{vdd\}} VDDXOR GND
 set high [expr {$decoder::clock_stages / 2.0}]
-voltage_source VCLKIN 400 -1400 [escaped "PULSE(0 {vdd} {$decoder::first_sample*stage_delay} 100p 100p {$high*stage_delay-100p} {$decoder::clock_stages*stage_delay})"] CLKIN GND
+voltage_source VCLKIN 400 -1400 [escaped "PULSE(0 {vdd} {$decoder::first_sample*stage_delay-$decoder::lead} 100p 100p {$high*stage_delay-100p} {$decoder::clock_stages*stage_delay})"] CLKIN GND
 place clock_driver xclock 400 -1100 {VDD VDD VSS GND CLKIN CLKIN CLK CLK CLKB CLKB}
 
 # Place the tap sources of both rings
