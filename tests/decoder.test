@@ -106,19 +106,20 @@ test decoder-2.1 {the tap waveforms of every corner keep the margin at every sam
     dict map {name figures} $tap_edges {
         format %.3f [decoder::check_waveforms [decoder::deck_values $figures]]
     }
-} -result {tt 0.500 ss_cold 0.500 ss_hot 0.500 ff_cold 0.500 ff_hot 0.428}
+} -result {tt 0.316 ss_cold 0.101 ss_hot 0.366 ff_cold 0.263 ff_hot 0.218}
 
-test decoder-2.2 {a fall of 3.9 stage delays keeps a share of 0.256, just under a margin of 0.26} -setup {
-    set kept $decoder::margin
+test decoder-2.2 {a margin just past the least share of tt fails, and one just under it holds} -setup {
+    set saved $decoder::margin
 } -body {
     set values [corner tt]
-    dict set values tap_fall [expr {3.9 * [dict get $values stage_delay]}]
-    set least [format %.4f [decoder::check_waveforms $values]]
-    set decoder::margin 0.26
-    list $least [catch {decoder::check_waveforms $values} message] $message
+    set least [decoder::check_waveforms $values]
+    set decoder::margin [expr {$least - 0.001}]
+    set under [format %.4f [decoder::check_waveforms $values]]
+    set decoder::margin [expr {$least + 0.001}]
+    list $under [catch {decoder::check_waveforms $values} message] $message
 } -cleanup {
-    set decoder::margin $kept
-} -match glob -result {0.2564 1 {ring p sample *: taps * differ by 0.256 of the swing the expected way, under 0.26}}
+    set decoder::margin $saved
+} -match glob -result {0.3161 1 {ring * sample *: taps * differ by 0.316 of the swing the expected way, under 0.32}}
 
 test decoder-2.3 {a rise that would start before time zero fails} -body {
     set values [corner tt]
