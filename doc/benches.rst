@@ -289,7 +289,7 @@ What the bench drives
      - the same voltage on net VDDXOR, which feeds ``xor_pd`` alone
    * - VCLKIN
      - a pulse from 0 V to ``vdd`` on CLKIN, with edges of 100 ps, a period of 13 stage delays and a high
-       time of 6.5 stage delays. Its first rising edge falls at 14 stage delays.
+       time of 6.5 stage delays. Its first rising edge falls 6 ns before 14 stage delays.
    * - ``xclock``
      - ``clock_driver`` from CLKIN to CLK and CLKB, which every sampler shares
    * - VTAPP0 to VTAPP14, VTAPN0 to VTAPN14
@@ -337,16 +337,21 @@ nothing, and the check then fails for want of its files. After a new crossing st
 and commit the schematic with ``design/tap_edges.tcl``.
 
 The generator checks the waveforms of every corner before it writes the schematic. Every PWL time must follow
-the one before, so that no two ramps of a tap overlap and the first ramp starts after time zero. At every
-sample, adjacent taps must differ by at least a quarter of the swing in the direction that the expected bit
-gives. At ff_hot, where a fall lasts 2.33 stage delays, the closest pair still differs by 43 % of the swing.
+the one before, so that no two ramps of a tap overlap and the first ramp starts after time zero. A sampler reads
+its inputs 2 ns to 11 ns after the edge of CLKIN (the sampler bench in "Sampler"), so at both ends of that
+window after every clock edge, adjacent taps must differ by at least a tenth of the swing in the direction that
+the expected bit gives. The closest pair differs by 10.1 % of the swing at ss_cold, where a fall lasts 12.7 ns,
+and by 21.8 % to 36.6 % at the other corners.
 
 The schedule
 ~~~~~~~~~~~~
 
-The samples fall on the rising edges of CLKIN, at 14 + 13 m stage delays for sample m, where both rings sit at
-whole phases. At a whole phase one tap of each ring is half way through its ramp and every adjacent pair
-differs by a wide margin, so every expected bit is plain. CCO_N is at phase 13 m (mod 30) at sample m, so that
+The samples fall at 14 + 13 m stage delays for sample m, where both rings sit at whole phases, and each rising
+edge of CLKIN comes 6 ns before its sample. At a whole phase one tap of each ring is half way through its ramp
+and every adjacent pair differs by a wide margin, so every expected bit is plain. The lead puts the instants
+at which the samplers read their inputs about the whole phase. Without it, a fast fall at ss_cold met its
+neighbour 6.3 ns after the sample, before the slowest sampler had read, and 33 TH bits of the run read the next
+state. CCO_N is at phase 13 m (mod 30) at sample m, so that
 30 clocks visit all of its states.
 
 CCO_P leads CCO_N by a phase difference d, and the bench steps d through 1, 7, 14, 15, -14, -7 and -1 stage
