@@ -351,7 +351,7 @@ edge of CLKIN comes 6 ns before its sample. At a whole phase one tap of each rin
 and every adjacent pair differs by a wide margin, so every expected bit is plain. The lead puts the instants
 at which the samplers read their inputs about the whole phase. Without it, a fast fall at ss_cold met its
 neighbour 6.3 ns after the sample, before the slowest sampler had read, and 33 TH bits of the run read the next
-state. CCO_N is at phase 13 m (mod 30) at sample m, so that
+state (``signoff sim signoff/quantizer.toml decoder --corner ss_cold`` at commit fadcf2d). CCO_N is at phase 13 m (mod 30) at sample m, so that
 30 clocks visit all of its states.
 
 CCO_P leads CCO_N by a phase difference d, and the bench steps d through 1, 7, 14, 15, -14, -7 and -1 stage
