@@ -232,7 +232,9 @@ while step < length(ring_currents)
   let signal_current = ring_current - 1.2e-6
   alter @isignalp[dc] = signal_current
   alter @isignaln[dc] = signal_current
-  tran 1n 400u
+  * Take steps of at most 2 ns: kcco_dev_pct stayed within 0.11 points of 0.5 ns steps at reltol 1e-5,
+  * against 0.07 points at 1 ns, and CI has no room for 1 ns (doc/benches.rst, The time step)
+  tran 1n 400u 0 2n
   * Skip three periods of settling, then time 20 periods of each ring
   meas tran t_first_p when v(tapp0)=v(tapp1) rise=4
   meas tran t_last_p when v(tapp0)=v(tapp1) rise=24

@@ -220,7 +220,9 @@ set num_threads=1
 * Print ten digits into the steps file, since echo gives only six
 set numdgt=10
 echo \\"# ring current and frequency of CCO_P (p) and CCO_N (n) in this sample\\" > match_steps.txt
-tran 1n 400u
+* Take steps of at most 4 ns: ten samples held within 0.003 points of 0.5 ns steps
+* (doc/benches.rst, The time step), while kcco keeps 1 ns
+tran 1n 400u 0 4n
 * Skip three periods of settling, then time 20 periods of each ring
 meas tran t_first_p when v(tapp0)=v(tapp1) rise=4
 meas tran t_last_p when v(tapp0)=v(tapp1) rise=24

@@ -225,7 +225,9 @@ let step = 0
 while step < length(supplies)
   let supply = supplies[step]
   alter @v1[dc] = supply
-  tran 1n 400u
+  * Take steps of at most 4 ns: this bench's figure held within 0.011 points of 0.5 ns steps
+  * (doc/benches.rst, The time step), while kcco keeps 1 ns
+  tran 1n 400u 0 4n
   * Skip three periods of settling, then time 20 periods of each ring
   meas tran t_first_p when v(tapp0)=v(tapp1) rise=4
   meas tran t_last_p when v(tapp0)=v(tapp1) rise=24
