@@ -104,60 +104,87 @@ for the row ``ring_mismatch``, and judges the mean plus and minus 3 sigma. ``mea
 The sampler load
 ----------------
 
-No sampler exists yet, so each tap carries a bench capacitor in its place. Each tap feeds two samplers, as the
-input of one and the reference of the next, and the sampler needs a complementary input stage to decide at both
-tap crossings. The load of one tap is therefore twice the gate load of a small complementary pair, an
-nfet_01v8_lvt and a pfet_01v8_lvt of 0.42 um x 0.35 um.
+Each tap carries a capacitor to ground that stands for the input load of its two samplers, since each tap is
+the INP of one sampler and the INN of the next. ``make sampler_load`` runs the sampler bench on the extracted
+``sampler`` at every corner and writes the largest ``input_cap_ff`` to ``design/benches.tcl``, which the bench
+schematics read through ``xschem/xschemrc``. The bench ramps both inputs of one slice together from 0 V to the
+top of the corner's tap swing with CLK idle, and the charge of both sources over the swing is the load of one
+tap ("Sampler", The sampler bench).
 
-``make sampler_load`` runs ``sizing/sampler_load.tcl``. It ramps the joined gates of such a pair from 0 V to the
-top of the tap swing in 1 us at each corner, with the NMOS source, drain and body on ground and the PMOS
-source, drain and body on VDD, where the pair takes the most charge. The charge that the ramp delivers, times
-two and over the swing, is the load of one tap. The swings are those of the extracted ring in "Tap crossings of
-the ring", section Results. The script writes the tt figure, rounded to 0.1 fF, to
-``design/benches.tcl``, and the bench schematics read it through ``xschem/xschemrc``.
-
-.. list-table::
+.. list-table:: Load of a tap, ``make sampler_load`` at commit 1eee25a
    :header-rows: 1
-   :widths: 20 20 30 30
+   :widths: 30 70
 
    * - Corner
-     - Swing (V)
-     - Pair charge (fC)
-     - Load of a tap (fF)
+     - Load (fF)
    * - tt
-     - 0.623
-     - 1.145
-     - 3.676
+     - 5.93
    * - ss_cold
-     - 0.780
-     - 1.144
-     - 2.934
+     - 5.99
    * - ss_hot
-     - 0.589
-     - 1.072
-     - 3.639
+     - 5.88
    * - ff_cold
-     - 0.640
-     - 1.196
-     - 3.737
+     - 5.90
    * - ff_hot
-     - 0.481
-     - 0.924
-     - 3.840
+     - 5.71
 
-The table comes from ``make sampler_load`` at commit 29fd2aa, with the tap swings of the bucket ring. The benches use 3.7 fF a tap at every corner.
+The benches carry 5.99 fF a tap at every corner. Of that, the extracted wiring of INP and INN is 3.7 fF to
+4.0 fF, of which 2.1 fF lies between the two inputs along the gate rails of the input pairs. The schematic slice
+takes 2.5 fF to 2.7 fF. Before the sampler was drawn, the benches carried 3.7 fF, the gate charge of a
+complementary pair of 0.42 um x 0.35 um. The capacitor is linear and taken with CLK idle. The load of a clocked
+sampler and its kick wait for the clocked run in ``unbuilt:bench:clocked_kcco``.
 
-A hand figure bounds it from above. The kit's models for these sizes give the NMOS an oxide of 4.148 nm, 8.33
-fF/um², an effective length of 0.326 um and an overlap of 0.239 fF/um on each side, which makes 1.14 fF of
-channel and 0.20 fF of overlap. The PMOS has 4.23 nm, 8.16 fF/um², an effective length of 0.374 um and 0.02
-fF/um, which makes 1.28 fF and 0.02 fF. With both channels formed over the whole swing the pair would take
-2.64 fF, or 5.3 fF a tap. The simulated 1.84 fF of the pair at tt is 70 % of that. The PMOS is on over the
-whole swing and gives about 1.3 fF, while the NMOS forms its channel only over the top 0.2 V or so and adds
-about 0.5 fF.
+The time step
+-------------
 
-The capacitor is linear and the real load is not, since most of the NMOS charge comes at the top of the swing.
-It stands in until the sampler exists. Then the extracted sampler's input load replaces it, and
-``design/benches.tcl`` holds that figure instead.
+Each transient of the kcco bench takes steps of at most 2 ns, and those of the supply and match benches steps
+of at most 4 ns, at reltol of 1e-4. A stage delay is 24 ns to 30 ns and an edge 10 ns to 50 ns. The step was
+chosen by a study that ran each bench on the extracted pair at every corner with the largest step at 0.5 ns,
+1 ns, 2 ns and 4 ns, and once at 0.5 ns with reltol of 1e-5 as the reference. The flatness figure is the one
+that the step moves most, since it takes the differences of frequencies 6 % apart.
+
+.. list-table:: ``kcco_dev_pct`` of CCO_P for each largest step, and the seconds of one kcco run on one core
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - 0.5 ns, reltol 1e-5
+     - 1 ns
+     - 2 ns
+     - 4 ns
+   * - tt
+     - 1.325
+     - 1.346, 169 s
+     - 1.216, 92 s
+     - 1.332, 60 s
+   * - ss_cold
+     - 1.178
+     - 1.150, 184 s
+     - 1.211, 116 s
+     - 1.258, 97 s
+   * - ss_hot
+     - 1.547
+     - 1.551, 186 s
+     - 1.581, 101 s
+     - 1.578, 53 s
+   * - ff_cold
+     - 1.203
+     - 1.272, 151 s
+     - 1.188, 86 s
+     - 1.157, 69 s
+   * - ff_hot
+     - 1.658
+     - 1.721, 174 s
+     - 1.687, 90 s
+     - 1.793, 48 s
+
+At 1 ns the figure lies within 0.07 points of the reference, at 2 ns within 0.11 points and at 4 ns within 0.14
+points. At ff_hot, the corner with the least margin, 2 ns reads 0.03 points above the reference. The kcco bench
+runs at 2 ns because CI has no room for 1 ns once the sampler and decoder benches run as well, and its figures
+carry that spread. The flatness row passes by 0.31 points at 2 ns, nearly three times the spread. The supply
+and match figures moved by no more than 0.011 and 0.003 points at 4 ns. The runs are the files of
+``build/tmax/`` in the study's work folder at commit f8ccde5 and are not kept as a script, so the table is their
+record.
 
 Results on the extracted pair
 -----------------------------
