@@ -139,7 +139,9 @@ Each couples about 2.4 fF to VSS and 1.7 fF to 1.9 fF to VDD, and the lowest lev
 the drain rail of unit A beside the source rail. DNP couples 1.23 fF to TN where DNN couples 0.64 fF, much as the
 pair NA of `sweep_ccpair` couples 1.22 fF and 0.62 fF from its two drains to its source. Both pairs take the P side
 as unit A, so that the extra load slows DNP in the NMOS stage and DPP in the PMOS stage, which favour opposite
-sides.
+sides. They do not cancel. The sampler bench finds the extracted slice's trip point 2.2 mV to 15.4 mV from zero
+over the corners (`input_offset_mv`), where the schematic's lies within 0.2 mV, and it therefore clocks its
+1 mV about the trip point.
 
 The netlisted subcircuit has its ports in the order VDD, VSS, CLK, CLKB, INP, INN, Q.
 
@@ -353,15 +355,21 @@ ring attached, and writes the smallest unit that meets a spread of 0.6 % (1 sigm
 ## Benches
 
 The benches of the specification hold `cco_pair`, so that CI stays short. Each tap carries a capacitor that
-stands for the input load of its two samplers until the sampler is drawn. `make sampler_load` runs
-`sizing/sampler_load.tcl`, which takes that load from the gate charge of a small complementary input pair and
-writes it to `design/benches.tcl`. `doc/benches.rst` tells you how each bench drives the pair.
+stands for the input load of its two samplers. `make sampler_load` runs `sizing/sampler_load.tcl`, which takes
+that load from the sampler bench on the extracted sampler at every corner and writes the largest to
+`design/benches.tcl`. `doc/benches.rst` tells you how each bench drives the pair, and `doc/sampler.rst` how the
+sampler bench drives one slice.
 
 | Bench | Runs | Prints | Rows |
 | --- | --- | --- | --- |
 | kcco | seven ring currents from 0.975 uA to 1.425 uA at every corner | `kcco_ghz_per_a` and `kcco_dev_pct` of each ring, `offset_pct` | kcco_min, kcco_flatness, ring_offset |
 | supply | VDD at 1.1 V, 1.2 V and 1.3 V at every corner's process and temperature | `fshift_pct` of each ring | vdd_shift |
 | match | both rings at 1.2 uA, 40 mismatch samples at tt | `mismatch_pct` | ring_mismatch |
+| sampler | one slice through `clock_driver` at every corner, with the extracted ring's taps around both crossings and with 1 mV about its trip points | `instant_share_pct`, `decision_time_ns`, `wrong_decisions`, `crossing_decisions`, `slice_energy_fj`, `input_cap_ff` and more | sampler_instant, sampler_decision_time, sampler_wrong, sampler_crossings, slice_energy |
+| decoder | 30 samplers, `xor_pd` and `clock_driver` on piecewise-linear taps, 35 clocks through all 30 states of CCO_N in both lead orders | `decoder_errors` | decoder_errors |
+
+The sampler and decoder rows are the project's own, in `signoff/quantizer.toml`, and not the locked
+specification's.
 
 The start-up bench `xschem/bench/startup.sch` holds two `cco_ring` cells and runs in the test suite, not in
 `signoff`. One ring starts with RST low from a ramp of its supply current, 0 to 1.2 uA over 10 us, and its VB feed
@@ -373,8 +381,8 @@ each ring.
 
 ## Planted faults
 
-`signoff` plants each fault in a copy of the project, builds it with `make all` and checks that the row named
-fails. Each patch in `tests/faults/` says in its first lines that it is a deliberate test bug.
+`signoff` plants each fault in a copy of the project, builds it with `make pair`, which makes only what the ring
+pair benches hold, and checks that the row named fails. Each patch in `tests/faults/` says in its first lines that it is a deliberate test bug.
 
 | Fault | Patch | Caught by |
 | --- | --- | --- |
@@ -409,8 +417,8 @@ devices at every corner, and `doc/bucket_bias.rst` gives the figures. Neither st
 | layout/ | one script per cell that draws it from the library, the parts that the sweep cells share and the sampler's PMOS input pair |
 | xschem/ | schematics and symbols of the cells, and the testbenches in xschem/bench/ |
 | measure/ | the scripts that turn bench results into figures |
-| sizing/ | the stage and mirror sizing scripts, the sampler load study, the tap crossings study and the bucket bias study |
-| design/ | sizes.tcl and mirror.tcl, written by the sizing scripts, benches.tcl, written by the sampler load study, the sizes of the sweep cells in sweep.tcl and those of the digital part in digital.tcl |
+| sizing/ | the stage and mirror sizing scripts, the sampler load study, the tap crossings study and its tap waveforms, the bucket bias study and the sampler energy study with its circuits |
+| design/ | sizes.tcl and mirror.tcl, written by the sizing scripts, benches.tcl, written by the sampler load study, tap_edges.tcl, written by the tap crossings study, the sizes of the sweep cells in sweep.tcl, those of the digital part in digital.tcl and those of the sampler in sampler.tcl |
 | signoff/ | the sign-off configuration, the locked specification and the open list |
 | tests/ | tcltest suites, tests/magic/ (suites that run inside Magic), tests/cases/, tests/fixtures/ and tests/faults/ (planted faults) |
 | doc/ | the design review table and study reports |
