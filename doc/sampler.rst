@@ -154,6 +154,92 @@ The shortest stage delay is the shortest time between two successive crossings o
 extracted ring. A tap rises much more slowly than it falls at ss_cold, so successive crossings there are 13.5 ns
 and 44.6 ns apart, and the quarter that the plan allows is 3.38 ns.
 
+Results on the extracted cells
+------------------------------
+
+These figures come from ``signoff run signoff/quantizer.toml`` in the CI run of commit 4c8412f, on the extracted
+``sampler`` and ``clock_driver``. Instants are from the CLKIN edge of the driver, in ns.
+
+.. list-table:: Sampler bench, CI run of commit 4c8412f
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11 11
+
+   * - Corner
+     - Rising instant
+     - Falling instant
+     - Shortest stage delay
+     - Instant share (%)
+     - Decision time (ns)
+     - Offset (mV)
+     - Kick (fC)
+     - Slice energy (fJ)
+   * - tt
+     - 6.63
+     - 5.22
+     - 23.35
+     - 6.0
+     - 17.5
+     - 2.6
+     - 1.47
+     - 163.5
+   * - ss_cold
+     - 7.45
+     - 10.50
+     - 13.52
+     - 22.5
+     - 55.4
+     - 4.6
+     - 0.84
+     - 110.7
+   * - ss_hot
+     - 9.62
+     - 7.80
+     - 28.24
+     - 6.4
+     - 25.8
+     - 2.3
+     - 1.31
+     - 136.6
+   * - ff_cold
+     - 4.11
+     - 3.23
+     - 19.35
+     - 4.5
+     - 10.8
+     - 3.0
+     - 1.68
+     - 193.6
+   * - ff_hot
+     - 3.64
+     - 4.29
+     - 21.80
+     - 3.0
+     - 10.1
+     - 15.4
+     - 1.91
+     - 227.5
+
+The slice decides right on both sides of both crossings at every corner and holds every decision of the 1 mV
+run to the end of its clock. The two sampling instants lie closest to the limit at ss_cold, 3.05 ns apart
+against the 3.38 ns that a quarter of the shortest stage delay allows. There the falling crossing, which the
+PMOS stage decides, is read later, and the clock driver starts that stage one inverter after the NMOS stage.
+The small inverters A and C of the driver have eight fingers for that reason. With one finger CLKB lagged so
+far that the instants at ss_cold lay 20.7 % of the stage delay apart on the schematic netlists, against 9.2 % with
+eight. The decision time is longest at ss_cold, 55.4 ns against 80 ns. Each tap carries 5.7 fF to
+6.0 fF with CLK idle, and CLK and CLKB take 8.1 fF to 12.3 fF a slice.
+
+The offset is the input difference at which the decision flips, the largest of four trip points. The schematic
+slice flips within 0.2 mV, and the extracted one 2.3 mV to 15.4 mV from zero, since ``sugar::ccpair`` lays the
+drain rail of unit A beside the common source rail and so loads one drain of each pair more than the other
+(README, The sampler). Adjacent taps part at about 10 mV/ns or more near a crossing, so 15 mV moves a decision
+by about 1.5 ns, but the library should give both drains the same neighbours.
+
+The slice energy is 110.7 fJ to 227.5 fJ, against the 45 fJ of the plan at ff_hot. The decoder bench, whose
+slices see the taps of running rings, gave 237.7 fJ at ff_hot in the same run. The extracted slice takes about
+twice the energy of the schematic one in the energy study, since its wiring adds about 8 fF to each of DNP and
+DNN and 5 fF to each latch output, and the clock driver's share, a 30th of its charge, is about a quarter of
+the figure. The row ``slice_energy`` stays open.
+
 The tap waveforms
 -----------------
 
@@ -180,7 +266,7 @@ Energy
 ------
 
 The plan gives a slice 45 fJ a clock at ff_hot and 1.3 V, with its share of the clock driver and its leakage.
-The sampler does not meet it. The row ``slice_energy`` of the decoder bench judges the slice on the extracted
+The sampler does not meet it. The row ``slice_energy`` judges the sampler bench's figure on the extracted
 cells, and it stays open in ``signoff/pending`` with its best figure.
 
 ``tclsh sizing/sampler_energy.tcl`` runs the cell's schematic netlist and three other circuits that were tried
