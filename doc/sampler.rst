@@ -223,9 +223,9 @@ The slice decides right on both sides of both crossings at every corner and hold
 run to the end of its clock. The two sampling instants lie closest to the limit at ss_cold, 3.05 ns apart
 against the 3.38 ns that a quarter of the shortest stage delay allows. There the falling crossing, which the
 PMOS stage decides, is read later, and the clock driver starts that stage one inverter after the NMOS stage.
-The small inverters A and C of the driver have eight fingers for that reason. With one finger CLKB lagged so
-far that the instants at ss_cold lay 20.7 % of the stage delay apart on the schematic netlists, against 9.2 % with
-eight. The decision time is longest at ss_cold, 55.4 ns against 80 ns. Each tap carries 5.7 fF to
+The small inverters A and C of the driver have eight fingers for that reason. While the driver was sized, runs
+of ``signoff sim signoff/quantizer.toml sampler --schematic`` put the instants at ss_cold 20.7 % of the stage
+delay apart with four fingers and 9.2 % with eight. Those runs are not kept. The decision time is longest at ss_cold, 55.4 ns against 80 ns. Each tap carries 5.7 fF to
 6.0 fF with CLK idle, and CLK and CLKB take 8.1 fF to 12.3 fF a slice.
 
 The offset is the input difference at which the decision flips, the largest of four trip points. The schematic
