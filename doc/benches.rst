@@ -189,6 +189,43 @@ record.
 Results on the extracted pair
 -----------------------------
 
+Since the sampler was drawn, the taps carry 5.99 fF in place of 3.7 fF and the kcco bench steps at most 2 ns.
+In the CI run of commit 4c8412f every ring row holds at every corner. Each ring runs 2.2 % to 2.4 % slower at
+1.2 uA, 1.1954 MHz at tt, and the gain falls by 2 % to 3 %.
+
+.. list-table:: kcco bench of CCO_P, CI run of commit 4c8412f
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Frequency at 1.2 uA (MHz)
+     - KCCO (GHz/A)
+     - Worst deviation (%)
+   * - tt
+     - 1.1954
+     - 920.2
+     - 1.253
+   * - ss_cold
+     - 1.0639
+     - 831.2
+     - 1.226
+   * - ss_hot
+     - 1.0722
+     - 814.2
+     - 1.592
+   * - ff_cold
+     - 1.3122
+     - 1022.0
+     - 1.258
+   * - ff_hot
+     - 1.1392
+     - 954.5
+     - 1.703
+
+In the same run the rings differ by at most 0.0006 % without mismatch, the 40 samples at tt give -1.620 % to
++1.746 % at 3 sigma, and the frequency moves at most 1.123 % over VDD, at ss_cold. The tables below are those of
+the pair before the sampler was drawn.
+
 These figures come from ``signoff run signoff/quantizer.toml`` at commit b334df7, on the extracted bucket
 ``cco_pair`` with 3.7 fF on every tap and the mirror unit of ``design/mirror.tcl`` (2.0 um x 7.5 um, four in
 series). The two rings give the same figures to within 0.001 %, so each row shows CCO_P. Each corner runs at its
