@@ -190,8 +190,8 @@ Results on the extracted pair
 -----------------------------
 
 Since the sampler was drawn, the taps carry 5.99 fF in place of 3.7 fF and the kcco bench steps at most 2 ns.
-In the CI run of commit 4c8412f every ring row holds at every corner. Each ring runs 2.2 % to 2.4 % slower at
-1.2 uA, 1.1954 MHz at tt, and the gain falls by 2 % to 3 %.
+In the CI run of commit 4c8412f every ring row holds at every corner. Each ring runs 1.8 % to 2.4 % slower at
+1.2 uA, 1.1954 MHz at tt, and the gain falls by 1.9 % to 2.5 %.
 
 .. list-table:: kcco bench of CCO_P, CI run of commit 4c8412f
    :header-rows: 1
