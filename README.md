@@ -140,8 +140,8 @@ the drain rail of unit A beside the source rail. DNP couples 1.23 fF to TN where
 pair NA of `sweep_ccpair` couples 1.22 fF and 0.62 fF from its two drains to its source. Both pairs take the P side
 as unit A, so that the extra load slows DNP in the NMOS stage and DPP in the PMOS stage, which favour opposite
 sides. They do not cancel. The sampler bench finds the extracted slice's trip point 2.3 mV to 15.4 mV from zero
-over the corners (`input_offset_mv`, CI run of commit 4c8412f), where the schematic's lies within 0.2 mV, and it therefore clocks its
-1 mV about the trip point.
+over the corners (`input_offset_mv`, CI run of commit 4c8412f), where the schematic's lies within 0.2 mV, and
+it therefore clocks its 1 mV about the trip point.
 
 The netlisted subcircuit has its ports in the order VDD, VSS, CLK, CLKB, INP, INN, Q.
 
