@@ -78,8 +78,9 @@ Findings of the first review
    * - 9
      - CI time. Benches on the extracted quantizer would take about 140 CPU minutes.
      - Only the code and power benches hold the quantizer. ``.ci/run`` prints the time of each stage.
-     - The CI log, and the figure quoted in ``README.md``: 1736 s on two cores at commit 8205a7d, with the kcco,
-       supply and match benches on ``cco_pair`` and two planted faults.
+     - The CI log, and the figure quoted in ``README.md``: 2715 s on two cores at commit 4c8412f, with the kcco,
+       supply and match benches on ``cco_pair``, the sampler bench on one slice, the decoder bench on 30 slices
+       and two planted faults.
    * - 10
      - Area. The plan's sum exceeded the stretch row, and it charged the stacked MIM loads to the rings.
      - The MIM loads are stacked over the devices.

@@ -396,7 +396,9 @@ differs from what the generator writes from the committed sizes.
 
 In `signoff run signoff/quantizer.toml` at commit 6f7161b, mirror_missized moved `offset_pct` to 20.1 % to
 22.1 % at the five corners, and stage_load_widened brought KCCO to 425.4 GHz/A at ss_cold and 425.1 GHz/A at
-ss_hot, 481.7 GHz/A at tt and 498.1 GHz/A at ff_hot. Only ff_cold stayed above the floor, at 530.3 GHz/A. The
+ss_hot, 481.7 GHz/A at tt and 498.1 GHz/A at ff_hot. Only ff_cold stayed above the floor, at 530.3 GHz/A. With
+the sampler load and 2 ns steps, the CI run of commit 4c8412f caught both again, mirror_missized at 20.0 % to
+22.0 % and stage_load_widened at 420.5 GHz/A at ss_hot, with ff_cold at 526.5 GHz/A. The
 generator widens node 7 by 24.3 times, so that the charge law puts KCCO at ss_cold at 500 GHz/A over a margin of
 1.5, about 333 GHz/A. The simulated ring lands higher than the law, and the margin keeps the fault caught.
 
@@ -426,13 +428,13 @@ devices at every corner, and `doc/bucket_bias.rst` gives the figures. Neither st
 ## CI time
 
 `.ci/run` prints the time of each stage and must end within 60 minutes on a 2-core machine. On 2026-12-23, a
-fresh clone of commit 6473454 with an empty HOME took 3500 s for `taskset -c 0,1 bash .ci/run`. Of that the
-tcltest suites took 99 s, the benches of the specification 1175 s, and the reruns of the two planted faults
-2214 s. Two earlier runs of the same design on the same machine took 3225 s (commit ef0049f) and 3114 s (commit
-afac88b), so the time moves by several minutes from run to run. The fault stage_load_widened takes most of the
-fault stage, since its widened ring runs at half the frequency, so that every bench corner must simulate a longer
-time for the same periods. The slowest run left less than two minutes of the hour, so a new bench needs time
-found elsewhere first.
+fresh clone of commit 4c8412f with an empty HOME took 2715 s for `bash .ci/run` pinned to two cores with
+`taskset`. Of that the tcltest suites took 375 s, the benches of the specification 1326 s and the reruns of the
+two planted faults 999 s. The kcco bench steps at most 2 ns and the supply and match benches 4 ns
+(`doc/benches.rst`, The time step), and the faults rebuild only the ring pair, which together made room for the
+sampler and decoder benches. The decoder bench takes about 5 minutes a corner on the extracted cells, and its
+two planted bugs about 2.5 minutes each in the tcltest suites. Earlier runs of the same machine moved by
+several minutes from run to run, so about 15 minutes of the hour are spare.
 
 ## Open items
 
