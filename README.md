@@ -432,7 +432,7 @@ fresh clone of commit 4c8412f with an empty HOME took 2715 s for `bash .ci/run` 
 `taskset`. Of that the tcltest suites took 375 s, the benches of the specification 1326 s and the reruns of the
 two planted faults 999 s. The kcco bench steps at most 2 ns and the supply and match benches 4 ns
 (`doc/benches.rst`, The time step), and the faults rebuild only the ring pair, which together made room for the
-sampler and decoder benches. The decoder bench takes about 5 minutes a corner on the extracted cells, and its
+sampler and decoder benches. The decoder bench takes 3.3 to 5 minutes a corner on the extracted cells, and its
 two planted bugs about 2.5 minutes each in the tcltest suites. Earlier runs of the same machine moved by
 several minutes from run to run, so about 15 minutes of the hour are spare.
 
