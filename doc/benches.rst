@@ -39,7 +39,8 @@ CCO_P at 1.2 uA at tt, a run ended at the 25th crossing of CCO_N at 28.5 us, lon
 17.8 us. The transient stops at
 400 us at the latest, which is room for about 60 kHz.
 
-The rings have settled by the fourth crossing. At ss and -40 C with VDD at 1.1 V and 1.2 uA, three windows of
+The rings have settled by the fourth crossing at ss and -40 C, though not at ff_hot (The time step). At ss and
+-40 C with VDD at 1.1 V and 1.2 uA, three windows of
 20 periods that start at the 4th, 24th and 44th crossing of CCO_P gave 1.1284143 MHz, 1.1284306 MHz and
 1.1284313 MHz. That run left out the high MIM corner, so it shows the settling and not the ss_cold frequency.
 It and the run with CCO_N at 0.7 uA above were one-off edits of the kcco deck on the schematic, made while the
@@ -185,6 +186,18 @@ carry that spread. The flatness row passes by 0.30 points at 2 ns in CI at commi
 and match figures moved by no more than 0.011 and 0.003 points at 4 ns. The runs are the files of
 ``build/tmax/`` in the study's work folder at commit f8ccde5 and are not kept as a script, so the table is their
 record.
+
+The reference is 0.5 ns at reltol 1e-5 because 0.5 ns at reltol 1e-4 is no reference. Below 1 ns at reltol 1e-4
+the small error that Newton's tolerance leaves at every time point adds up over the points of a run. At 0.5 ns
+the flatness figure read 2.91 % at ff_hot, and at 0.25 ns the ring at tt ran 1 % slow at 0.975 uA and read
+3.28 %. At 4 ns with reltol 1e-5 the figure lay within 0.014 points of the reference at every corner, in 119 s to
+244 s a corner. That would buy accuracy at about the cost of 1 ns, but not the time that CI needs.
+
+The same study found that the rings have not settled when the bench starts to time them at ff_hot. Windows of 20
+periods from the 4th, 24th, 44th, 64th and 84th crossing at 1 ns gave 937.958, 938.656, 938.671, 938.678 and
+938.697 kHz at 0.975 uA, and 1159.664, 1160.858, 1160.866, 1160.866 and 1160.866 kHz at 1.2 uA. The window that
+the bench times runs 744 ppm and 1030 ppm slow, and the difference of the two errors moves ``kcco_dev_pct`` by
+about 0.2 points. The settling of the bench is unchanged, and ``unbuilt:bench:kcco_settling`` stands for it.
 
 Results on the extracted pair
 -----------------------------
