@@ -180,7 +180,8 @@ that the step moves most, since it takes the differences of frequencies 6 % apar
      - 1.793, 48 s
 
 At 1 ns the figure lies within 0.07 points of the reference, at 2 ns within 0.11 points and at 4 ns within 0.14
-points. At ff_hot, the corner with the least margin, 2 ns reads 0.03 points above the reference. The kcco bench
+points. At ff_hot, the corner with the least margin, 2 ns reads 0.03 points above the reference, but at tt it reads
+0.109 points under it, on the side that would let a failing ring pass. The kcco bench
 runs at 2 ns because CI has no room for 1 ns once the sampler and decoder benches run as well, and its figures
 carry that spread. The flatness row passes by 0.30 points at 2 ns in CI at commit 4c8412f, nearly three times the spread. The supply
 and match figures moved by no more than 0.011 and 0.003 points at 4 ns. The runs are the files of
