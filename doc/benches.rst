@@ -339,8 +339,10 @@ What the benches leave out
 --------------------------
 
 signoff runs the benches on the extracted pair. No sampler is clocked, so they leave out the kick of the samplers, which lowered a ring's
-frequency by 7.2 % in finding 5 of the "Design review table". One run of the clocked, extracted quantizer
-measures that difference, and it waits on the open list as ``unbuilt:bench:clocked_kcco``.
+frequency by 7.2 % in finding 5 of the "Design review table". They also leave out a failure. The rings fail
+kcco_flatness at ff_hot once their samplers are clocked, since a clocked sampler loads its taps far more than
+the capacitor taken with CLK idle, and that charge does not grow with the ring current. One run of the clocked,
+extracted quantizer measures both, and it waits on the open list as ``unbuilt:bench:clocked_kcco``.
 
 The decoder bench
 -----------------

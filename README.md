@@ -354,9 +354,10 @@ ring attached, and writes the smallest unit that meets a spread of 0.6 % (1 sigm
 
 ## Benches
 
-The benches of the specification hold `cco_pair`, so that CI stays short. Each tap carries a capacitor that
-stands for the input load of its two samplers. `make sampler_load` runs `sizing/sampler_load.tcl`, which takes
-that load from the sampler bench on the extracted sampler at every corner and writes the largest to
+The benches of the specification hold `cco_pair`, so that CI stays short. Each tap carries a capacitor that stands
+for the input load of its two samplers with CLK idle. With the samplers clocked, the rings fail kcco_flatness at
+ff_hot, and that run waits in `unbuilt:bench:clocked_kcco`. `make sampler_load` runs `sizing/sampler_load.tcl`,
+which takes that load from the sampler bench on the extracted sampler at every corner and writes the largest to
 `design/benches.tcl`. `doc/benches.rst` tells you how each bench drives the pair, and `doc/sampler.rst` how the
 sampler bench drives one slice.
 
