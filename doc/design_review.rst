@@ -47,7 +47,8 @@ Findings of the first review
      - The slice energy at ff_hot in the decoder bench against 45 fJ, ``spec:slice_energy``, which stays open in
        ``signoff/pending`` with its best figure, and the four circuits of ``tclsh sizing/sampler_energy.tcl`` with
        the hand calculation in ``doc/sampler.rst``. The drawn cells already fail ``quantizer:spec:power_max*``,
-       since at tt the 30 slices with their clock driver take 30 x 163.5 fJ x 3 MHz = 14.7 uW against 10 uW.
+       since the 30 slices take more than 10 uW at the slice energy of the sampler bench, as its reason in
+       ``signoff/pending`` works out.
    * - 5
      - Kickback. Fifteen clocked samplers moved the ring frequency by 7.2 % and made its period wobble, which
        spoils short frequency windows.
